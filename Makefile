@@ -1,0 +1,43 @@
+# Fenmix build, tests and sign-off
+
+PYTHON ?= python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all build tables sizing budget test signoff check offset-mc plots clean
+
+all: build
+
+# build
+build: tables sizing budget
+
+tables:
+	$(PYTHON) tools/device_tables.py
+
+sizing: tables
+	$(PYTHON) -m fenmix.sizing
+
+budget: tables
+	$(PYTHON) -m fenmix.budget
+
+# tests
+test:
+	$(PYTHON) -m pytest -v tests
+
+# sign-off of every configuration, the last line of each is its verdict
+signoff:
+	@status=0; for config in $(CONFIGS); do \
+		echo "== signoff run $$config"; \
+		signoff run $$config || status=1; \
+	done; exit $$status
+
+check: build test signoff
+
+# long runs, recorded in doc/
+offset-mc:
+	$(PYTHON) tools/offset_mc.py --samples 200 --corners slow_cold fast_hot --record doc/offset_mc.rst
+
+plots:
+	$(PYTHON) tools/plots.py
+
+clean:
+	rm -rf build

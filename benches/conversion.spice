@@ -7,12 +7,11 @@ Fenmix conversion gain, -25 dBm IF at 290 MHz
 
 * settle 2 IF periods, then record 4
 .tran 1p 20.6897n 0 2p
-.meas tran supply_a avg i(vcc) from=6.8966n to=20.6897n
-.meas tran if_in_avg avg v(if_in) from=6.8966n to=20.6897n
 
 .control
 run
 wrdata conversion.txt v(rf_out)
+meas tran supply_a avg i(vcc) from=6.8966n to=20.6897n
 let supply_ma = -1000*supply_a
 print supply_ma
 .endc

@@ -14,15 +14,22 @@ vcc vcc 0 {vdd}
 iiref vcc iref dc 100u
 riref vcc iref 10meg
 
-* IF source, 50 ohm
-* The sines start at zero phase, and the 10 nF coupling leaves less than 20 uV of start-up offset at if_in.
-vif1 if_emf1 0 dc 0 sin(0 {if_emf} {if_hz}) ac 1
-vif2 if_emf2 if_emf1 dc 0 sin(0 {if2_emf} {if2_hz})
-rif if_emf2 if_src 50
+* tone envelope
+* Each tone rises as a raised cosine over the 6.9 ns of settling. The IF balun's vb_if
+* decoupling holds IF-frequency charge with a time constant near 0.5 us, and a tone
+* that starts at full amplitude leaves a DC step there that reads as LO feedthrough.
+.param ramp_s=6.8966e-9
+.func envelope(t) {t < ramp_s ? 0.5*(1 - cos(pi*t/ramp_s)) : 1}
+
+* IF source, 50 ohm, coupled through 10 nF
+bif1 if_tone1 0 v = {if_emf}*envelope(time)*sin(2*pi*{if_hz}*time)
+bif2 if_tone2 if_tone1 v = {if2_emf}*envelope(time)*sin(2*pi*{if2_hz}*time)
+vif1 if_emf if_tone2 dc 0 ac {1 - port_ac}
+rif if_emf if_src 50
 cif if_src if_in 10n
 
-* LO source, 50 ohm
-vlo lo_emf 0 dc 0 sin(0 {lo_emf} {lo_hz})
+* LO source, 50 ohm, coupled through 10 nF
+blo lo_emf 0 v = {lo_emf}*envelope(time)*sin(2*pi*{lo_hz}*time)
 rlo lo_emf lo_src 50
 clo lo_src lo_in 10n
 

@@ -1,0 +1,167 @@
+Bias tree operating point with its real loads
+
+vcc vcc 0 {vdd}
+iiref vcc iref dc 100u
+riref vcc iref 10meg
+xdut vcc 0 iref vbn vcas vb_if vb_lo vb_ob vb_dac bias
+
+* tail units, 30 of them as in the three blocks
+vtail tail_c 0 0.6
+xqt1 tail_c vbn et1 0 npn13G2
+xrt1 et1 0 0 rppd w=1u l=1.3u
+xqt2 tail_c vbn et2 0 npn13G2
+xrt2 et2 0 0 rppd w=1u l=1.3u
+xqt3 tail_c vbn et3 0 npn13G2
+xrt3 et3 0 0 rppd w=1u l=1.3u
+xqt4 tail_c vbn et4 0 npn13G2
+xrt4 et4 0 0 rppd w=1u l=1.3u
+xqt5 tail_c vbn et5 0 npn13G2
+xrt5 et5 0 0 rppd w=1u l=1.3u
+xqt6 tail_c vbn et6 0 npn13G2
+xrt6 et6 0 0 rppd w=1u l=1.3u
+xqt7 tail_c vbn et7 0 npn13G2
+xrt7 et7 0 0 rppd w=1u l=1.3u
+xqt8 tail_c vbn et8 0 npn13G2
+xrt8 et8 0 0 rppd w=1u l=1.3u
+xqt9 tail_c vbn et9 0 npn13G2
+xrt9 et9 0 0 rppd w=1u l=1.3u
+xqt10 tail_c vbn et10 0 npn13G2
+xrt10 et10 0 0 rppd w=1u l=1.3u
+xqt11 tail_c vbn et11 0 npn13G2
+xrt11 et11 0 0 rppd w=1u l=1.3u
+xqt12 tail_c vbn et12 0 npn13G2
+xrt12 et12 0 0 rppd w=1u l=1.3u
+xqt13 tail_c vbn et13 0 npn13G2
+xrt13 et13 0 0 rppd w=1u l=1.3u
+xqt14 tail_c vbn et14 0 npn13G2
+xrt14 et14 0 0 rppd w=1u l=1.3u
+xqt15 tail_c vbn et15 0 npn13G2
+xrt15 et15 0 0 rppd w=1u l=1.3u
+xqt16 tail_c vbn et16 0 npn13G2
+xrt16 et16 0 0 rppd w=1u l=1.3u
+xqt17 tail_c vbn et17 0 npn13G2
+xrt17 et17 0 0 rppd w=1u l=1.3u
+xqt18 tail_c vbn et18 0 npn13G2
+xrt18 et18 0 0 rppd w=1u l=1.3u
+xqt19 tail_c vbn et19 0 npn13G2
+xrt19 et19 0 0 rppd w=1u l=1.3u
+xqt20 tail_c vbn et20 0 npn13G2
+xrt20 et20 0 0 rppd w=1u l=1.3u
+xqt21 tail_c vbn et21 0 npn13G2
+xrt21 et21 0 0 rppd w=1u l=1.3u
+xqt22 tail_c vbn et22 0 npn13G2
+xrt22 et22 0 0 rppd w=1u l=1.3u
+xqt23 tail_c vbn et23 0 npn13G2
+xrt23 et23 0 0 rppd w=1u l=1.3u
+xqt24 tail_c vbn et24 0 npn13G2
+xrt24 et24 0 0 rppd w=1u l=1.3u
+xqt25 tail_c vbn et25 0 npn13G2
+xrt25 et25 0 0 rppd w=1u l=1.3u
+xqt26 tail_c vbn et26 0 npn13G2
+xrt26 et26 0 0 rppd w=1u l=1.3u
+xqt27 tail_c vbn et27 0 npn13G2
+xrt27 et27 0 0 rppd w=1u l=1.3u
+xqt28 tail_c vbn et28 0 npn13G2
+xrt28 et28 0 0 rppd w=1u l=1.3u
+xqt29 tail_c vbn et29 0 npn13G2
+xrt29 et29 0 0 rppd w=1u l=1.3u
+xqt30 tail_c vbn et30 0 npn13G2
+xrt30 et30 0 0 rppd w=1u l=1.3u
+
+* IF balun base load, 16 units sharing its 1 mA tail
+vifc ifc 0 1.8
+xqif1 ifc vb_if ife 0 npn13G2
+xqif2 ifc vb_if ife 0 npn13G2
+xqif3 ifc vb_if ife 0 npn13G2
+xqif4 ifc vb_if ife 0 npn13G2
+xqif5 ifc vb_if ife 0 npn13G2
+xqif6 ifc vb_if ife 0 npn13G2
+xqif7 ifc vb_if ife 0 npn13G2
+xqif8 ifc vb_if ife 0 npn13G2
+xqif9 ifc vb_if ife 0 npn13G2
+xqif10 ifc vb_if ife 0 npn13G2
+xqif11 ifc vb_if ife 0 npn13G2
+xqif12 ifc vb_if ife 0 npn13G2
+xqif13 ifc vb_if ife 0 npn13G2
+xqif14 ifc vb_if ife 0 npn13G2
+xqif15 ifc vb_if ife 0 npn13G2
+xqif16 ifc vb_if ife 0 npn13G2
+iif ife 0 1m
+
+* LO balun base load, 10 units sharing its 2.5 mA tail
+vloc loc 0 2.2
+xqlo1 loc vb_lo loe 0 npn13G2
+xqlo2 loc vb_lo loe 0 npn13G2
+xqlo3 loc vb_lo loe 0 npn13G2
+xqlo4 loc vb_lo loe 0 npn13G2
+xqlo5 loc vb_lo loe 0 npn13G2
+xqlo6 loc vb_lo loe 0 npn13G2
+xqlo7 loc vb_lo loe 0 npn13G2
+xqlo8 loc vb_lo loe 0 npn13G2
+xqlo9 loc vb_lo loe 0 npn13G2
+xqlo10 loc vb_lo loe 0 npn13G2
+ilo loe 0 2.5m
+
+* output balun Q4, 8 units behind its 2 kohm base resistor
+vq4c q4c 0 1.1
+xrq4b vb_ob q4b 0 rppd w=1u l=7.4u
+xq41 q4c q4b q4e1 0 npn13G2
+xr41 q4e1 0 0 rsil w=1u l=24u
+xq42 q4c q4b q4e2 0 npn13G2
+xr42 q4e2 0 0 rsil w=1u l=24u
+xq43 q4c q4b q4e3 0 npn13G2
+xr43 q4e3 0 0 rsil w=1u l=24u
+xq44 q4c q4b q4e4 0 npn13G2
+xr44 q4e4 0 0 rsil w=1u l=24u
+xq45 q4c q4b q4e5 0 npn13G2
+xr45 q4e5 0 0 rsil w=1u l=24u
+xq46 q4c q4b q4e6 0 npn13G2
+xr46 q4e6 0 0 rsil w=1u l=24u
+xq47 q4c q4b q4e7 0 npn13G2
+xr47 q4e7 0 0 rsil w=1u l=24u
+xq48 q4c q4b q4e8 0 npn13G2
+xr48 q4e8 0 0 rsil w=1u l=24u
+
+.control
+op
+let tail_ua = -i(vtail) / 30 * 1e6
+let vb_if_drop = v(vcc) - v(vb_if)
+let vb_lo_drop = v(vcc) - v(vb_lo)
+let q4_stack_ma = -i(vq4c) * 1e3
+let bias_ma = -i(vcc) * 1e3 - 0.1
+let iref_v = v(iref)
+let vbn_v = v(vbn)
+let vb_ob_v = v(vb_ob)
+let vb_dac_v = v(vb_dac)
+let vce_ref = v(xdut.ref_collector) - v(xdut.ref_emitter)
+let vce_help = v(xdut.helper_collector) - v(xdut.ref_base)
+let vce_anchor = v(xdut.ref_base) - v(xdut.anchor_emitter)
+let vce_vbn = v(xdut.vbn_collector) - v(vbn)
+let vce_vbn_sink = v(vbn) - v(xdut.vbn_sink_emitter)
+let vce_ob = v(xdut.ob_collector) - v(vb_ob)
+let vce_ob_sink = v(vb_ob) - v(xdut.ob_sink_emitter)
+let vce_if = v(xdut.if_cascode) - v(xdut.if_emitter)
+let vce_if_cas = v(vb_if) - v(xdut.if_cascode)
+let vce_lo = v(xdut.lo_cascode) - v(xdut.lo_emitter)
+let vce_lo_cas = v(vb_lo) - v(xdut.lo_cascode)
+let vce_dac = v(xdut.dac_collector) - v(xdut.dac_emitter)
+let vce_dac_sink = v(vb_dac) - v(xdut.dac_sink_emitter)
+let vce_all = vector(13)
+let vce_all[0] = vce_ref
+let vce_all[1] = vce_help
+let vce_all[2] = vce_anchor
+let vce_all[3] = vce_vbn
+let vce_all[4] = vce_vbn_sink
+let vce_all[5] = vce_ob
+let vce_all[6] = vce_ob_sink
+let vce_all[7] = vce_if
+let vce_all[8] = vce_if_cas
+let vce_all[9] = vce_lo
+let vce_all[10] = vce_lo_cas
+let vce_all[11] = vce_dac
+let vce_all[12] = vce_dac_sink
+let vce_max_v = vecmax(vce_all)
+let vce_min_v = vecmin(vce_all)
+print tail_ua vbn_v vb_if_drop vb_lo_drop q4_stack_ma vb_ob_v vb_dac_v iref_v bias_ma vce_max_v vce_min_v
+.endc
+.end

@@ -1,0 +1,140 @@
+Trim DAC transfer over all 127 codes
+
+vcc vcc 0 {vdd}
+iiref vcc iref dc 100u
+riref vcc iref 10meg
+xbias vcc 0 iref vbn vcas vb_if vb_lo vb_ob vb_dac bias
+vtail tail_c 0 0.6
+xqt1 tail_c vbn et1 0 npn13G2
+xrt1 et1 0 0 rppd w=1u l=1.3u
+
+* DAC supply and IF load stand-ins
+vdac vcc_dac 0 {vdd}
+vifp if_p 0 {vdd - 0.7}
+vifn if_n 0 {vdd - 0.7}
+xdut vcc_dac 0 if_p if_n vb_dac trim_sign trim_mag0 trim_mag1 trim_mag2 trim_mag3 trim_mag4 trim_mag5 trim_dac
+
+* bits through 1 kohm
+vsign sign_src 0 0
+vmag0 mag0_src 0 0
+vmag1 mag1_src 0 0
+vmag2 mag2_src 0 0
+vmag3 mag3_src 0 0
+vmag4 mag4_src 0 0
+vmag5 mag5_src 0 0
+rsign sign_src trim_sign 1k
+rmag0 mag0_src trim_mag0 1k
+rmag1 mag1_src trim_mag1 1k
+rmag2 mag2_src trim_mag2 1k
+rmag3 mag3_src trim_mag3 1k
+rmag4 mag4_src trim_mag4 1k
+rmag5 mag5_src trim_mag5 1k
+
+* IF balun load resistor, for the step at this corner
+vrc rc_top 0 1
+xrc rc_top 0 0 rppd w=7u l=37.5u
+
+.options gear reltol=1e-4
+.control
+let current = vector(128)
+let vce_dac = vector(9)
+let dac_nodes = vector(2)
+let supply = vector(128)
+let m = 0
+let s = 0
+let bit = 0
+op
+let vdd_now = v(vcc)
+set vdd_value = "$&vdd_now"
+let rc_ohm = 1 / (-i(vrc))
+set rc_value = "$&rc_ohm"
+repeat 2
+  let m = 0
+  repeat 64
+    let bit = s * $vdd_value
+    alter vsign dc = $&bit
+    let bit = (m - 2 * floor(m / 2)) * $vdd_value
+    alter vmag0 dc = $&bit
+    let bit = (floor(m / 2) - 2 * floor(m / 4)) * $vdd_value
+    alter vmag1 dc = $&bit
+    let bit = (floor(m / 4) - 2 * floor(m / 8)) * $vdd_value
+    alter vmag2 dc = $&bit
+    let bit = (floor(m / 8) - 2 * floor(m / 16)) * $vdd_value
+    alter vmag3 dc = $&bit
+    let bit = (floor(m / 16) - 2 * floor(m / 32)) * $vdd_value
+    alter vmag4 dc = $&bit
+    let bit = (floor(m / 32) - 2 * floor(m / 64)) * $vdd_value
+    alter vmag5 dc = $&bit
+    op
+    let index = s * 64 + m
+    let current[index] = i(vifp) - i(vifn)
+    let supply[index] = -i(vdac)
+    destroy op2
+    let m = m + 1
+  end
+  let s = s + 1
+end
+
+* order the codes from -63 to +63, current into the DAC from if_p less if_n
+let ordered = vector(127)
+let j = 0
+repeat 127
+  if j < 63
+    let ordered[j] = -current[127 - j]
+  else
+    let ordered[j] = -current[j - 63]
+  end
+  let j = j + 1
+end
+
+* figures
+let lsb = (ordered[126] - ordered[0]) / 126
+let step = vector(126)
+let j = 0
+repeat 126
+  let step[j] = (ordered[j + 1] - ordered[j]) / lsb
+  let j = j + 1
+end
+let dac_lsb_na = lsb * 1e9
+let dac_fs_pos_ua = ordered[126] * 1e6
+let dac_fs_neg_ua = ordered[0] * 1e6
+let dac_dnl_max_lsb = vecmax(abs(step - 1))
+let dac_step_min_lsb = vecmin(step)
+let dac_code0_na = max(abs(current[0]), abs(current[64])) * 1e9
+let rc_value = $rc_value
+let dac_step_mv = lsb * rc_value * 1e3
+let dac_supply_ua = vecmax(supply) * 1e6
+print dac_lsb_na dac_fs_pos_ua dac_fs_neg_ua dac_dnl_max_lsb dac_step_min_lsb dac_code0_na dac_step_mv dac_supply_ua rc_value
+
+* headroom of the npn devices at full scale and at code 1
+alter vsign dc = 0
+alter vmag0 dc = $vdd_value
+alter vmag1 dc = $vdd_value
+alter vmag2 dc = $vdd_value
+alter vmag3 dc = $vdd_value
+alter vmag4 dc = $vdd_value
+alter vmag5 dc = $vdd_value
+op
+let vce_dac[0] = v(xdut.sum) - v(xdut.bit0_emitter)
+let vce_dac[1] = v(xdut.sum) - v(xdut.bit1_emitter)
+let vce_dac[2] = v(xdut.sum) - v(xdut.bit2_emitter)
+let vce_dac[3] = v(xdut.sum) - v(xdut.bit3_emitter)
+let vce_dac[4] = v(xdut.sum) - v(xdut.bit4_emitter_a)
+let vce_dac[5] = v(xdut.sum) - v(xdut.bit5_emitter_a)
+let vce_dac[6] = v(vcc_dac) - v(xdut.cascode_gate)
+let vce_dac[7] = v(xdut.cascode_sink) - v(xdut.cascode_emitter)
+let dac_nodes[0] = v(xdut.sum)
+let dac_nodes[1] = v(xdut.line)
+destroy op2
+alter vmag1 dc = 0
+alter vmag2 dc = 0
+alter vmag3 dc = 0
+alter vmag4 dc = 0
+alter vmag5 dc = 0
+op
+let vce_dac[8] = v(xdut.sum) - v(xdut.bit0_emitter)
+let dac_vce_max_v = vecmax(vce_dac)
+let dac_vce_min_v = vecmin(vce_dac)
+print dac_vce_max_v dac_vce_min_v
+.endc
+.end

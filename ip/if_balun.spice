@@ -1,0 +1,66 @@
+* IF input balun
+
+.subckt if_balun vcc gnd if_in if_p if_n vb_if vbn
+
+* input termination, 50 ohm
+xrterm if_in vb_if gnd rppd w=20u l=3.6u
+
+* vb_if decoupling
+* 50 pF keeps vb_if within 11 ohm of ground at 290 MHz, because the
+* termination current returns through this node and moves the second base.
+xcd1 vb_if gnd cap_cmim w=75u l=75u
+xcd2 vb_if gnd cap_cmim w=75u l=75u
+xcd3 vb_if gnd cap_cmim w=75u l=75u
+xcd4 vb_if gnd cap_cmim w=75u l=75u
+xcd5 vb_if gnd cap_cmim w=75u l=75u
+xcd6 vb_if gnd cap_cmim w=75u l=75u
+
+* collector loads
+* R_c and R_e share one width so their ratio tracks over the res corners.
+* Both have four times the area of a 60 um2 R_c, because at that size the
+* degeneration mismatch alone (0.47% at 22 um2) puts 1.2 mV at the input and
+* lifts 3 sigma past the +-6.3 mV trim range. At this area the balun's own
+* 3 sigma at 85 C is about 5.8 mV.
+* R_c 1.4 kohm, 0.70 V at 0.5 mA
+xrca vcc if_n gnd rppd w=7u l=37.5u
+xrcb vcc if_p gnd rppd w=7u l=37.5u
+
+* input side, base on if_in
+* 8 units a side at 62 uA each, for offset
+xqa1 if_n if_in ea gnd npn13G2
+xqa2 if_n if_in ea gnd npn13G2
+xqa3 if_n if_in ea gnd npn13G2
+xqa4 if_n if_in ea gnd npn13G2
+xqa5 if_n if_in ea gnd npn13G2
+xqa6 if_n if_in ea gnd npn13G2
+xqa7 if_n if_in ea gnd npn13G2
+xqa8 if_n if_in ea gnd npn13G2
+
+* reference side, base on vb_if
+xqb1 if_p vb_if eb gnd npn13G2
+xqb2 if_p vb_if eb gnd npn13G2
+xqb3 if_p vb_if eb gnd npn13G2
+xqb4 if_p vb_if eb gnd npn13G2
+xqb5 if_p vb_if eb gnd npn13G2
+xqb6 if_p vb_if eb gnd npn13G2
+xqb7 if_p vb_if eb gnd npn13G2
+xqb8 if_p vb_if eb gnd npn13G2
+
+* emitter degeneration
+* R_e 460 ohm, a gain of 2.5 with r_e and the core's input load.
+* One R_e a side at the width of R_c. A resistor a unit at that width would
+* need eight times the length each, so the side's emitters join first.
+xrea ea tail gnd rppd w=7u l=12.2u
+xreb eb tail gnd rppd w=7u l=12.2u
+
+* tail, 4 units for 1.0 mA
+xqt1 tail vbn et1 gnd npn13G2
+xqt2 tail vbn et2 gnd npn13G2
+xqt3 tail vbn et3 gnd npn13G2
+xqt4 tail vbn et4 gnd npn13G2
+xrt1 et1 gnd gnd rppd w=1u l=1.3u
+xrt2 et2 gnd gnd rppd w=1u l=1.3u
+xrt3 et3 gnd gnd rppd w=1u l=1.3u
+xrt4 et4 gnd gnd rppd w=1u l=1.3u
+
+.ends if_balun

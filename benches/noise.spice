@@ -9,7 +9,7 @@ Fenmix output noise density at 5.80 GHz, a .noise estimate with the LO at rest
 .control
 noise v(rf_out) vif1 lin 1 5.8e9 5.8e9
 setplot noise1
-let density = onoise_spectrum[0]
+let density = onoise_spectrum
 let out_noise_dbm_hz = 10*log10(density*density/50/1e-3)
 print out_noise_dbm_hz
 .endc

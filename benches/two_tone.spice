@@ -6,7 +6,7 @@ Fenmix two-tone intermodulation, two -31 dBm tones at 261 and 319 MHz
 .include fixture.spice
 
 * settle 6.9 ns, then one period of the 29 MHz grid
-.tran 1p 41.3793n 0 2p
+.tran 1p 41.4n 0 2p
 
 .control
 run

@@ -1,0 +1,79 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who had no part in it and were given only the specification and the plan.
+Each finding below came with a failing case worked from the kit's model files. The plan was fixed for each, and no limit of the
+specification was eased. Findings R1 to R8 come from the first review. S1 comes from a second reading of the plan and the
+specification, and was checked against the design as built.
+
+Status says what runs today. "Covered" means the test or run named exists and is run. "Waits" means the part that covers it is not
+built yet, and the item stands in the sign-off pending list (signoff/pending).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - One unit a side in the IF balun at fast hot gives 11 mV of offset at the Gilbert input against a DAC full scale of
+       +-5.7 mV, so most parts saturate the DAC and keep about -12 dBc of LO.
+     - serious
+     - The +-6.3 mV range is referred to the IF input (0.25 mV a step at the Gilbert input). Both pairs use 8 units a side at
+       low current density, R_c and R_e are large rppd, and the DAC step is set across an rppd resistor so it tracks R_c.
+     - ``make offset-mc``, 200 operating-point samples at slow_cold and fast_hot, recorded in doc/offset_mc.rst; the
+       lo_feedthrough row over 10 samples at three corners (trimmed bench).
+   * - R2
+     - The off LO-balun device's VCE reaches 1.60 V at slow cold and 2.625 V (1.70 V with its degeneration drop).
+     - serious
+     - vb_lo sits 0.45 V below vcc and tracks it, so the off device stays near 1.35 V.
+     - vce_max row on the headroom bench, every npn13G2, both supply ends, every corner.
+   * - R3
+     - At slow cold and 2.375 V the IF balun and Gilbert tail nodes sit at 0.44 V and 0.57 V, too low for a cascoded leaf.
+     - serious
+     - Leaves in the signal stacks are single degenerated npn. The tree's distribution keeps its cascodes. vb_if sits 0.55 V
+       below vcc and the Gilbert degeneration drop is 0.05 to 0.10 V.
+     - vce_min project row (0.4 V or more over every conducting npn13G2) on the headroom bench at both supply ends.
+   * - R4
+     - A trim that reads one unit of a two-unit side leaves a one-sigma side imbalance of 0.2 mA, about -3 dBc after trim.
+     - serious
+     - Each side's current is the sum over every IF-pair unit found in the netlist the bench is given, and a missing or
+       unreadable probe ends the search with a non-zero exit.
+     - tests/test_trim.py: an unbalanced copy of the core (tests/cases/) nulled to within one step, and a core with an
+       unreadable probe, which must exit non-zero.
+   * - R5
+     - With R3 = 22 ohm and no follower resistor the output balun rejects common mode by only 0.7 to 3.6 dB, and the
+       common-mode LO line rises to -22 to -29 dBc.
+     - serious
+     - A follower emitter resistor R5 equal to R3, the same rsil unit, interleaved. R4 drops to about 15 to 20 ohm, and R3 is
+       tuned for the deepest null at 5.51 GHz.
+     - output_balun_cmrr project row (20 dB or more at every corner, AC on the block alone), and a planted fault
+       (tests/faults/) that unbalances R5.
+   * - R6
+     - Four units a quad device give -33.9 dBc of untrimmed LO from base-collector capacitance mismatch for the worst of ten
+       samples.
+     - serious
+     - A budget line for it, two units a quad device, an LO swing of 0.2 to 0.3 V, and more IF signal current at the quad.
+     - lo_feedthrough row over 10 samples (covered); a per-sample quad term in the model and its core-alone leakage run
+       (waits for the model benches).
+   * - R7
+     - The model trim bench can't read the model bench's results, and the sign-off CPU time was underestimated.
+     - serious
+     - model_trim measures its own block parameters at its corner and sample with operating-point and AC runs.
+     - Waits for the model benches (lo_feedthrough_model row). The sign-off time of each bench is recorded in the README.
+   * - R8
+     - An IF source that starts at zero phase through 100 pF leaves a decaying DC term that reads as -30.5 dBc of LO
+       feedthrough, which no trim removes.
+     - moderate
+     - Sources couple through 10 nF, so the start-up term stays under 20 uV at if_in.
+     - lo_ft_coupling project row: the conversion bench without mismatch at code 0 must read -40 dBc or lower.
+   * - S1
+     - With R_c at 60 um2 and R_e at the same width (22 um2), the degeneration resistors alone put 1.2 mV at the IF input. The
+       total sigma reaches about 2.3 mV at 85 C, so 3 sigma (6.8 mV) exceeds the +-6.3 mV trim range.
+     - serious
+     - R_c and R_e of the IF balun are drawn at four times that area at one common width, which brings their terms to about
+       0.4 and 0.6 mV and 3 sigma at 85 C to about 5.7 mV. The offset budget in fenmix/budget.py counts them so.
+     - ``make offset-mc`` (doc/offset_mc.rst), and the offset table that ``make budget`` prints.

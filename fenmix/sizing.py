@@ -1,0 +1,136 @@
+"""Fenmix first-cut sizing from the unit tables"""
+
+import math
+import re
+import sys
+
+from fenmix import devices, kit
+
+# budgets and operating point
+TAIL_UNIT_A = 250e-6
+TAIL_UNIT_DROP_V = 0.10
+IREF_A = 100e-6
+IF_TAIL_UNITS, LO_TAIL_UNITS, CORE_TAIL_UNITS = 4, 10, 16
+IF_PAIR_UNITS, LO_PAIR_UNITS, CORE_PAIR_UNITS, QUAD_UNITS = 8, 5, 8, 2
+D_IF_V = 0.70
+IF_GAIN = 2.5
+RC_AREA_UM2 = 4 * 60.0
+IF_RESISTOR_WIDTH = 7e-6
+D_L_V = 0.32
+CORE_DEGENERATION_RATIO = 1.5
+LO_SWING_V = 0.25
+LO_DEGENERATION_V = 0.04
+STACK_A = 4.5e-3
+STACK_UNITS = 8
+R3_DROP_V = 0.10
+SOURCE_OHM = 50.0
+STEP_AT_CORE_V = 0.25e-3
+STEP_MARGIN = 1.12
+DAC_REFERENCE_A = 85e-6
+MATCH_HZ = 5.8e9
+MATCH_Q = 10.0
+MATCH_L_H = 0.4e-9
+
+
+def sizes(tables):
+    """Every computed size, keyed by block and device, as (value, unit, reason)."""
+    tt, hot = tables["tt"], tables["fast_hot"]
+    found = {}
+
+    # tail unit
+    tail_ohm = TAIL_UNIT_DROP_V / TAIL_UNIT_A
+    found["tail unit R"] = (tail_ohm, "ohm", f"{TAIL_UNIT_DROP_V} V at {TAIL_UNIT_A * 1e6:.0f} uA")
+
+    # IF balun
+    if_side = IF_TAIL_UNITS * TAIL_UNIT_A / 2
+    r_c = D_IF_V / if_side
+    r_e_if = tt.r_e(if_side, IF_PAIR_UNITS)
+    found["if_balun R_c"] = (r_c, "ohm", f"D_IF {D_IF_V} V at {if_side * 1e3:.2f} mA")
+    found["if_balun R_c length"] = (devices.length_for("rppd", r_c, IF_RESISTOR_WIDTH) * 1e6, "um", f"rppd w={IF_RESISTOR_WIDTH * 1e6:.0f}u")
+    found["if_balun R_c area"] = (IF_RESISTOR_WIDTH * devices.length_for("rppd", r_c, IF_RESISTOR_WIDTH) * 1e12, "um2",
+                                  f"at least {RC_AREA_UM2:.0f} um2 for offset")
+    found["if_balun r_e"] = (r_e_if, "ohm", f"{IF_PAIR_UNITS} units at {if_side / IF_PAIR_UNITS * 1e6:.1f} uA")
+    r_e_resistor = r_c / IF_GAIN - r_e_if
+    found["if_balun R_e"] = (r_e_resistor, "ohm", f"R_c / (R_e + r_e) = {IF_GAIN}, before the core's loading")
+    found["if_balun R_e length"] = (devices.length_for("rppd", r_e_resistor, IF_RESISTOR_WIDTH) * 1e6, "um", "same width as R_c")
+
+    # LO balun
+    lo_tail = LO_TAIL_UNITS * TAIL_UNIT_A
+    found["lo_balun R_L"] = (LO_SWING_V / lo_tail, "ohm", f"{LO_SWING_V} V differential peak in limiting")
+    found["lo_balun R_e"] = (LO_DEGENERATION_V / lo_tail, "ohm", "half drive still limits")
+    found["lo_balun fT"] = (tt.ft(lo_tail / 2 / LO_PAIR_UNITS) / 1e9, "GHz", f"{LO_PAIR_UNITS} units a side")
+
+    # Gilbert core
+    core_side = CORE_TAIL_UNITS * TAIL_UNIT_A / 2
+    r_e_core_hot = hot.r_e(core_side, CORE_PAIR_UNITS)
+    r_e_core = tt.r_e(core_side, CORE_PAIR_UNITS)
+    core_degeneration = CORE_DEGENERATION_RATIO * r_e_core_hot
+    r_l = D_L_V / core_side
+    found["gilbert_core R_L"] = (r_l, "ohm", f"D_L {D_L_V} V at {core_side * 1e3:.1f} mA")
+    found["gilbert_core R_e"] = (core_degeneration, "ohm", f"{CORE_DEGENERATION_RATIO} r_e at 85 C")
+    found["gilbert_core R_e unit"] = (core_degeneration * CORE_PAIR_UNITS, "ohm", "one unit a device")
+    found["gilbert_core gain"] = (20 * math.log10(2 / math.pi * r_l / (core_degeneration + r_e_core)), "dB", "(2/pi) R_L / (R_e + r_e)")
+    found["gilbert_core quad fT"] = (tt.ft(core_side / 2 / QUAD_UNITS) / 1e9, "GHz", f"{QUAD_UNITS} units a device, the fewest")
+
+    # output balun
+    r3 = R3_DROP_V / STACK_A
+    r_e_stack = tt.r_e(STACK_A, STACK_UNITS)
+    beta = tt.beta(STACK_A / STACK_UNITS)
+    found["output_balun R3 = R5"] = (r3, "ohm", f"R3 x I = {R3_DROP_V} V")
+    found["output_balun R3 unit"] = (r3 * STACK_UNITS, "ohm", f"one rsil a unit, {STACK_UNITS} units")
+    found["output_balun R3 unit length"] = (devices.length_for("rsil", r3 * STACK_UNITS, 1e-6) * 1e6, "um", "rsil w=1u")
+    found["output_balun R4"] = (SOURCE_OHM - r3 - r_e_stack - r_l / beta, "ohm", "50 ohm - (R5 + r_e5 + R_L/beta)")
+
+    # trim DAC
+    lsb = STEP_MARGIN * STEP_AT_CORE_V / r_c
+    found["trim_dac LSB"] = (lsb * 1e9, "nA", f"{STEP_AT_CORE_V * 1e3} mV at the core x {STEP_MARGIN} for the cold range")
+    for bit in range(4):
+        current = lsb * 2 ** bit
+        drop = devices.thermal_voltage(tt.temp_c) * math.log(DAC_REFERENCE_A / current)
+        found[f"trim_dac bit {bit} R length"] = (devices.length_for("rppd", drop / current, 1e-6) * 1e6, "um", f"VT ln(I0/I) = {drop * 1e3:.0f} mV")
+
+    # bias and match
+    found["bias reference R"] = (TAIL_UNIT_DROP_V / IREF_A, "ohm", "the tail unit's drop at iref")
+    found["rf_match loss R"] = (2 * math.pi * MATCH_HZ * MATCH_L_H / MATCH_Q, "ohm", f"Q = {MATCH_Q:.0f} for {MATCH_L_H * 1e9} nH")
+    return found
+
+
+def netlist_value(cell, device, parameter):
+    """One parameter of one device in a block's netlist, in metres or farads as written."""
+    text = (kit.ROOT / "ip" / f"{cell}.spice").read_text()
+    match = re.search(rf"(?im)^{re.escape(device)}\s.*\b{parameter}=([\d.]+)([unpf]?)", text)
+    if not match:
+        return None
+    return float(match[1]) * {"": 1, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}[match[2].lower()]
+
+
+CHECKS = [
+    ("if_balun R_c length", "if_balun", "xrca", "l", 1e6),
+    ("if_balun R_e length", "if_balun", "xrea", "l", 1e6),
+    ("output_balun R3 unit length", "output_balun", "xr3_1", "l", 1e6),
+    ("trim_dac bit 0 R length", "trim_dac", "xrbit0", "l", 1e6),
+    ("trim_dac bit 3 R length", "trim_dac", "xrbit3", "l", 1e6),
+]
+
+
+def main():
+    print("sizing: reading the npn13G2 unit tables", flush=True)
+    tables = devices.tables()
+    found = sizes(tables)
+    width = max(map(len, found))
+    for name, (value, unit, reason) in found.items():
+        print(f"{name:<{width}}  {value:10.4g} {unit:<4}  {reason}")
+    print()
+    print("sizing: computed against the netlists")
+    for name, cell, device, parameter, scale in CHECKS:
+        drawn = netlist_value(cell, device, parameter)
+        if drawn is None:
+            print(f"error: {cell} has no {device} with {parameter}=", file=sys.stderr)
+            return 1
+        computed = found[name][0]
+        print(f"{name:<{width}}  computed {computed:8.4g}  drawn {drawn * scale:8.4g}  ({(drawn * scale / computed - 1) * 100:+.0f}%)")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

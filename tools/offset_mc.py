@@ -2,7 +2,7 @@
 
 import argparse
 import concurrent.futures
-import math
+import re
 import statistics
 import sys
 import time
@@ -30,24 +30,28 @@ def sample_deck(header_path, netlist_path, sides):
              f".include {trim.FIXTURE}", "iprobe 0 if_in dc 0", ".control", "set noaskquit"]
     for step, amps in enumerate((0.0, PROBE_A)):
         lines += [f"alter iprobe dc = {amps}", "op", f"let side_p = {' + '.join(sides['p'])}",
-                  f"let side_n = {' + '.join(sides['n'])}", f"echo trim_point 0 {step} $&side_p $&side_n", "destroy all"]
+                  f"let side_n = {' + '.join(sides['n'])}", "let across = v(if_in) - v(xdut.vb_if)",
+                  f"echo trim_point 0 {step} $&side_p $&side_n", f"echo across {step} $&across", "destroy all"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
 def offset_mv(folder, corner, seed, netlist_path, sides, environment):
-    """IF-referred offset of one mismatch sample: imbalance at code 0 over the imbalance per volt at if_in."""
+    """IF-referred offset of one mismatch sample: the voltage across the termination that nulls the imbalance at code 0."""
     header = folder / f"header_{corner['name']}_{seed}.spice"
     header.write_text(kit.header(corner, seed))
     deck = folder / f"offset_{corner['name']}_{seed}.spice"
     deck.write_text(sample_deck(header, netlist_path, sides))
-    points = trim.parse_points(kit.run(deck, environment), [(0, 0), (0, 1)])
+    output = kit.run(deck, environment)
+    points = trim.parse_points(output, [(0, 0), (0, 1)])
+    across = {int(step): float(value) for step, value in re.findall(r"(?m)^across (\d) (\S+)\s*$", output)}
+    if sorted(across) != [0, 1]:
+        raise trim.TrimError(f"seed {seed}: the voltage across the termination was not printed")
     rest, probed = (points[(0, 0)][0] - points[(0, 0)][1]), (points[(0, 1)][0] - points[(0, 1)][1])
-    volts_at_input = PROBE_A * 50.0
-    slope = (probed - rest) / volts_at_input
+    slope = (probed - rest) / (across[1] - across[0])
     if slope == 0:
         raise trim.TrimError(f"seed {seed}: the IF pair does not respond to if_in")
-    return -rest / slope * 1e3
+    return (across[0] - rest / slope) * 1e3
 
 
 def main(argv=None):
@@ -97,8 +101,9 @@ def write_record(path, table, arguments, minutes):
     command = f"make offset-mc (python3 tools/offset_mc.py --samples {arguments.samples} --corners {' '.join(arguments.corners)})"
     lines = ["Offset Monte Carlo", "==================", "",
              "This file is written by tools/offset_mc.py. The run below drew the kit's mismatch models at operating points,",
-             "with the trim code at 0 and the LO at rest, and referred the Gilbert IF-pair imbalance to the IF input through the",
-             f"response to a {PROBE_A * 50e3:.1f} mV DC step at if_in. Seeds are 1 to {arguments.samples} at each corner.", "",
+             "with the trim code at 0 and the LO at rest, and referred the Gilbert IF-pair imbalance to the IF input through its",
+             f"response to {PROBE_A * 1e6:.0f} uA of DC into if_in, about 0.5 mV across the termination. The sign is that of the",
+             f"voltage across the termination that nulls the imbalance. Seeds are 1 to {arguments.samples} at each corner.", "",
              f"Command: ``{command}``, {minutes:.1f} minutes on {arguments.jobs} workers.", "",
              ".. list-table:: IF-referred offset against the +-6.3 mV trim range", "   :header-rows: 1", "",
              "   * - Corner", "     - Samples", "     - Mean (mV)", "     - Sigma (mV)", "     - 3 sigma (mV)",

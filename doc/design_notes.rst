@@ -1,0 +1,63 @@
+Design notes
+============
+
+Each entry is a failure met while building the first cut, with its cause and the fix that went in. Figures name the bench
+that showed them. All runs are schematic simulations.
+
+LO feedthrough at code 0 read -33 dBc
+-------------------------------------
+
+The conversion bench without mismatch read -32.8 dBc of LO at typical, against -59 dBc from the LO alone. The DC
+difference at the Gilbert input grew in proportion to the IF amplitude (-0.30 mV at -31 dBm, -0.52 mV at -25 dBm), which
+points to a start-up transient, not to distortion. The IF balun returns its 50 ohm termination current through vb_if, which
+is decoupled by 50 pF and fed from about 10 kohm. A tone that starts at full amplitude leaves that capacitor off its
+steady-state charge, and the step decays with a time constant near 0.5 us, far longer than any record. Part of the step
+appears across the termination, so it reads as an input offset.
+
+The fixture now raises every tone as a raised cosine over the 6.9 ns of settling, and the same bench reads -59.0 dBc. The
+effect is real on silicon as well: for about a microsecond after an IF burst starts, the LO feedthrough is higher. A
+lower-impedance vb_if (a follower instead of the resistive sink) would shorten it and is listed for later work.
+
+LO balun tail units above 1.5 V of VCE
+--------------------------------------
+
+With the full 0 dBm swing on the LO pair's base, the tail node rose at the LO crest and the tail units reached 1.51 V of
+VCE at fast_hot and 2.625 V. The 50 ohm termination is now two 25 ohm rppd in series with the pair's base on the tap, so the
+pair sees half the swing and still limits with 16 ohm of degeneration. The tail units now peak at 1.41 V, and the phase
+imbalance between lo_p and lo_n fell from about 5.5 to 2.4 degrees.
+
+Quad VCE below 0.4 V at D_L = 0.40 V
+------------------------------------
+
+At the planned core load drop of 0.40 V, the conducting quad device reached 0.374 V of VCE at typical. Its emitter rises with
+the LO peak (0.125 V a side), a term that the plan's VBE + 0.1 - D_L leaves out. R_L is now 160 ohm (D_L = 0.32 V), which
+keeps the quad at 0.45 V or more at every corner and costs about 2 dB of core gain against 200 ohm.
+
+Output balun rejection of 19.5 dB at R5 = R3
+--------------------------------------------
+
+With R5 equal to R3 the output balun alone rejected common mode by 19.5 dB at 5.51 GHz, short of 20 dB. The Q4 base
+network (1.9 pF coupling, 2 kohm bias) and the follower's R_L/beta(f) term make the two paths unequal. R5 was swept and set
+to rsil l=27.5u against 24u for R3, which gives 38 dB at typical and 34 dB or more at every corner.
+
+Trim range short at slow_cold
+-----------------------------
+
+The DAC sets each bit current with VT ln(I0/I) across an rppd resistor. The step therefore holds over the res corners, but
+it is PTAT, and the full scale at slow_cold came to +-5.7 mV at the IF input against the +-6.3 mV range. Every bit current
+was raised by 12% so the range reaches 6.3 mV at -20 C. The step at 27 C is about 0.11 mV at the IF input and 0.13 mV at
+85 C, and half a step still leaves -43 dBc or less. A PTAT step follows the VBE part of the offset over temperature, which
+helps a part that is trimmed once at test temperature.
+
+iref pin near 1.7 V
+-------------------
+
+The bias tree's beta helper puts the reference collector two VBE above ground, so the iref pin sits at 1.53 to 1.79 V over
+the corners instead of about 0.9 V. A current source that feeds iref from vcc keeps 0.58 V at slow_cold and 2.375 V. The
+ports table gives the pin voltage.
+
+Two-tone record short by a rounding
+-----------------------------------
+
+The two-tone bench first stopped at 41.3793 ns, which is 0.05 ps short of the end of its coherent record, and the spectrum
+extraction refused it. The transient now runs to 41.4 ns.

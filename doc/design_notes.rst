@@ -61,3 +61,23 @@ Two-tone record short by a rounding
 
 The two-tone bench first stopped at 41.3793 ns, which is 0.05 ps short of the end of its coherent record, and the spectrum
 extraction refused it. The transient now runs to 41.4 ns.
+
+LO feedthrough after trim above -35 dBc
+---------------------------------------
+
+The first full sign-off run (``signoff run signoff/fenmix.toml``, trimmed bench, 10 samples at each of three corners) left
+three samples above -35 dBc after trim, the worst at -31.1 dBc (slow_cold sample 3). In every sample the search had nulled
+the Gilbert IF-pair imbalance to within half a step, so the DC term was not the cause.
+
+Sample 3 was rerun with the mismatch of one group of devices taken out at a time. The kit's npn13G2 was copied under another
+name with its area draw still evaluated but not applied, so every other device kept its own draw. With the quad fixed the
+sample read -36.0 dBc, with the IF pair fixed -36.9 dBc, and with the whole core fixed -50.4 dBc. A bench without mismatch
+then gave the sensitivities: 2 fF added at one quad emitter node reads -43.6 dBc, and 1 fF from lo_p to mix_p reads
+-40.0 dBc. The quad emitter nodes carry about 40 mV of ripple at twice the LO frequency, so a capacitance difference between
+them (quad Cbe and diffusion charge, IF-pair Cbc and Ccs) injects a current that the quad switches back to the LO frequency,
+in quadrature with the DC term. The trim can't reach it, and the plan's budget counted only the quad's Cbc.
+
+Every untrimmed term falls in dBc as the IF signal current at the core rises. Attempt 1 raised the IF balun gain from 2.5 to
+3.5 (R_e from 462 to 310 ohm) and scaled the DAC bits by 1.4 so the step stays about 0.1 mV at the IF input. The next full
+run read -33.4 dBc worst, with 1 of 30 samples above -35 dBc. Conversion gain rose to 8.8 to 11.3 dB, OIP3 stayed at
+2.5 dBm or more, and the highest VCE rose to 1.467 V (Q4 at fast_hot and 2.625 V), which now limits further gain.

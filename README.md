@@ -1,0 +1,70 @@
+# Fenmix
+
+Fenmix is a trimmed 5.8 GHz up-conversion mixer IP for the ISM transmit path of a wearable patient monitor, built on IHP SG13G2 with the kit's npn13G2, rsil, rppd and cap_cmim. A 290 MHz IF from 50 ohm is converted with a 5.510 GHz LO at 0 dBm, and the upper sideband at 5.800 GHz is the wanted output. The IF and LO inputs are active baluns, the mixing core is a degenerated double-balanced Gilbert cell, and the output stage is a push-pull common-emitter/common-collector active balun whose follower and common-emitter paths carry equal emitter resistors, so common-mode LO cancels at the RF port. A 7-bit sign-magnitude current DAC at the IF balun loads nulls the DC offset that would otherwise leak LO to the output.
+
+```
+ if_in --> [if_balun] --if_p/if_n--> [gilbert_core] --mix_p/mix_n--> [output_balun] --ob_out--> [rf_match] --> rf_out
+               ^  ^                        ^
+ trim_* --> [trim_dac]          lo_p/lo_n  |
+ lo_in  --> [lo_balun] --------------------+
+ iref   --> [bias] --> vbn, vcas, vb_if, vb_lo, vb_ob, vb_dac (to every block)
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Running it
+
+The main job is the sign-off of the whole mixer:
+
+```
+signoff run signoff/fenmix.toml
+```
+
+Its last line is the verdict. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which holds every row, part and fault of the specification that is not met or not built yet, each with its reason.
+
+The test command builds everything from source (device tables, sizing, error budget), runs the tests, and runs the sign-off on every configuration in `signoff/`:
+
+```
+make check
+```
+
+`.ci/run` installs what the project needs and calls `make check`. While you design, run one bench at one corner, for example `signoff sim signoff/fenmix.toml conversion --corner tt`. The block benches under `benches/blocks/` run the same way from `benches/blocks/blocks.toml`, which CI does not run. `make offset-mc` runs the 200-sample offset Monte Carlo at slow_cold and fast_hot and rewrites `doc/offset_mc.rst`.
+
+## Ports
+
+| Pin | Direction | Description |
+|---|---|---|
+| vcc, gnd | supply | 2.375 to 2.625 V. gnd is the only ground and the substrate |
+| if_in | input | 290 MHz, -25 dBm nominal, 50 ohm on chip to vb_if. Drive it AC-coupled |
+| lo_in | input | 5.510 GHz, 0 dBm, 50 ohm on chip (two 25 ohm halves) to vb_lo. Drive it AC-coupled |
+| rf_out | output | 5.800 GHz into 50 ohm, AC-coupled by rf_match |
+| iref | input | 100 uA into the pin. The pin sits at 1.5 to 1.8 V over the corners, so a source from vcc needs about 0.6 V of compliance |
+| trim_sign, trim_mag0 to trim_mag5 | input | Static CMOS levels, 0 or vcc. Code = (-1)^sign x magnitude. trim_sign low pulls the DAC current from if_p, high from if_n. About 0.1 mV a step referred to if_in at 27 C, +-6.3 mV or more at every corner |
+
+Every npn13G2 stays between 0.4 V and 1.5 V of VCE at both supply ends and every corner under full drive. The headroom bench reports both extremes over all 132 units.
+
+## Files
+
+| Path | Contents |
+|---|---|
+| ip/ | One subcircuit a block: bias, if_balun, lo_balun, trim_dac, gilbert_core, output_balun, rf_match, and the top level fenmix with its estimated wire loads |
+| benches/ | Whole-mixer benches (conversion, two_tone, s22, noise) and the shared fixture; block benches under benches/blocks/ |
+| fenmix/ | Spectrum extraction, the production trim search, the headroom and trimmed benches, sizing and the error budget |
+| tools/ | The device-table generator (data/npn13g2_tables.csv) and the offset Monte Carlo |
+| signoff/ | The sign-off configuration, the locked limits copied from the lock, and the pending list |
+| tests/ | Tests of the spectrum extraction and the trim search; test inputs in tests/cases/, planted faults in tests/faults/ |
+| doc/ | The design review table, design notes and the offset Monte Carlo record |
+
+## Tools
+
+| Tool | Use |
+|---|---|
+| signoff | The project's sign-off command. It runs every bench at every corner and holds each figure to the specification |
+| ngspice 45 | Every simulation, through signoff or through the project's Python scripts |
+| IHP SG13G2 kit | Under `$PDK_ROOT/ihp-sg13g2`, with its ngspice models and OSDI files |
+| Python 3.11 | numpy, pytest and matplotlib, installed from `requirements.txt` |
+| make | The build and test targets |
+
+SIGNOFF_TIMES

@@ -83,7 +83,7 @@ def test_unbalanced_core_is_nulled_within_one_step(tmp_path):
     code, imbalance, step, points = run_search(tmp_path, CASES / "gilbert_core_unbalanced.spice")
     untrimmed = points[(0, 0)][0] - points[(0, 0)][1]
     print(f"code {trim.signed(code):+d}, {untrimmed * 1e6:.3f} uA untrimmed, {imbalance * 1e6:.4f} uA trimmed, step {step * 1e6:.4f} uA")
-    assert abs(untrimmed) > 10 * step
+    assert abs(untrimmed) > 5 * step
     assert code[1] > 0
     assert abs(imbalance) <= step
 

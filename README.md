@@ -12,7 +12,32 @@ Fenmix is a trimmed 5.8 GHz up-conversion mixer IP for the ISM transmit path of 
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from one sign-off run, `signoff run signoff/fenmix.toml` on commit 53cb9dd, and is a schematic
+simulation with estimated wire loads. No block is drawn yet, so no figure is extracted. Worst means the worst over the
+corners tt, slow_cold and fast_hot (and both supply ends where the row says so).
+
+| Figure | Limit | Worst | Range | Status |
+|---|---|---|---|---|
+| Wanted sideband at 5.800 GHz from -25 dBm IF, tt | -25 dBm or more | -14.7 dBm | | met |
+| Conversion gain into 50 ohm | 0 dB or more | 8.8 dB (fast_hot) | 8.8 to 11.3 dB | met on the schematic |
+| Conversion-gain spread over the corners | 3 dB or less | 2.49 dB | | met on the schematic |
+| LO feedthrough after trim, 10 samples a corner | -35 dBc or less | -33.4 dBc (slow_cold sample 3) | -59.6 to -33.4 dBc | missed, 1 of 30 samples, pending |
+| LO feedthrough before trim, same samples | reported | -10.9 dBc | -27.9 to -10.9 dBc | reported |
+| OIP3, two -31 dBm tones | -10 dBm or more | 2.5 dBm (fast_hot) | 2.5 to 4.4 dBm | met |
+| S22, 5.7 to 5.9 GHz | -8 dB or less | -25.9 dB (fast_hot) | | met on the schematic |
+| RF port reflection, 0.1 to 30 GHz | below 0 dB | -0.41 dB (at 0.1 GHz) | | met |
+| Supply current, tt | 16 mA or less | 12.5 mA | | met |
+| Highest VCE, full drive, both supply ends | 1.5 V or less | 1.467 V (Q4, fast_hot, 2.625 V) | | met |
+| Lowest VCE of a conducting npn13G2 | 0.4 V or more | 0.460 V (quad, fast_hot) | | met (design review row) |
+| Output balun common-mode rejection at 5.51 GHz | 20 dB or more | 34.1 dB (slow_cold) | 34.1 to 38.7 dB | met (design review row) |
+| LO feedthrough at code 0 without mismatch | -40 dBc or less | -57.0 dBc | | met (design review row) |
+| Bias tail-unit current after start-up | 237.5 to 262.5 uA | 247.9 uA | | met (start-up row) |
+| Output noise density at 5.80 GHz, .noise estimate | -155 dBm/Hz or less (stretch) | -153.7 dBm/Hz (slow_cold) | -155.1 to -153.7 | missed, stretch |
+| Model agreement, model LO feedthrough | | | | not built yet, pending |
+
+The offset Monte Carlo (`make offset-mc`, 200 samples a corner, recorded in doc/offset_mc.rst) gives 1.54 mV of sigma at
+slow_cold and 1.92 mV at fast_hot at the IF input, so 3 sigma is 5.8 mV or less against the +-6.3 mV trim range, and no sample
+of the 400 falls outside it.
 
 ## Running it
 
@@ -67,4 +92,17 @@ Every npn13G2 stays between 0.4 V and 1.5 V of VCE at both supply ends and every
 | Python 3.11 | numpy, pytest and matplotlib, installed from `requirements.txt` |
 | make | The build and test targets |
 
-SIGNOFF_TIMES
+## Sign-off time
+
+The same run took 8.5 minutes on 8 cores. The time of each bench, summed over its runs, was:
+
+| Bench | Runs | CPU minutes |
+|---|---|---|
+| trimmed | 30 | 51.2 |
+| two_tone | 3 | 2.5 |
+| conversion | 3 | 1.2 |
+| headroom | 6 | 0.5 |
+| s22, noise, output_balun_cmrr, bias_startup | 15 | 0.2 |
+| Total | 57 | 55.6 |
+
+On a 2-core machine the whole check takes about half an hour, within CI's two hours.

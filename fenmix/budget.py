@@ -14,6 +14,9 @@ STEP_AT_INPUT_V = 0.1e-3
 QUAD_CBC_F = 1.86e-15      # base-collector capacitance of one unit at the quad's bias
 LO_SIDE_V = 0.125          # LO swing at each quad base
 LO_HZ = 5.51e9
+QUAD_NODE_UNIT_F = 10e-15  # quad Cje and diffusion charge of one unit at 1 mA, at its emitter node
+PAIR_NODE_UNIT_F = 2.5e-15 # IF-pair Cbc and Ccs of one unit, at the same node
+NODE_RIPPLE_V = 0.04       # ripple at twice the LO frequency on each quad emitter node
 OUTPUT_CMRR_DB = 20.0
 CM_LO_AT_CORE_DBC = -25.0  # common-mode LO at the core outputs against the wanted sideband
 LOAD_POLE_DB = -1.2
@@ -100,10 +103,16 @@ def feedthrough(tables):
     wanted_current = 4 / math.pi * side_current
     quad_sigma = QUAD_CBC_F * AREA_SIGMA * math.sqrt(4 * sizing.QUAD_UNITS)
     leak = 2 * math.pi * LO_HZ * quad_sigma * LO_SIDE_V
+
+    # emitter-node mismatch, switched back to the LO frequency by the quad
+    node_variance = 2 * sizing.QUAD_UNITS * QUAD_NODE_UNIT_F ** 2 + sizing.CORE_PAIR_UNITS * PAIR_NODE_UNIT_F ** 2
+    node_sigma = AREA_SIGMA * math.sqrt(2 * node_variance)
+    node_leak = 2 / math.pi * 2 * math.pi * 2 * LO_HZ * node_sigma * NODE_RIPPLE_V
     return [("Trim residual, half a step, worst", db(2 * STEP_AT_INPUT_V / 2 / input_amplitude)),
             ("Trim residual, a quarter step, typical", db(2 * STEP_AT_INPUT_V / 4 / input_amplitude)),
             (f"Common-mode LO through the output balun, {OUTPUT_CMRR_DB:.0f} dB rejection", CM_LO_AT_CORE_DBC - OUTPUT_CMRR_DB),
-            ("Quad capacitance mismatch, 3 sigma", db(3 * leak / wanted_current))]
+            ("Quad Cbc mismatch, 3 sigma", db(3 * leak / wanted_current)),
+            ("Quad emitter-node capacitance mismatch, 3 sigma", db(3 * node_leak / wanted_current))]
 
 
 def linearity(tables):

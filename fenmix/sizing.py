@@ -13,7 +13,7 @@ IREF_A = 100e-6
 IF_TAIL_UNITS, LO_TAIL_UNITS, CORE_TAIL_UNITS = 4, 10, 16
 IF_PAIR_UNITS, LO_PAIR_UNITS, CORE_PAIR_UNITS, QUAD_UNITS = 8, 5, 8, 2
 D_IF_V = 0.70
-IF_GAIN = 2.5
+IF_GAIN = 4.5
 RC_AREA_UM2 = 4 * 60.0
 IF_RESISTOR_WIDTH = 7e-6
 D_L_V = 0.32
@@ -22,10 +22,10 @@ LO_SWING_V = 0.25
 LO_DEGENERATION_V = 0.04
 STACK_A = 4.5e-3
 STACK_UNITS = 8
-R3_DROP_V = 0.10
+R3_DROP_V = 0.135
 SOURCE_OHM = 50.0
-STEP_AT_CORE_V = 0.25e-3
-STEP_MARGIN = 1.12
+STEP_AT_INPUT_V = 0.1e-3
+STEP_MARGIN = 1.2
 DAC_REFERENCE_A = 85e-6
 MATCH_HZ = 5.8e9
 MATCH_Q = 10.0
@@ -82,8 +82,8 @@ def sizes(tables):
     found["output_balun R4"] = (SOURCE_OHM - r3 - r_e_stack - r_l / beta, "ohm", "50 ohm - (R5 + r_e5 + R_L/beta)")
 
     # trim DAC
-    lsb = STEP_MARGIN * STEP_AT_CORE_V / r_c
-    found["trim_dac LSB"] = (lsb * 1e9, "nA", f"{STEP_AT_CORE_V * 1e3} mV at the core x {STEP_MARGIN} for the cold range")
+    lsb = STEP_MARGIN * STEP_AT_INPUT_V * IF_GAIN / r_c
+    found["trim_dac LSB"] = (lsb * 1e9, "nA", f"{STEP_AT_INPUT_V * 1e3} mV at the IF input x {STEP_MARGIN} for the cold range")
     for bit in range(4):
         current = lsb * 2 ** bit
         drop = devices.thermal_voltage(tt.temp_c) * math.log(DAC_REFERENCE_A / current)

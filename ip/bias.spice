@@ -45,11 +45,22 @@ xrvbn_sink vbn_sink_emitter gnd gnd rppd w=1u l=29u    $ 19 uA, plus 9 uA of tai
 xcvbn vbn gnd cap_cmim w=40u l=40u
 
 * vb_ob follower
-* Three units at about 6.6 uA each put vb_ob at VBE of a Q4 unit at
-* 562 uA plus its rsil drop and the drop of its 2 kohm base resistor.
+* Twelve units at about 1.7 uA each put vb_ob at VBE of a Q4 unit at
+* 562 uA plus its rsil drop (0.135 V) and the drop of its 2 kohm base
+* resistor. VT ln 4 against three units covers the larger rsil drop, and
+* both rise with temperature at nearly the same rate.
 xqob1 ob_collector iref vb_ob gnd npn13G2
 xqob2 ob_collector iref vb_ob gnd npn13G2
 xqob3 ob_collector iref vb_ob gnd npn13G2
+xqob4 ob_collector iref vb_ob gnd npn13G2
+xqob5 ob_collector iref vb_ob gnd npn13G2
+xqob6 ob_collector iref vb_ob gnd npn13G2
+xqob7 ob_collector iref vb_ob gnd npn13G2
+xqob8 ob_collector iref vb_ob gnd npn13G2
+xqob9 ob_collector iref vb_ob gnd npn13G2
+xqob10 ob_collector iref vb_ob gnd npn13G2
+xqob11 ob_collector iref vb_ob gnd npn13G2
+xqob12 ob_collector iref vb_ob gnd npn13G2
 xrob_col vcc ob_collector gnd rppd w=1u l=96u    $ 0.5 V drop for VCE under 1.5 V
 xqob_sink vb_ob ref_base ob_sink_emitter gnd npn13G2
 xrob_sink ob_sink_emitter gnd gnd rppd w=1u l=45.9u    $ 13 uA, plus 7 uA of Q4 base current

@@ -47,13 +47,13 @@ xqb7 if_p vb_if eb gnd npn13G2
 xqb8 if_p vb_if eb gnd npn13G2
 
 * emitter degeneration
-* R_e 310 ohm, a gain of 3.5 with r_e and the core's input load. The gain is
+* R_e 226 ohm, a gain of 4.5 with r_e and the core's input load. The gain is
 * above the plan's 2.5 because the LO that the trim can't reach (capacitance
 * mismatch at the quad) falls in dBc as the IF signal at the core rises.
 * One R_e a side at the width of R_c. A resistor a unit at that width would
 * need eight times the length each, so the side's emitters join first.
-xrea ea tail gnd rppd w=7u l=8.1u
-xreb eb tail gnd rppd w=7u l=8.1u
+xrea ea tail gnd rppd w=7u l=5.9u
+xreb eb tail gnd rppd w=7u l=5.9u
 
 * tail, 4 units for 1.0 mA
 xqt1 tail vbn et1 gnd npn13G2

@@ -7,46 +7,46 @@
 * times any rppd resistor holds over the res corners. An nmos in the emitter
 * leg switches each bit.
 * That drop is PTAT, so the step follows the VBE part of the offset over
-* temperature. The LSB is 16% above 0.1 mV at the IF input (0.35 mV across
-* 1.4 kohm at the balun gain of 3.5) at 27 C, so the range still reaches
+* temperature. The LSB is 20% above 0.1 mV at the IF input (0.45 mV across
+* 1.4 kohm at the balun gain of 4.5) at 27 C, so the range still reaches
 * 6.3 mV at the IF input at -20 C.
 
-* bit 0, 0.29 uA
+* bit 0, 0.38 uA
 xqbit0 sum vb_dac bit0_emitter gnd npn13G2
-xrbit0 bit0_emitter bit0_switch gnd rppd w=1u l=1796u    $ 137 mV at 0.29 uA
+xrbit0 bit0_emitter bit0_switch gnd rppd w=1u l=1292u    $ 130 mV at 0.38 uA
 xmbit0 bit0_switch trim_mag0 gnd gnd sg13_hv_nmos w=1u l=0.45u ad=0.3p as=0.3p pd=2.6u ps=2.6u
 
-* bit 1, 0.58 uA
+* bit 1, 0.77 uA
 xqbit1 sum vb_dac bit1_emitter gnd npn13G2
-xrbit1 bit1_emitter bit1_switch gnd rppd w=1u l=774u    $ 118 mV at 0.58 uA
+xrbit1 bit1_emitter bit1_switch gnd rppd w=1u l=552u    $ 111 mV at 0.77 uA
 xmbit1 bit1_switch trim_mag1 gnd gnd sg13_hv_nmos w=1u l=0.45u ad=0.3p as=0.3p pd=2.6u ps=2.6u
 
-* bit 2, 1.16 uA
+* bit 2, 1.53 uA
 xqbit2 sum vb_dac bit2_emitter gnd npn13G2
-xrbit2 bit2_emitter bit2_switch gnd rppd w=1u l=325u    $ 100 mV at 1.16 uA
+xrbit2 bit2_emitter bit2_switch gnd rppd w=1u l=229u    $ 93 mV at 1.53 uA
 xmbit2 bit2_switch trim_mag2 gnd gnd sg13_hv_nmos w=1u l=0.45u ad=0.3p as=0.3p pd=2.6u ps=2.6u
 
-* bit 3, one 2.32 uA unit
+* bit 3, one 3.07 uA unit
 xqbit3 sum vb_dac bit3_emitter gnd npn13G2
-xrbit3 bit3_emitter bit3_switch gnd rppd w=1u l=130u    $ 81 mV at 2.32 uA
+xrbit3 bit3_emitter bit3_switch gnd rppd w=1u l=90u    $ 74 mV at 3.07 uA
 xmbit3 bit3_switch trim_mag3 gnd gnd sg13_hv_nmos w=1u l=0.45u ad=0.3p as=0.3p pd=2.6u ps=2.6u
 
 * bit 4, two units
 xqbit4a sum vb_dac bit4_emitter_a gnd npn13G2
-xrbit4a bit4_emitter_a bit4_switch gnd rppd w=1u l=130u
+xrbit4a bit4_emitter_a bit4_switch gnd rppd w=1u l=90u
 xqbit4b sum vb_dac bit4_emitter_b gnd npn13G2
-xrbit4b bit4_emitter_b bit4_switch gnd rppd w=1u l=130u
+xrbit4b bit4_emitter_b bit4_switch gnd rppd w=1u l=90u
 xmbit4 bit4_switch trim_mag4 gnd gnd sg13_hv_nmos w=2u l=0.45u ad=0.6p as=0.6p pd=3.6u ps=3.6u
 
 * bit 5, four units
 xqbit5a sum vb_dac bit5_emitter_a gnd npn13G2
-xrbit5a bit5_emitter_a bit5_switch gnd rppd w=1u l=130u
+xrbit5a bit5_emitter_a bit5_switch gnd rppd w=1u l=90u
 xqbit5b sum vb_dac bit5_emitter_b gnd npn13G2
-xrbit5b bit5_emitter_b bit5_switch gnd rppd w=1u l=130u
+xrbit5b bit5_emitter_b bit5_switch gnd rppd w=1u l=90u
 xqbit5c sum vb_dac bit5_emitter_c gnd npn13G2
-xrbit5c bit5_emitter_c bit5_switch gnd rppd w=1u l=130u
+xrbit5c bit5_emitter_c bit5_switch gnd rppd w=1u l=90u
 xqbit5d sum vb_dac bit5_emitter_d gnd npn13G2
-xrbit5d bit5_emitter_d bit5_switch gnd rppd w=1u l=130u
+xrbit5d bit5_emitter_d bit5_switch gnd rppd w=1u l=90u
 xmbit5 bit5_switch trim_mag5 gnd gnd sg13_hv_nmos w=4u l=0.45u ad=1.2p as=1.2p pd=8.6u ps=8.6u    $ wide, so its drop is under 1% of the emitter drop
 
 * cascode gate, one VBE under vcc

@@ -106,21 +106,21 @@ ilo loe 0 2.5m
 vq4c q4c 0 1.1
 xrq4b vb_ob q4b 0 rppd w=1u l=7.4u
 xq41 q4c q4b q4e1 0 npn13G2
-xr41 q4e1 0 0 rsil w=1u l=24u
+xr41 q4e1 0 0 rsil w=1u l=33u
 xq42 q4c q4b q4e2 0 npn13G2
-xr42 q4e2 0 0 rsil w=1u l=24u
+xr42 q4e2 0 0 rsil w=1u l=33u
 xq43 q4c q4b q4e3 0 npn13G2
-xr43 q4e3 0 0 rsil w=1u l=24u
+xr43 q4e3 0 0 rsil w=1u l=33u
 xq44 q4c q4b q4e4 0 npn13G2
-xr44 q4e4 0 0 rsil w=1u l=24u
+xr44 q4e4 0 0 rsil w=1u l=33u
 xq45 q4c q4b q4e5 0 npn13G2
-xr45 q4e5 0 0 rsil w=1u l=24u
+xr45 q4e5 0 0 rsil w=1u l=33u
 xq46 q4c q4b q4e6 0 npn13G2
-xr46 q4e6 0 0 rsil w=1u l=24u
+xr46 q4e6 0 0 rsil w=1u l=33u
 xq47 q4c q4b q4e7 0 npn13G2
-xr47 q4e7 0 0 rsil w=1u l=24u
+xr47 q4e7 0 0 rsil w=1u l=33u
 xq48 q4c q4b q4e8 0 npn13G2
-xr48 q4e8 0 0 rsil w=1u l=24u
+xr48 q4e8 0 0 rsil w=1u l=33u
 
 .control
 op

@@ -8,7 +8,7 @@ vmix mix_dc 0 {vdd - 0.32}
 * Set vb_ob with a replica Q4 unit at 4.5 mA / 8 and its scaled bias resistor
 iob vcc ob_rep 562.5u
 xq_ob_rep ob_rep ob_rep_b ob_rep_e 0 npn13G2 Nx=1
-xr_ob_rep ob_rep_e 0 0 rsil w=1u l=24u
+xr_ob_rep ob_rep_e 0 0 rsil w=1u l=33u
 rob_rep ob_rep_b vb_ob 16k
 evb_ob vb_ob 0 table {v(ob_rep)} = (0, 0) (1.5, 1.5)
 

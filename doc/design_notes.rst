@@ -44,10 +44,11 @@ Trim range short at slow_cold
 -----------------------------
 
 The DAC sets each bit current with VT ln(I0/I) across an rppd resistor. The step therefore holds over the res corners, but
-it is PTAT, and the full scale at slow_cold came to +-5.7 mV at the IF input against the +-6.3 mV range. Every bit current
-was raised by 12% so the range reaches 6.3 mV at -20 C. The step at 27 C is about 0.11 mV at the IF input and 0.13 mV at
-85 C, and half a step still leaves -43 dBc or less. A PTAT step follows the VBE part of the offset over temperature, which
-helps a part that is trimmed once at test temperature.
+it is PTAT, and the full scale at slow_cold first came to +-5.7 mV at the IF input against the +-6.3 mV range. The bit
+currents are now set 20% above 0.1 mV at the IF input at 27 C, so the range reaches 6.37 mV at slow_cold (trim_dac_codes
+and if_balun_gain benches). The step is then 0.114 mV at typical and 0.130 mV at fast_hot, and half a step still leaves
+-43 dBc or less. A PTAT step follows the VBE part of the offset over temperature, which helps a part that is trimmed once at
+test temperature.
 
 iref pin near 1.7 V
 -------------------
@@ -81,3 +82,17 @@ Every untrimmed term falls in dBc as the IF signal current at the core rises. At
 3.5 (R_e from 462 to 310 ohm) and scaled the DAC bits by 1.4 so the step stays about 0.1 mV at the IF input. The next full
 run read -33.4 dBc worst, with 1 of 30 samples above -35 dBc. Conversion gain rose to 8.8 to 11.3 dB, OIP3 stayed at
 2.5 dBm or more, and the highest VCE rose to 1.467 V (Q4 at fast_hot and 2.625 V), which now limits further gain.
+
+Attempt 2 first tried to keep the output swing by lowering R_L to 96 ohm while the IF balun gain rose, with a 30 ohm
+collector resistor under Q4 to hold its VCE. The collector resistor broke the output balun's balance (common-mode rejection
+fell from 39 to 19 dB at typical, and retuning R5 reached only 21 dB), so that version was dropped before any sign-off run.
+
+Attempt 2 as built raised the IF balun gain to 4.5 (R_e 226 ohm) and made room for the larger output swing in the output
+balun itself. R3 and R5 grew from about 22 and 25 ohm to 30 and 34 ohm (rsil l=33u and 37.5u a unit, R5 retuned for 41 dB
+of rejection at typical), which lowers Q4's VCE by about 70 mV, and R4 fell to 5 ohm to keep the 50 ohm source. The vb_ob
+follower in the bias tree went from three to twelve units, so its VT ln 4 covers the larger R3 drop, and the DAC bits were
+scaled again so that the range still reaches 6.3 mV at the IF input at slow_cold. The next full run met the row in every
+sample: -35.8 dBc worst (fast_hot sample 4), conversion gain 11.0 to 13.6 dB with a spread of 2.63 dB, OIP3 of 3.4 dBm or
+more, and the highest VCE at 1.41 V. The margin on the LO row is under 1 dB on the schematic, and the error budget's own
+estimate of the emitter-node term (fenmix/budget.py) puts the 3-sigma sum near -34.6 dBc, so the drawn and extracted core
+must keep the quad emitter nodes small and symmetric.

@@ -6,7 +6,7 @@ with the trim code at 0 and the LO at rest, and referred the Gilbert IF-pair imb
 response to 10 uA of DC into if_in, about 0.5 mV across the termination. The sign is that of the
 voltage across the termination that nulls the imbalance. Seeds are 1 to 200 at each corner.
 
-Command: ``make offset-mc (python3 tools/offset_mc.py --samples 200 --corners slow_cold fast_hot)``, 1.8 minutes on 4 workers.
+Command: ``make offset-mc (python3 tools/offset_mc.py --samples 200 --corners slow_cold fast_hot)``, 2.2 minutes on 4 workers.
 
 .. list-table:: IF-referred offset against the +-6.3 mV trim range
    :header-rows: 1
@@ -20,15 +20,15 @@ Command: ``make offset-mc (python3 tools/offset_mc.py --samples 200 --corners sl
      - Outside the range
    * - slow_cold
      - 200
-     - -0.069
-     - 1.537
-     - 4.611
-     - +3.934 (seed 179)
+     - +0.164
+     - 1.412
+     - 4.237
+     - +3.791 (seed 171)
      - 0
    * - fast_hot
      - 200
-     - -0.084
-     - 1.923
-     - 5.770
-     - +5.174 (seed 179)
+     - +0.204
+     - 1.856
+     - 5.569
+     - +4.999 (seed 171)
      - 0

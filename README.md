@@ -12,32 +12,35 @@ Fenmix is a trimmed 5.8 GHz up-conversion mixer IP for the ISM transmit path of 
 
 ## Results
 
-Every figure below comes from one sign-off run, `signoff run signoff/fenmix.toml` on commit 53cb9dd, and is a schematic
+Every figure below comes from one sign-off run, `signoff run signoff/fenmix.toml` on commit 88787d6, and is a schematic
 simulation with estimated wire loads. No block is drawn yet, so no figure is extracted. Worst means the worst over the
 corners tt, slow_cold and fast_hot (and both supply ends where the row says so).
 
 | Figure | Limit | Worst | Range | Status |
 |---|---|---|---|---|
-| Wanted sideband at 5.800 GHz from -25 dBm IF, tt | -25 dBm or more | -14.7 dBm | | met |
-| Conversion gain into 50 ohm | 0 dB or more | 8.8 dB (fast_hot) | 8.8 to 11.3 dB | met on the schematic |
-| Conversion-gain spread over the corners | 3 dB or less | 2.49 dB | | met on the schematic |
-| LO feedthrough after trim, 10 samples a corner | -35 dBc or less | -33.4 dBc (slow_cold sample 3) | -59.6 to -33.4 dBc | missed, 1 of 30 samples, pending |
-| LO feedthrough before trim, same samples | reported | -10.9 dBc | -27.9 to -10.9 dBc | reported |
-| OIP3, two -31 dBm tones | -10 dBm or more | 2.5 dBm (fast_hot) | 2.5 to 4.4 dBm | met |
-| S22, 5.7 to 5.9 GHz | -8 dB or less | -25.9 dB (fast_hot) | | met on the schematic |
-| RF port reflection, 0.1 to 30 GHz | below 0 dB | -0.41 dB (at 0.1 GHz) | | met |
+| Wanted sideband at 5.800 GHz from -25 dBm IF, tt | -25 dBm or more | -12.4 dBm | | met |
+| Conversion gain into 50 ohm | 0 dB or more | 11.0 dB (fast_hot) | 11.0 to 13.6 dB | met on the schematic |
+| Conversion-gain spread over the corners | 3 dB or less | 2.63 dB | | met on the schematic |
+| LO feedthrough after trim, 10 samples a corner | -35 dBc or less | -35.8 dBc (fast_hot sample 4) | -62.3 to -35.8 dBc | met on the schematic |
+| LO feedthrough before trim, same samples | reported | -9.3 dBc | -41.0 to -9.3 dBc | reported |
+| OIP3, two -31 dBm tones | -10 dBm or more | 3.4 dBm (fast_hot) | 3.4 to 5.4 dBm | met |
+| S22, 5.7 to 5.9 GHz | -8 dB or less | -26.8 dB (slow_cold) | | met on the schematic |
+| RF port reflection, 0.1 to 30 GHz | below 0 dB | -0.40 dB (at 0.1 GHz) | | met |
 | Supply current, tt | 16 mA or less | 12.5 mA | | met |
-| Highest VCE, full drive, both supply ends | 1.5 V or less | 1.467 V (Q4, fast_hot, 2.625 V) | | met |
-| Lowest VCE of a conducting npn13G2 | 0.4 V or more | 0.460 V (quad, fast_hot) | | met (design review row) |
-| Output balun common-mode rejection at 5.51 GHz | 20 dB or more | 34.1 dB (slow_cold) | 34.1 to 38.7 dB | met (design review row) |
-| LO feedthrough at code 0 without mismatch | -40 dBc or less | -57.0 dBc | | met (design review row) |
+| Highest VCE, full drive, both supply ends | 1.5 V or less | 1.41 V (fast_hot, 2.625 V) | | met |
+| Lowest VCE of a conducting npn13G2 | 0.4 V or more | 0.446 V (quad, fast_hot) | | met (design review row) |
+| Output balun common-mode rejection at 5.51 GHz | 20 dB or more | 34.9 dB (slow_cold) | 34.9 to 45.0 dB | met (design review row) |
+| LO feedthrough at code 0 without mismatch | -40 dBc or less | -57.4 dBc | | met (design review row) |
 | Bias tail-unit current after start-up | 237.5 to 262.5 uA | 247.9 uA | | met (start-up row) |
-| Output noise density at 5.80 GHz, .noise estimate | -155 dBm/Hz or less (stretch) | -153.7 dBm/Hz (slow_cold) | -155.1 to -153.7 | missed, stretch |
+| Output noise density at 5.80 GHz, .noise estimate | -155 dBm/Hz or less (stretch) | -153.5 dBm/Hz (slow_cold) | -154.9 to -153.5 | missed, stretch |
 | Model agreement, model LO feedthrough | | | | not built yet, pending |
 
-The offset Monte Carlo (`make offset-mc`, 200 samples a corner, recorded in doc/offset_mc.rst) gives 1.54 mV of sigma at
-slow_cold and 1.92 mV at fast_hot at the IF input, so 3 sigma is 5.8 mV or less against the +-6.3 mV trim range, and no sample
-of the 400 falls outside it.
+The LO feedthrough margin is under 1 dB on the schematic. What remains after trim is capacitance mismatch at the quad's
+emitter nodes, which the trim can't reach (doc/design_notes.rst).
+
+The offset Monte Carlo (`make offset-mc` on commit 88787d6, 200 samples a corner, recorded in doc/offset_mc.rst) gives 1.41 mV of
+sigma at slow_cold and 1.86 mV at fast_hot at the IF input, so 3 sigma is 5.6 mV or less against the +-6.3 mV trim range,
+and no sample of the 400 falls outside it.
 
 ## Running it
 
@@ -66,9 +69,9 @@ make check
 | lo_in | input | 5.510 GHz, 0 dBm, 50 ohm on chip (two 25 ohm halves) to vb_lo. Drive it AC-coupled |
 | rf_out | output | 5.800 GHz into 50 ohm, AC-coupled by rf_match |
 | iref | input | 100 uA into the pin. The pin sits at 1.5 to 1.8 V over the corners, so a source from vcc needs about 0.6 V of compliance |
-| trim_sign, trim_mag0 to trim_mag5 | input | Static CMOS levels, 0 or vcc. Code = (-1)^sign x magnitude. trim_sign low pulls the DAC current from if_p, high from if_n. About 0.1 mV a step referred to if_in at 27 C, +-6.3 mV or more at every corner |
+| trim_sign, trim_mag0 to trim_mag5 | input | Static CMOS levels, 0 or vcc. Code = (-1)^sign x magnitude. trim_sign low pulls the DAC current from if_p, high from if_n. About 0.11 mV a step referred to if_in at 27 C, +-6.3 mV or more at every corner |
 
-Every npn13G2 stays between 0.4 V and 1.5 V of VCE at both supply ends and every corner under full drive. The headroom bench reports both extremes over all 132 units.
+Every npn13G2 stays between 0.4 V and 1.5 V of VCE at both supply ends and every corner under full drive. The headroom bench reports both extremes over all 141 units.
 
 ## Files
 
@@ -94,15 +97,15 @@ Every npn13G2 stays between 0.4 V and 1.5 V of VCE at both supply ends and every
 
 ## Sign-off time
 
-The same run took 8.5 minutes on 8 cores. The time of each bench, summed over its runs, was:
+The same run took 8.2 minutes on 8 cores. The time of each bench, summed over its runs, was:
 
 | Bench | Runs | CPU minutes |
 |---|---|---|
-| trimmed | 30 | 51.2 |
-| two_tone | 3 | 2.5 |
-| conversion | 3 | 1.2 |
-| headroom | 6 | 0.5 |
+| trimmed | 30 | 54.1 |
+| two_tone | 3 | 2.6 |
+| conversion | 3 | 1.4 |
+| headroom | 6 | 0.6 |
 | s22, noise, output_balun_cmrr, bias_startup | 15 | 0.2 |
-| Total | 57 | 55.6 |
+| Total | 57 | 58.9 |
 
 On a 2-core machine the whole check takes about half an hour, within CI's two hours.

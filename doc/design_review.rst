@@ -48,8 +48,8 @@ built yet, and the item stands in the sign-off pending list (signoff/pending).
      - With R3 = 22 ohm and no follower resistor the output balun rejects common mode by only 0.7 to 3.6 dB, and the
        common-mode LO line rises to -22 to -29 dBc.
      - serious
-     - A follower emitter resistor R5 equal to R3, the same rsil unit, interleaved. R4 drops to about 15 to 20 ohm, and R3 is
-       tuned for the deepest null at 5.51 GHz.
+     - A follower emitter resistor R5 matched to R3, the same rsil unit, interleaved, and tuned for the deepest null at
+       5.51 GHz (R5 34 ohm against R3 30 ohm as built). R4 drops to 5 ohm.
      - output_balun_cmrr project row (20 dB or more at every corner, AC on the block alone), and a planted fault
        (tests/faults/) that unbalances R5.
    * - R6
@@ -57,8 +57,9 @@ built yet, and the item stands in the sign-off pending list (signoff/pending).
        samples.
      - serious
      - A budget line for it, two units a quad device, an LO swing of 0.2 to 0.3 V, and more IF signal current at the quad.
-     - lo_feedthrough row over 10 samples (covered); a per-sample quad term in the model and its core-alone leakage run
-       (waits for the model benches).
+     - lo_feedthrough row over 10 samples (covered, -35.8 dBc worst). Building it showed a larger untrimmed term than this
+       one, capacitance mismatch at the quad's emitter nodes, which the budget now counts (doc/design_notes.rst). A
+       per-sample quad term in the model and its core-alone leakage run wait for the model benches.
    * - R7
      - The model trim bench can't read the model bench's results, and the sign-off CPU time was underestimated.
      - serious
@@ -68,12 +69,14 @@ built yet, and the item stands in the sign-off pending list (signoff/pending).
      - An IF source that starts at zero phase through 100 pF leaves a decaying DC term that reads as -30.5 dBc of LO
        feedthrough, which no trim removes.
      - moderate
-     - Sources couple through 10 nF, so the start-up term stays under 20 uV at if_in.
+     - Sources couple through 10 nF, so the start-up term stays under 20 uV at if_in. The tones also rise as a raised cosine
+       over the settling time, because the IF balun's own vb_if decoupling holds IF charge with a 0.5 us time constant.
      - lo_ft_coupling project row: the conversion bench without mismatch at code 0 must read -40 dBc or lower.
    * - S1
      - With R_c at 60 um2 and R_e at the same width (22 um2), the degeneration resistors alone put 1.2 mV at the IF input. The
        total sigma reaches about 2.3 mV at 85 C, so 3 sigma (6.8 mV) exceeds the +-6.3 mV trim range.
      - serious
-     - R_c and R_e of the IF balun are drawn at four times that area at one common width, which brings their terms to about
-       0.4 and 0.6 mV and 3 sigma at 85 C to about 5.7 mV. The offset budget in fenmix/budget.py counts them so.
+     - R_c of the IF balun is drawn at four times that area (262 um2) with R_e at the same width. R_e is now 226 ohm (41 um2)
+       because the balun gain rose to 4.5, and its smaller drop keeps its term near 0.4 mV. The 200-sample run gives 3 sigma
+       of 5.6 mV at 85 C. The offset budget in fenmix/budget.py counts both terms.
      - ``make offset-mc`` (doc/offset_mc.rst), and the offset table that ``make budget`` prints.

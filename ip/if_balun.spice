@@ -17,10 +17,10 @@ xcd6 vb_if gnd cap_cmim w=75u l=75u
 
 * collector loads
 * R_c and R_e share one width so their ratio tracks over the res corners.
-* Both have four times the area of a 60 um2 R_c, because at that size the
-* degeneration mismatch alone (0.47% at 22 um2) puts 1.2 mV at the input and
-* lifts 3 sigma past the +-6.3 mV trim range. At this area the balun's own
-* 3 sigma at 85 C is about 5.8 mV.
+* R_c has four times the area of a 60 um2 resistor, because at that size the
+* degeneration mismatch alone puts 1.2 mV at the input and lifts 3 sigma past
+* the +-6.3 mV trim range. R_e at the same width is 41 um2, and its 0.11 V drop
+* keeps its share near 0.4 mV.
 * R_c 1.4 kohm, 0.70 V at 0.5 mA
 xrca vcc if_n gnd rppd w=7u l=37.5u
 xrcb vcc if_p gnd rppd w=7u l=37.5u

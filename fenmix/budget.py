@@ -21,7 +21,7 @@ OUTPUT_CMRR_DB = 20.0
 CM_LO_AT_CORE_DBC = -25.0  # common-mode LO at the core outputs against the wanted sideband
 LOAD_POLE_DB = -1.2
 BIAS_TREE_MA = 0.35
-DAC_FULL_SCALE_MA = 0.013
+DAC_FULL_SCALE_MA = 0.025
 
 
 def db(ratio):

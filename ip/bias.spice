@@ -5,10 +5,10 @@
 * reference diode
 * The collector resistor keeps the reference under 1.5 V of VCE, because the
 * beta helper puts its collector two VBE above ground.
-xqref ref_collector ref_base ref_emitter gnd npn13G2
-xrref_col iref ref_collector gnd rppd w=1u l=15.1u
-* 2.5 tail-unit resistors (two strings of five), so 100 uA matches 250 uA in a tail unit
-xrref1 ref_emitter ref_string1a gnd rppd w=1u l=1.3u
+xqref ref_collector ref_base ref_emitter gnd npn13G2    $ one unit at 100 uA
+xrref_col iref ref_collector gnd rppd w=1u l=15.1u    $ keeps the reference under 1.5 V of VCE
+* emitter resistor, two strings of five
+xrref1 ref_emitter ref_string1a gnd rppd w=1u l=1.3u    $ 2.5 tail units, so 100 uA matches 250 uA
 xrref2 ref_string1a ref_string1b gnd rppd w=1u l=1.3u
 xrref3 ref_string1b ref_string1c gnd rppd w=1u l=1.3u
 xrref4 ref_string1c ref_string1d gnd rppd w=1u l=1.3u
@@ -18,38 +18,38 @@ xrref7 ref_string2a ref_string2b gnd rppd w=1u l=1.3u
 xrref8 ref_string2b ref_string2c gnd rppd w=1u l=1.3u
 xrref9 ref_string2c ref_string2d gnd rppd w=1u l=1.3u
 xrref10 ref_string2d gnd gnd rppd w=1u l=1.3u
-xcref iref gnd cap_cmim w=36u l=36u
+xcref iref gnd cap_cmim w=36u l=36u    $ decouples iref, which serves as vcas
 
 * beta helper
-xqhelp helper_collector iref ref_base gnd npn13G2
+xqhelp helper_collector iref ref_base gnd npn13G2    $ one unit at 2.5 times the vbn follower's density
 xrhelp vcc helper_collector gnd rppd w=1u l=22.8u    $ 0.55 V drop for VCE under 1.5 V
 
 * anchor, the helper's load and the PTAT return
 * A copy of the reference at about 85 uA. The vb_lo cell returns its
 * current into this emitter, so its resistor is lower than a copy's.
-xqanchor ref_base ref_base anchor_emitter gnd npn13G2
-xranchor anchor_emitter gnd gnd rppd w=1u l=2.9u
-xcbase ref_base gnd cap_cmim w=20u l=20u
+xqanchor ref_base ref_base anchor_emitter gnd npn13G2    $ one unit, a reference copy at about 85 uA
+xranchor anchor_emitter gnd gnd rppd w=1u l=2.9u    $ lower than a copy's, for the vb_lo return
+xcbase ref_base gnd cap_cmim w=20u l=20u    $ decouples the reference bases
 
 * cascode bias
 * The iref node sits one VBE above ref_base and serves as vcas.
-xrvcas iref vcas gnd rsil w=1u l=1u
+xrvcas iref vcas gnd rsil w=1u l=1u    $ one rsil square, isolates vcas from iref
 
 * vbn follower
 * The helper at 2.5 times the follower's density adds back the VBE
 * that a tail unit at 250 uA has over the reference at 100 uA.
-xqvbn vbn_collector iref vbn gnd npn13G2
+xqvbn vbn_collector iref vbn gnd npn13G2    $ one unit at 1/2.5 of the helper's density
 xrvbn_col vcc vbn_collector gnd rppd w=1u l=76.7u    $ 0.55 V drop for VCE under 1.5 V
-xqvbn_sink vbn ref_base vbn_sink_emitter gnd npn13G2
+xqvbn_sink vbn ref_base vbn_sink_emitter gnd npn13G2    $ one unit, the follower's current sink
 xrvbn_sink vbn_sink_emitter gnd gnd rppd w=1u l=29u    $ 19 uA, plus 9 uA of tail base current
-xcvbn vbn gnd cap_cmim w=40u l=40u
+xcvbn vbn gnd cap_cmim w=40u l=40u    $ decouples vbn at the tail bases
 
 * vb_ob follower
 * Twelve units at about 1.7 uA each put vb_ob at VBE of a Q4 unit at
 * 562 uA plus its rsil drop (0.135 V) and the drop of its 2 kohm base
 * resistor. VT ln 4 against three units covers the larger rsil drop, and
 * both rise with temperature at nearly the same rate.
-xqob1 ob_collector iref vb_ob gnd npn13G2
+xqob1 ob_collector iref vb_ob gnd npn13G2    $ 12 units at about 1.7 uA each
 xqob2 ob_collector iref vb_ob gnd npn13G2
 xqob3 ob_collector iref vb_ob gnd npn13G2
 xqob4 ob_collector iref vb_ob gnd npn13G2
@@ -62,45 +62,45 @@ xqob10 ob_collector iref vb_ob gnd npn13G2
 xqob11 ob_collector iref vb_ob gnd npn13G2
 xqob12 ob_collector iref vb_ob gnd npn13G2
 xrob_col vcc ob_collector gnd rppd w=1u l=96u    $ 0.5 V drop for VCE under 1.5 V
-xqob_sink vb_ob ref_base ob_sink_emitter gnd npn13G2
+xqob_sink vb_ob ref_base ob_sink_emitter gnd npn13G2    $ one unit, the follower's current sink
 xrob_sink ob_sink_emitter gnd gnd rppd w=1u l=45.9u    $ 13 uA, plus 7 uA of Q4 base current
-xcob vb_ob gnd cap_cmim w=40u l=40u
+xcob vb_ob gnd cap_cmim w=40u l=40u    $ decouples vb_ob
 
 * vb_if sink
 * Six units against the reference give a current that is part iref x R and
 * part PTAT, so the drop on the load holds over the res and temperature corners.
-xqif1 if_cascode ref_base if_emitter gnd npn13G2
+xqif1 if_cascode ref_base if_emitter gnd npn13G2    $ 6 units against the reference, for a part-PTAT current
 xqif2 if_cascode ref_base if_emitter gnd npn13G2
 xqif3 if_cascode ref_base if_emitter gnd npn13G2
 xqif4 if_cascode ref_base if_emitter gnd npn13G2
 xqif5 if_cascode ref_base if_emitter gnd npn13G2
 xqif6 if_cascode ref_base if_emitter gnd npn13G2
-xrif_emitter if_emitter gnd gnd rppd w=1u l=11.3u
-xqif_cas vb_if iref if_cascode gnd npn13G2
-xrif_load vcc vb_if gnd rppd w=1u l=37.3u
-xcif vb_if gnd cap_cmim w=20u l=20u
+xrif_emitter if_emitter gnd gnd rppd w=1u l=11.3u    $ sets the vb_if sink current
+xqif_cas vb_if iref if_cascode gnd npn13G2    $ one unit, cascodes the sink
+xrif_load vcc vb_if gnd rppd w=1u l=37.3u    $ its drop below vcc sets vb_if
+xcif vb_if gnd cap_cmim w=20u l=20u    $ decouples vb_if
 
 * vb_lo sink
 * Four units against the anchor give a PTAT current, so the drop falls
 * when VBE rises and the off LO device keeps its VCE.
-xqlo1 lo_cascode ref_base lo_emitter gnd npn13G2
+xqlo1 lo_cascode ref_base lo_emitter gnd npn13G2    $ 4 units against the anchor, for a PTAT current
 xqlo2 lo_cascode ref_base lo_emitter gnd npn13G2
 xqlo3 lo_cascode ref_base lo_emitter gnd npn13G2
 xqlo4 lo_cascode ref_base lo_emitter gnd npn13G2
-xrlo_emitter lo_emitter anchor_emitter gnd rppd w=1u l=4.77u
-xqlo_cas vb_lo iref lo_cascode gnd npn13G2
-xrlo_load vcc vb_lo gnd rppd w=1u l=37.2u
-xclo vb_lo gnd cap_cmim w=20u l=20u
+xrlo_emitter lo_emitter anchor_emitter gnd rppd w=1u l=4.77u    $ sets the PTAT current returned to the anchor
+xqlo_cas vb_lo iref lo_cascode gnd npn13G2    $ one unit, cascodes the sink
+xrlo_load vcc vb_lo gnd rppd w=1u l=37.2u    $ drop falls as VBE rises, so LO VCE holds
+xclo vb_lo gnd cap_cmim w=20u l=20u    $ decouples vb_lo
 
 * vb_dac follower
 * The follower drop equals the sink's base-emitter voltage plus its
 * resistor drop, so vb_dac is VBE of the helper less VT ln 2.
-xqdac dac_collector iref dac_emitter gnd npn13G2
+xqdac dac_collector iref dac_emitter gnd npn13G2    $ one unit at twice a sink unit's density
 xrdac_col vcc dac_collector gnd rppd w=1u l=192u    $ 0.5 V drop for VCE under 1.5 V
-xrdac_shift dac_emitter vb_dac gnd rppd w=1u l=69u
-xqdac_sink1 vb_dac ref_base dac_sink_emitter gnd npn13G2
+xrdac_shift dac_emitter vb_dac gnd rppd w=1u l=69u    $ equals the sink resistor, so the drops cancel
+xqdac_sink1 vb_dac ref_base dac_sink_emitter gnd npn13G2    $ 2 units, so vb_dac sits VT ln 2 low
 xqdac_sink2 vb_dac ref_base dac_sink_emitter gnd npn13G2
-xrdac_sink dac_sink_emitter gnd gnd rppd w=1u l=69u
-xcdac vb_dac gnd cap_cmim w=20u l=20u
+xrdac_sink dac_sink_emitter gnd gnd rppd w=1u l=69u    $ equals the shift resistor
+xcdac vb_dac gnd cap_cmim w=20u l=20u    $ decouples vb_dac
 
 .ends bias

@@ -5,13 +5,13 @@
 * 160 ohm a side, three strings of two degeneration units, so R_L / R_e holds over the res corners.
 * D_L is 0.32 V, not 0.40 V, because the quad emitters rise with the LO peak and 0.40 V left 0.37 V
 * of quad VCE at typical.
-xr_load_p1a vcc load_p1 gnd rppd w=2u l=1.59u
+xr_load_p1a vcc load_p1 gnd rppd w=2u l=1.59u    $ 160 ohm a side, three strings of two units
 xr_load_p1b load_p1 mix_p gnd rppd w=2u l=1.59u
 xr_load_p2a vcc load_p2 gnd rppd w=2u l=1.59u
 xr_load_p2b load_p2 mix_p gnd rppd w=2u l=1.59u
 xr_load_p3a vcc load_p3 gnd rppd w=2u l=1.59u
 xr_load_p3b load_p3 mix_p gnd rppd w=2u l=1.59u
-xr_load_n1a vcc load_n1 gnd rppd w=2u l=1.59u
+xr_load_n1a vcc load_n1 gnd rppd w=2u l=1.59u    $ 160 ohm a side, three strings of two units
 xr_load_n1b load_n1 mix_n gnd rppd w=2u l=1.59u
 xr_load_n2a vcc load_n2 gnd rppd w=2u l=1.59u
 xr_load_n2b load_n2 mix_n gnd rppd w=2u l=1.59u
@@ -21,19 +21,19 @@ xr_load_n3b load_n3 mix_n gnd rppd w=2u l=1.59u
 * Switching quad
 * 2 units a device, 1 mA a unit near peak fT, and no more because C_bc mismatch leaks LO.
 * Each output takes one device on lo_p and one on lo_n.
-xq_quad_a1 mix_p lo_p pair_p gnd npn13G2 Nx=1
+xq_quad_a1 mix_p lo_p pair_p gnd npn13G2 Nx=1    $ 2 units a device, 1 mA a unit near peak fT
 xq_quad_a2 mix_p lo_p pair_p gnd npn13G2 Nx=1
-xq_quad_b1 mix_n lo_n pair_p gnd npn13G2 Nx=1
+xq_quad_b1 mix_n lo_n pair_p gnd npn13G2 Nx=1    $ 2 units a device, 1 mA a unit near peak fT
 xq_quad_b2 mix_n lo_n pair_p gnd npn13G2 Nx=1
-xq_quad_c1 mix_p lo_n pair_n gnd npn13G2 Nx=1
+xq_quad_c1 mix_p lo_n pair_n gnd npn13G2 Nx=1    $ 2 units a device, 1 mA a unit near peak fT
 xq_quad_c2 mix_p lo_n pair_n gnd npn13G2 Nx=1
-xq_quad_d1 mix_n lo_p pair_n gnd npn13G2 Nx=1
+xq_quad_d1 mix_n lo_p pair_n gnd npn13G2 Nx=1    $ 2 units a device, 1 mA a unit near peak fT
 xq_quad_d2 mix_n lo_p pair_n gnd npn13G2 Nx=1
 
 * IF pair
-* 8 units a side at 250 uA, for offset. Each unit has its own 240 ohm unit, so R_e is 30 ohm
-* a side (1.8 r_e at 27 C, 1.6 r_e at 85 C) and drops 0.06 V.
-xq_if_p1 pair_p if_p emit_p1 gnd npn13G2 Nx=1
+* Each unit has its own 240 ohm unit, so R_e is 30 ohm a side (1.8 r_e at 27 C, 1.6 r_e at 85 C)
+* and drops 0.06 V.
+xq_if_p1 pair_p if_p emit_p1 gnd npn13G2 Nx=1    $ 8 units a side at 250 uA, for offset
 xr_degen_p1 emit_p1 tail gnd rppd w=2u l=1.59u
 xq_if_p2 pair_p if_p emit_p2 gnd npn13G2 Nx=1
 xr_degen_p2 emit_p2 tail gnd rppd w=2u l=1.59u
@@ -49,7 +49,7 @@ xq_if_p7 pair_p if_p emit_p7 gnd npn13G2 Nx=1
 xr_degen_p7 emit_p7 tail gnd rppd w=2u l=1.59u
 xq_if_p8 pair_p if_p emit_p8 gnd npn13G2 Nx=1
 xr_degen_p8 emit_p8 tail gnd rppd w=2u l=1.59u
-xq_if_n1 pair_n if_n emit_n1 gnd npn13G2 Nx=1
+xq_if_n1 pair_n if_n emit_n1 gnd npn13G2 Nx=1    $ 8 units a side at 250 uA, for offset
 xr_degen_n1 emit_n1 tail gnd rppd w=2u l=1.59u
 xq_if_n2 pair_n if_n emit_n2 gnd npn13G2 Nx=1
 xr_degen_n2 emit_n2 tail gnd rppd w=2u l=1.59u
@@ -67,8 +67,7 @@ xq_if_n8 pair_n if_n emit_n8 gnd npn13G2 Nx=1
 xr_degen_n8 emit_n8 tail gnd rppd w=2u l=1.59u
 
 * Tail
-* 16 tail units of 250 uA
-xq_tail1 tail vbn tail_e1 gnd npn13G2 Nx=1
+xq_tail1 tail vbn tail_e1 gnd npn13G2 Nx=1    $ 16 units of 250 uA
 xr_tail1 tail_e1 gnd gnd rppd w=1u l=1.3u
 xq_tail2 tail vbn tail_e2 gnd npn13G2 Nx=1
 xr_tail2 tail_e2 gnd gnd rppd w=1u l=1.3u

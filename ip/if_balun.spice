@@ -2,13 +2,13 @@
 
 .subckt if_balun vcc gnd if_in if_p if_n vb_if vbn
 
-* input termination, 50 ohm
-xrterm if_in vb_if gnd rppd w=20u l=3.6u
+* input termination
+xrterm if_in vb_if gnd rppd w=20u l=3.6u    $ 50 ohm input termination
 
 * vb_if decoupling
 * 50 pF keeps vb_if within 11 ohm of ground at 290 MHz, because the
 * termination current returns through this node and moves the second base.
-xcd1 vb_if gnd cap_cmim w=75u l=75u
+xcd1 vb_if gnd cap_cmim w=75u l=75u    $ 6 in parallel for 50 pF
 xcd2 vb_if gnd cap_cmim w=75u l=75u
 xcd3 vb_if gnd cap_cmim w=75u l=75u
 xcd4 vb_if gnd cap_cmim w=75u l=75u
@@ -21,13 +21,11 @@ xcd6 vb_if gnd cap_cmim w=75u l=75u
 * degeneration mismatch alone puts 1.2 mV at the input and lifts 3 sigma past
 * the +-6.3 mV trim range. R_e at the same width is 41 um2, and its 0.11 V drop
 * keeps its share near 0.4 mV.
-* R_c 1.4 kohm, 0.70 V at 0.5 mA
-xrca vcc if_n gnd rppd w=7u l=37.5u
-xrcb vcc if_p gnd rppd w=7u l=37.5u
+xrca vcc if_n gnd rppd w=7u l=37.5u    $ R_c 1.4 kohm, 0.70 V at 0.5 mA
+xrcb vcc if_p gnd rppd w=7u l=37.5u    $ R_c 1.4 kohm, 0.70 V at 0.5 mA
 
 * input side, base on if_in
-* 8 units a side at 62 uA each, for offset
-xqa1 if_n if_in ea gnd npn13G2
+xqa1 if_n if_in ea gnd npn13G2    $ 8 units a side at 62 uA, for offset
 xqa2 if_n if_in ea gnd npn13G2
 xqa3 if_n if_in ea gnd npn13G2
 xqa4 if_n if_in ea gnd npn13G2
@@ -37,7 +35,7 @@ xqa7 if_n if_in ea gnd npn13G2
 xqa8 if_n if_in ea gnd npn13G2
 
 * reference side, base on vb_if
-xqb1 if_p vb_if eb gnd npn13G2
+xqb1 if_p vb_if eb gnd npn13G2    $ 8 units at 62 uA, as the input side
 xqb2 if_p vb_if eb gnd npn13G2
 xqb3 if_p vb_if eb gnd npn13G2
 xqb4 if_p vb_if eb gnd npn13G2
@@ -52,11 +50,11 @@ xqb8 if_p vb_if eb gnd npn13G2
 * mismatch at the quad) falls in dBc as the IF signal at the core rises.
 * One R_e a side at the width of R_c. A resistor a unit at that width would
 * need eight times the length each, so the side's emitters join first.
-xrea ea tail gnd rppd w=7u l=5.9u
-xreb eb tail gnd rppd w=7u l=5.9u
+xrea ea tail gnd rppd w=7u l=5.9u    $ R_e 226 ohm, for a gain of 4.5
+xreb eb tail gnd rppd w=7u l=5.9u    $ R_e 226 ohm, for a gain of 4.5
 
-* tail, 4 units for 1.0 mA
-xqt1 tail vbn et1 gnd npn13G2
+* tail
+xqt1 tail vbn et1 gnd npn13G2    $ 4 units for 1.0 mA
 xqt2 tail vbn et2 gnd npn13G2
 xqt3 tail vbn et3 gnd npn13G2
 xqt4 tail vbn et4 gnd npn13G2

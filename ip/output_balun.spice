@@ -1,11 +1,11 @@
 * Fenmix output balun
 .subckt output_balun vcc gnd mix_p mix_n ob_out vb_ob
 
-* Follower Q5, 8 units at 0.56 mA a unit, each with its own R5 unit
+* Follower Q5 and R5
 * R5 is rsil l=37.5u (34 ohm for the group) against 33u for R3. It was tuned for the deepest
 * common-mode null at 5.51 GHz (41 dB at typical from 160 ohm sources), because the Q4 base
 * network and the follower's R_L/beta(f) term make the paths unequal at R5 = R3.
-xq5_1 vcc mix_p q5_e1 gnd npn13G2 Nx=1
+xq5_1 vcc mix_p q5_e1 gnd npn13G2 Nx=1    $ 8 units at 0.56 mA, each with an R5 unit
 xr5_1 q5_e1 x gnd rsil w=1u l=37.5u
 xq5_2 vcc mix_p q5_e2 gnd npn13G2 Nx=1
 xr5_2 q5_e2 x gnd rsil w=1u l=37.5u
@@ -22,10 +22,10 @@ xr5_7 q5_e7 x gnd rsil w=1u l=37.5u
 xq5_8 vcc mix_p q5_e8 gnd npn13G2 Nx=1
 xr5_8 q5_e8 x gnd rsil w=1u l=37.5u
 
-* Common-emitter Q4, 8 units, each with its own R3 unit
+* Common-emitter Q4 and R3
 * 240 ohm a unit, 30 ohm for the group, 0.135 V at 4.5 mA. Together with the same rise in R5 it
 * keeps Q4 under 1.5 V of VCE at fast hot and 2.625 V with the full output swing.
-xq4_1 x q4_b q4_e1 gnd npn13G2 Nx=1
+xq4_1 x q4_b q4_e1 gnd npn13G2 Nx=1    $ 8 units for 4.5 mA, each with an R3 unit
 xr3_1 q4_e1 gnd gnd rsil w=1u l=33u
 xq4_2 x q4_b q4_e2 gnd npn13G2 Nx=1
 xr3_2 q4_e2 gnd gnd rsil w=1u l=33u
@@ -43,13 +43,10 @@ xq4_8 x q4_b q4_e8 gnd npn13G2 Nx=1
 xr3_8 q4_e8 gnd gnd rsil w=1u l=33u
 
 * Q4 base coupling and bias
-* 1.9 pF, -j15 ohm at 5.51 GHz against about 1 kohm at the Q4 base
-xc_couple mix_n q4_b cap_cmim w=36u l=36u
-* 2 kohm, ten times R_L, so it barely loads mix_n
-xr_bias vb_ob q4_b gnd rppd w=1u l=7.5u
+xc_couple mix_n q4_b cap_cmim w=36u l=36u    $ 1.9 pF, -j15 ohm against about 1 kohm
+xr_bias vb_ob q4_b gnd rppd w=1u l=7.5u    $ 2 kohm, over ten times R_L, barely loads mix_n
 
 * Output series resistor
-* 5 ohm brings the source at ob_out to 50 ohm
-xr4 x ob_out gnd rsil w=4u l=1.6u
+xr4 x ob_out gnd rsil w=4u l=1.6u    $ 5 ohm brings the source at ob_out to 50 ohm
 
 .ends output_balun

@@ -25,6 +25,7 @@ built yet, and the item stands in the sign-off pending list (signoff/pending).
      - The +-6.3 mV range is referred to the IF input (0.25 mV a step at the Gilbert input). Both pairs use 8 units a side at
        low current density, R_c and R_e are large rppd, and the DAC step is set across an rppd resistor so it tracks R_c.
      - ``make offset-mc``, 200 operating-point samples at slow_cold and fast_hot, recorded in doc/offset_mc.rst; the
+       if_offset_range project row (mean +-3 sigma of 30 samples inside +-6.3 mV at both ends, offset bench); the
        lo_feedthrough row over 10 samples at three corners (trimmed bench).
    * - R2
      - The off LO-balun device's VCE reaches 1.60 V at slow cold and 2.625 V (1.70 V with its degeneration drop).

@@ -2,7 +2,6 @@
 
 import argparse
 import concurrent.futures
-import re
 import statistics
 import sys
 import time
@@ -10,10 +9,9 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from fenmix import kit, trim  # noqa: E402
+from fenmix import kit, offset, trim  # noqa: E402
 
 CELLS = ["bias", "if_balun", "lo_balun", "trim_dac", "gilbert_core", "output_balun", "rf_match"]
-PROBE_A = 10e-6  # into the 50 ohm termination, so 0.5 mV at if_in
 TRIM_RANGE_MV = 6.3
 
 
@@ -24,34 +22,11 @@ def netlist_file(folder):
     return path
 
 
-def sample_deck(header_path, netlist_path, sides):
-    """Operating points at code 0 with and without a small DC step at if_in."""
-    lines = ["Fenmix offset sample", f".include {header_path}", f".include {netlist_path}", trim.bench_params().rstrip(),
-             f".include {trim.FIXTURE}", "iprobe 0 if_in dc 0", ".control", "set noaskquit"]
-    for step, amps in enumerate((0.0, PROBE_A)):
-        lines += [f"alter iprobe dc = {amps}", "op", f"let side_p = {' + '.join(sides['p'])}",
-                  f"let side_n = {' + '.join(sides['n'])}", "let across = v(if_in) - v(xdut.vb_if)",
-                  f"echo trim_point 0 {step} $&side_p $&side_n", f"echo across {step} $&across", "destroy all"]
-    lines += [".endc", ".end"]
-    return "\n".join(lines) + "\n"
-
-
-def offset_mv(folder, corner, seed, netlist_path, sides, environment):
-    """IF-referred offset of one mismatch sample: the voltage across the termination that nulls the imbalance at code 0."""
+def offset_mv(folder, corner, seed, netlist_path, environment):
+    """IF-referred offset of one mismatch sample, in mV."""
     header = folder / f"header_{corner['name']}_{seed}.spice"
     header.write_text(kit.header(corner, seed))
-    deck = folder / f"offset_{corner['name']}_{seed}.spice"
-    deck.write_text(sample_deck(header, netlist_path, sides))
-    output = kit.run(deck, environment)
-    points = trim.parse_points(output, [(0, 0), (0, 1)])
-    across = {int(step): float(value) for step, value in re.findall(r"(?m)^across (\d) (\S+)\s*$", output)}
-    if sorted(across) != [0, 1]:
-        raise trim.TrimError(f"seed {seed}: the voltage across the termination was not printed")
-    rest, probed = (points[(0, 0)][0] - points[(0, 0)][1]), (points[(0, 1)][0] - points[(0, 1)][1])
-    slope = (probed - rest) / (across[1] - across[0])
-    if slope == 0:
-        raise trim.TrimError(f"seed {seed}: the IF pair does not respond to if_in")
-    return (across[0] - rest / slope) * 1e3
+    return offset.offset_mv(folder / f"offset_{corner['name']}_{seed}.spice", header, netlist_path, environment)[0]
 
 
 def main(argv=None):
@@ -67,7 +42,6 @@ def main(argv=None):
     folder.mkdir(parents=True, exist_ok=True)
     environment = kit.spiceinit(folder / "spice")
     netlist_path = netlist_file(folder)
-    sides = trim.probes(netlist_path.read_text())
     corners = kit.corners()
     started = time.time()
     results = {}
@@ -75,7 +49,7 @@ def main(argv=None):
         corner = corners[name]
         print(f"offset_mc: {arguments.samples} samples at {name}", flush=True)
         with concurrent.futures.ThreadPoolExecutor(arguments.jobs) as pool:
-            futures = {seed: pool.submit(offset_mv, folder, corner, seed, netlist_path, sides, environment)
+            futures = {seed: pool.submit(offset_mv, folder, corner, seed, netlist_path, environment)
                        for seed in range(1, arguments.samples + 1)}
             results[name] = {seed: future.result() for seed, future in futures.items()}
         values = list(results[name].values())
@@ -102,7 +76,7 @@ def write_record(path, table, arguments, minutes):
     lines = ["Offset Monte Carlo", "==================", "",
              "This file is written by tools/offset_mc.py. The run below drew the kit's mismatch models at operating points,",
              "with the trim code at 0 and the LO at rest, and referred the Gilbert IF-pair imbalance to the IF input through its",
-             f"response to {PROBE_A * 1e6:.0f} uA of DC into if_in, about 0.5 mV across the termination. The sign is that of the",
+             f"response to {offset.PROBE_A * 1e6:.0f} uA of DC into if_in, about 0.5 mV across the termination. The sign is that of the",
              f"voltage across the termination that nulls the imbalance. Seeds are 1 to {arguments.samples} at each corner.", "",
              f"Command: ``{command}``, {minutes:.1f} minutes on {arguments.jobs} workers.", "",
              ".. list-table:: IF-referred offset against the +-6.3 mV trim range", "   :header-rows: 1", "",

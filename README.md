@@ -41,9 +41,9 @@ emitter nodes, which the trim can't reach (doc/design_notes.rst).
 
 The offset Monte Carlo (`make offset-mc` on commit 88787d6, 200 samples a corner, recorded in doc/offset_mc.rst) gives 1.41 mV of
 sigma at slow_cold and 1.86 mV at fast_hot at the IF input, so 3 sigma is 5.6 mV or less against the +-6.3 mV trim range,
-and no sample of the 400 falls outside it. The offset row above is a short form of the same run that CI repeats at every
-landing (`signoff sim signoff/fenmix.toml offset --corner fast_hot --samples 30`, before the rest of that table's run was
-repeated), and its margin is 0.2 mV.
+and no sample of the 400 falls outside it. The offset row in the table is a short form of the same run. Its figure comes
+from `signoff sim signoff/fenmix.toml offset --corner fast_hot --samples 30`, run after the sign-off run of the table, and CI
+repeats it at every landing. Its margin is 0.2 mV.
 
 ## Running it
 

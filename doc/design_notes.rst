@@ -38,7 +38,9 @@ Output balun rejection of 19.5 dB at R5 = R3
 
 With R5 equal to R3 the output balun alone rejected common mode by 19.5 dB at 5.51 GHz, short of 20 dB. The Q4 base
 network (1.9 pF coupling, 2 kohm bias) and the follower's R_L/beta(f) term make the two paths unequal. R5 was swept and set
-to rsil l=27.5u against 24u for R3, which gives 38 dB at typical and 34 dB or more at every corner.
+to rsil l=27.5u against 24u for R3, which gives 38 dB at typical and 34 dB or more at every corner. When R3 and R5 were
+later raised for Q4 headroom (attempt 2 below), R5 was retuned the same way to l=37.5u against 33u, which gives 41 dB at
+typical and 34.9 dB or more at every corner (output_balun_cmrr row).
 
 Trim range short at slow_cold
 -----------------------------

@@ -18,11 +18,11 @@ xr_ob_rep ob_rep_e 0 0 rsil w=1u l=33u
 rob_rep ob_rep_b vb_ob 16k
 evb_ob vb_ob 0 table {v(ob_rep)} = (0, 0) (1.5, 1.5)
 
-* Drive the IF as the IF balun does, 0.5 mA into 1.4 kohm rppd loads, 44.5 mV peak for -25 dBm at if_in
+* Drive the IF as the IF balun does, 0.5 mA into 1.4 kohm rppd loads, 80 mV peak for -25 dBm at if_in (gain 4.5)
 xr_ifp vcc if_p 0 rppd w=2u l=10.55u
 xr_ifn vcc if_n 0 rppd w=2u l=10.55u
-iifp if_p 0 dc 0.5m sin(0.5m 15.9u 290meg)
-iifn if_n 0 dc 0.5m sin(0.5m -15.9u 290meg)
+iifp if_p 0 dc 0.5m sin(0.5m 28.6u 290meg)
+iifn if_n 0 dc 0.5m sin(0.5m -28.6u 290meg)
 
 * Drive the LO differentially, 0.25 V peak, from 100 ohm
 vlop lop_src 0 dc {vdd - 0.1} sin({vdd - 0.1} 0.125 5.51g)

@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build tables sizing budget test signoff check offset-mc plots clean
+.PHONY: all build tables sizing budget layout layout-probe test signoff check offset-mc plots clean
 
 all: build
 
@@ -18,6 +18,11 @@ sizing: tables
 
 budget: tables
 	$(PYTHON) -m fenmix.budget
+
+# kit probe: one device a cell through DRC, LVS and extraction
+layout-probe:
+	$(PYTHON) layout/probe/probe.py
+	signoff run layout/probe/probe.toml
 
 # tests
 test:

@@ -333,6 +333,21 @@ def output_balun():
     top_node = cap.nodes[0]
     drawing.port(top_node, "top1", plate[0], plate[1], width=2.0)
 
+    # Balance the coupling cap's bottom plate with a shorted dummy cap on mix_p at the Q5 end.
+    # The plate's 20 fF to the substrate lags the Q4 path at 5.51 GHz, and the null falls to 20 dB
+    # unless the follower's input carries the same plate.
+    dummy_x1 = left - (cap_x0 - right)
+    dummy_x0 = dummy_x1 - (cap_device.x1 - cap_device.x0)
+    dummy_y0 = mix_p_y - (cap_device.y1 - cap_device.y0) / 2
+    cap_device.place(drawing.cell, snap(dummy_x0 - cap_device.x0), snap(dummy_y0 - cap_device.y0))
+    tie_x = dummy_x1 + 2.5
+    drawing.wire(2, tie_x, mix_p_y, left, mix_p_y)
+    drawing.via(tie_x, mix_p_y, 2, 5)
+    drawing.wire(5, dummy_x1 - 0.5, mix_p_y, tie_x, mix_p_y)
+    drawing.rect(TOP_METAL1, dummy_x1 - 4.0, mix_p_y - 1.5, tie_x + 1.0, mix_p_y + 1.5)
+    drawing.rect(METAL[5], tie_x - 0.6, mix_p_y - 0.6, tie_x + 0.6, mix_p_y + 0.6)
+    drawing.rect(TOP_VIA1, tie_x - 0.21, mix_p_y - 0.21, tie_x + 0.21, mix_p_y + 0.21)
+
     # Label the ports
     drawing.port("vcc", 2, left + 0.5, vcc_y)
     drawing.port("mix_p", 2, left + 0.5, mix_p_y)

@@ -140,12 +140,12 @@ class Drawing:
         else:
             self.rect(METAL[metal], x0 - half, min(y0, y1), x0 + half, max(y0, y1))
 
-    def via(self, x, y, low, high, columns=2, rows=2):
+    def via(self, x, y, low, high, columns=2, rows=2, margin=0.1):
         """A stack of via arrays from Metal<low> up to Metal<high>, centred on (x, y)."""
         span_x = columns * 0.19 + (columns - 1) * 0.22
         span_y = rows * 0.19 + (rows - 1) * 0.22
         for metal in range(low, high + 1):
-            self.rect(METAL[metal], x - span_x / 2 - 0.1, y - span_y / 2 - 0.1, x + span_x / 2 + 0.1, y + span_y / 2 + 0.1)
+            self.rect(METAL[metal], x - span_x / 2 - 0.1, y - span_y / 2 - margin, x + span_x / 2 + 0.1, y + span_y / 2 + margin)
         for metal in range(low, high):
             for i in range(columns):
                 for j in range(rows):
@@ -199,7 +199,7 @@ class Row:
         x, y = self.x[i], self.y
         self.drawing.rect(METAL[2], x - 0.4, y + BASE_STRIP[0], x + 0.4, y + COLLECTOR_STRIP[1])
         for strip in (COLLECTOR_STRIP, BASE_STRIP):
-            self.drawing.via(x, y + (strip[0] + strip[1]) / 2, 1, 2, columns=2, rows=1)
+            self.drawing.via(x, y + (strip[0] + strip[1]) / 2, 1, 2, columns=2, rows=1, margin=0.05)
         self.drawing.wire(1, x, y + BASE_STRIP[1], x, ground_y - WIRE / 2)
         self.drawing.via(x, ground_y, 1, 2)
 
@@ -362,8 +362,216 @@ def main():
         {"output_balun": output_balun, "gilbert_core": gilbert_core}[cell]()
 
 
+# Gilbert core
+
+def mirrored(left, swap):
+    """A row whose right half is the left half mirrored, with p and n exchanged."""
+    return left + [swap[name] for name in reversed(left)]
+
+
+def interleaved(count):
+    """count units of the left half in the order p n n p p n n p and so on."""
+    return [("p", "n", "n", "p")[k % 4] for k in range(count)]
+
+
+def channel(top, names):
+    """Tracks of a channel from top down, TRACK apart, by name."""
+    return {name: top - k * TRACK for k, name in enumerate(names)}
+
+
 def gilbert_core():
-    sys.exit("core: gilbert_core is not drawn yet")
+    ports, instances = read_schematic("gilbert_core")
+    npn = [i for i in instances if i.model == "npn13g2"]
+    resistors = [i for i in instances if i.model in ("rppd", "rsil")]
+
+    def resistor_on(node):
+        found = [i for i in resistors if node in i.nodes[:2]]
+        if len(found) != 1:
+            sys.exit(f"core: gilbert_core has {len(found)} resistors on {node}, not one")
+        return found[0]
+
+    def far_end(resistor, node):
+        return resistor.nodes[1] if resistor.nodes[0] == node else resistor.nodes[0]
+
+    # Sort the devices by their nets
+    quad = {}
+    for role, (collector, base, emitter) in {"a": ("mix_p", "lo_p", "pair_p"), "b": ("mix_n", "lo_n", "pair_p"),
+                                           "c": ("mix_p", "lo_n", "pair_n"), "d": ("mix_n", "lo_p", "pair_n")}.items():
+        quad[role] = [i for i in npn if i.nodes[:3] == [collector, base, emitter]]
+    per_device = len(quad["a"])
+    if per_device % 2 or any(len(units) != per_device for units in quad.values()):
+        sys.exit(f"core: the quad needs an even and equal count of units a device, not {[len(u) for u in quad.values()]}")
+    if_pair = {side: [i for i in npn if i.nodes[1] == f"if_{side}"] for side in "pn"}
+    if len(if_pair["p"]) != len(if_pair["n"]) or not if_pair["p"]:
+        sys.exit("core: the IF pair needs an equal count of units on if_p and if_n")
+    tails = [i for i in npn if i.nodes[1] == "vbn"]
+    strings = {"p": [], "n": []}
+    for first in [i for i in resistors if "vcc" in i.nodes[:2]]:
+        chain, node = [first], far_end(first, "vcc")
+        while node not in ("mix_p", "mix_n"):
+            following = [i for i in resistors if node in i.nodes[:2] and i is not chain[-1]]
+            if len(following) != 1:
+                sys.exit(f"core: the load string through {node} does not continue to one resistor")
+            chain.append(following[0])
+            node = far_end(following[0], node)
+        strings[node[-1]].append(chain)
+    if len(strings["p"]) != len(strings["n"]) or len({len(chain) for chain in strings["p"] + strings["n"]}) != 1:
+        sys.exit("core: the loads need equal strings on mix_p and mix_n")
+
+    drawing = Drawing("gilbert_core")
+    unit = npn_unit()
+    load = passive(strings["p"][0][0])
+    if_count = 2 * len(if_pair["p"]) + 2
+    tail_count = len(tails) + 2
+    quad_count = 4 * per_device + 2
+    width = max(if_count, tail_count, quad_count) * PITCH
+    end_x = width / 2 + 1.5
+    grounds = []
+
+    # Plan the rows and channels from vcc down
+    vcc_y = 0.0
+    load_step = (load.y1 - load.y0) + 0.6
+    load_top = vcc_y - CHANNEL_MARGIN
+    chain_length = len(strings["p"][0])
+    mix = channel(load_top - chain_length * load_step - CHANNEL_MARGIN, ["gnd_mix_top", "mix_p", "mix_n", "gnd_mix_bottom"])
+    quad_y = mix["gnd_mix_bottom"] - CHANNEL_MARGIN - UNIT_TOP
+    lo = channel(quad_y + UNIT_BOTTOM - CHANNEL_MARGIN, ["gnd_lo_top", "lo_p", "lo_n", "gnd_lo_bottom"])
+    pair = channel(lo["gnd_lo_bottom"] - TRACK - CHANNEL_MARGIN, ["gnd_pair_top", "pair_p", "pair_n", "gnd_pair_bottom"])
+    if_y = pair["gnd_pair_bottom"] - CHANNEL_MARGIN - UNIT_TOP
+    inputs = channel(if_y + UNIT_BOTTOM - CHANNEL_MARGIN, ["gnd_if_top", "if_p", "if_n", "gnd_if_bottom"])
+    degeneration_top = inputs["gnd_if_bottom"] - CHANNEL_MARGIN
+    degeneration = passive(resistor_on(if_pair["p"][0].nodes[2]))
+    tail_track = degeneration_top - (degeneration.y1 - degeneration.y0) - CHANNEL_MARGIN
+    tail_y = tail_track - CHANNEL_MARGIN - UNIT_TOP
+    bias = channel(tail_y + UNIT_BOTTOM - CHANNEL_MARGIN, ["gnd_vbn", "vbn"])
+    tail_resistor = passive(resistor_on(tails[0].nodes[2]))
+    tail_resistor_top = bias["vbn"] - CHANNEL_MARGIN
+    ground_y = tail_resistor_top - (tail_resistor.y1 - tail_resistor.y0) - CHANNEL_MARGIN
+
+    def track(y, half_width, name):
+        if name.startswith("gnd"):
+            drawing.wire(2, -end_x, y, end_x, y)
+            grounds.append(y)
+        else:
+            drawing.wire(2, -half_width, y, half_width, y)
+
+    # Loads: strings interleaved p n, stacked from vcc down to the mix tracks
+    # Loads sit on whole pitches and quad units on half pitches, so their stubs never meet in the mix channel
+    order = [("p", "n")[k % 2] for k in range(2 * len(strings["p"]))]
+    count = len(strings["p"])
+    load_x = [snap(-(count - k) * PITCH) for k in range(count)] + [snap((k + 1) * PITCH) for k in range(count)]
+    drawing.wire(2, load_x[0] - PITCH / 2, vcc_y, load_x[-1] + PITCH / 2, vcc_y)
+    taken = {"p": 0, "n": 0}
+    for x, side in zip(load_x, order):
+        chain = strings[side][taken[side]]
+        taken[side] += 1
+        previous = None
+        for j, resistor in enumerate(chain):
+            heads = place_resistor(drawing, passive(resistor), x, load_top - j * load_step)
+            if previous is None:
+                drawing.wire(1, x, heads[-1][1], x, vcc_y + WIRE / 2)
+                drawing.via(x, vcc_y, 1, 2)
+            else:
+                drawing.wire(1, x, previous[1], x, heads[-1][1])
+            previous = heads[0]
+        drawing.wire(1, x, previous[1], x, mix["mix_n"] - WIRE / 2)
+        drawing.via(x, mix[f"mix_{side}"], 1, 2)
+    for name, y in mix.items():
+        track(y, quad_count * PITCH / 2, name)
+
+    # Quad: a b b a | d c c d with a dummy at each end, each half's emitters on one strap
+    left = []
+    for k in range(per_device // 2):
+        left += ["a", "b", "b", "a"]
+    roles = ["dummy"] + mirrored(left, {"a": "d", "b": "c"}) + ["dummy"]
+    row = Row(drawing, unit, quad_y, quad_count)
+    taken = {role: 0 for role in quad}
+    for k, role in enumerate(roles):
+        if role == "dummy":
+            row.dummy(k, lo["gnd_lo_top"])
+            continue
+        device = quad[role][taken[role]]
+        taken[role] += 1
+        row.collector(k, mix[device.nodes[0]], reach_y=mix["mix_p"])
+        row.base(k, lo[device.nodes[1]], reach_y=lo["lo_n"])
+    for name, y in lo.items():
+        track(y, quad_count * PITCH / 2, name)
+    half = 2 * per_device
+    for side, units in (("p", range(1, 1 + half)), ("n", range(1 + half, 1 + 2 * half))):
+        x0, x1 = row.x[units[0]], row.x[units[-1]]
+        drawing.wire(2, x0, quad_y, x1, quad_y)
+        middle = snap((x0 + x1) / 2)
+        drawing.via(middle, quad_y, 2, 3)
+        drawing.wire(3, middle, quad_y, middle, pair["pair_n"] - WIRE / 2)
+        drawing.via(middle, pair[f"pair_{side}"], 2, 3)
+
+    # IF pair: p n n p ... mirrored, a dummy at each end, each unit over its own degeneration resistor
+    sides = ["dummy"] + mirrored(interleaved(len(if_pair["p"])), {"p": "n", "n": "p"}) + ["dummy"]
+    row = Row(drawing, unit, if_y, if_count)
+    taken = {"p": 0, "n": 0}
+    bottoms = []
+    for k, side in enumerate(sides):
+        if side == "dummy":
+            row.dummy(k, inputs["gnd_if_top"])
+            continue
+        device = if_pair[side][taken[side]]
+        taken[side] += 1
+        row.collector(k, pair[f"pair_{side}"], reach_y=pair["pair_p"])
+        row.base(k, inputs[f"if_{side}"], reach_y=inputs["if_n"])
+        ex, ey = row.emitter(k)
+        heads = place_resistor(drawing, passive(resistor_on(device.nodes[2])), ex, degeneration_top)
+        drawing.wire(3, ex, ey, ex, heads[-1][1])
+        head_via(drawing, heads[-1], 3)
+        bottoms.append(heads[0])
+    for name, y in list(pair.items()) + list(inputs.items()):
+        track(y, if_count * PITCH / 2, name)
+    for head in bottoms:
+        drawing.wire(1, head[0], head[1], head[0], tail_track - WIRE / 2)
+        drawing.via(head[0], tail_track, 1, 2)
+    track(tail_track, max(if_count, tail_count) * PITCH / 2, "tail")
+
+    # Tail: one row with end dummies, each unit over its own emitter resistor
+    row = Row(drawing, unit, tail_y, tail_count)
+    bottoms = []
+    for k in range(tail_count):
+        if k in (0, tail_count - 1):
+            row.dummy(k, bias["gnd_vbn"])
+            continue
+        device = tails[k - 1]
+        row.collector(k, tail_track)
+        row.base(k, bias["vbn"])
+        ex, ey = row.emitter(k)
+        heads = place_resistor(drawing, passive(resistor_on(device.nodes[2])), ex, tail_resistor_top)
+        drawing.wire(3, ex, ey, ex, heads[-1][1])
+        head_via(drawing, heads[-1], 3)
+        bottoms.append(heads[0])
+    for name, y in bias.items():
+        track(y, tail_count * PITCH / 2, name)
+    for head in bottoms:
+        drawing.wire(1, head[0], head[1], head[0], ground_y - WIRE / 2)
+        drawing.via(head[0], ground_y, 1, 2)
+    drawing.wire(2, -end_x, ground_y, end_x, ground_y, width=1.2)
+    ground_taps(drawing, ground_y, [x + PITCH / 2 for x in row.x[:-1:2]])
+
+    # Tie every ground track at both ends
+    for x in (-end_x, end_x):
+        drawing.wire(3, x, ground_y, x, max(grounds))
+        for y in grounds + [ground_y]:
+            drawing.via(x, y, 2, 3)
+
+    # Label the ports, p nets at the left end and n nets at the right end
+    quad_half = quad_count * PITCH / 2 - 0.5
+    if_half = if_count * PITCH / 2 - 0.5
+    drawing.port("vcc", 2, load_x[0], vcc_y)
+    drawing.port("gnd", 2, -end_x + 1.0, ground_y)
+    drawing.port("mix_p", 2, -quad_half, mix["mix_p"])
+    drawing.port("mix_n", 2, quad_half, mix["mix_n"])
+    drawing.port("lo_p", 2, -quad_half, lo["lo_p"])
+    drawing.port("lo_n", 2, quad_half, lo["lo_n"])
+    drawing.port("if_p", 2, -if_half, inputs["if_p"])
+    drawing.port("if_n", 2, if_half, inputs["if_n"])
+    drawing.port("vbn", 2, -(tail_count * PITCH / 2 - 0.5), bias["vbn"])
+    drawing.write()
 
 
 if __name__ == "__main__":

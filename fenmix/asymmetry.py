@@ -1,0 +1,94 @@
+"""Wiring asymmetry of the extracted Gilbert core"""
+
+import argparse
+import collections
+import os
+import re
+import sys
+
+from fenmix.netlist import logical_lines
+
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
+NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkgt])?[a-z]*$", re.I)
+NETS = ("pair_p", "pair_n", "lo_p", "lo_n", "mix_p", "mix_n")
+
+
+class AsymmetryError(ValueError):
+    """The netlist can't give the capacitances asked for."""
+
+
+def value(word):
+    match = NUMBER.match(word)
+    if not match:
+        raise AsymmetryError(f"unreadable capacitance {word!r}")
+    return float(match.group(1)) * SCALE.get((match.group(2) or "").lower(), 1.0)
+
+
+def capacitors(text, cell):
+    """Every two-terminal capacitor of one subcircuit, as (net, net, farads)."""
+    found, inside = [], False
+    for line in logical_lines(text):
+        words = line.split()
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            inside = words[1].lower() == cell
+        elif keyword == ".ends":
+            inside = False
+        elif inside and keyword.startswith("c"):
+            plain = [word for word in words[1:] if "=" not in word]
+            if len(plain) != 3:
+                raise AsymmetryError(f"capacitor line not of the form 'C a b value': {line!r}")
+            found.append((plain[0].lower(), plain[1].lower(), value(plain[2])))
+    return found
+
+
+def measure(text, cell="gilbert_core"):
+    """Totals of pair_p and pair_n and each LO net's coupling to mix_p and mix_n, in fF."""
+    if not re.search(rf"^\s*\.subckt\s+{cell}\b", text, re.I | re.M):
+        raise AsymmetryError(f"the netlist has no subcircuit {cell}")
+    total = collections.Counter()
+    coupling = collections.Counter()
+    for a, b, farads in capacitors(text, cell):
+        total[a] += farads
+        total[b] += farads
+        coupling[frozenset((a, b))] += farads
+    missing = [net for net in NETS if total[net] == 0]
+    if missing:
+        raise AsymmetryError(f"{cell} has no capacitance on {', '.join(missing)}")
+    figures = {
+        "pair_p_ff": total["pair_p"] * 1e15,
+        "pair_n_ff": total["pair_n"] * 1e15,
+        "pair_diff_ff": (total["pair_p"] - total["pair_n"]) * 1e15,
+    }
+    for lo in ("lo_p", "lo_n"):
+        to_p = coupling[frozenset((lo, "mix_p"))] * 1e15
+        to_n = coupling[frozenset((lo, "mix_n"))] * 1e15
+        figures[f"{lo}_mix_p_ff"] = to_p
+        figures[f"{lo}_mix_n_ff"] = to_n
+        figures[f"{lo}_mix_diff_ff"] = to_p - to_n
+    differences = ("pair_diff_ff", "lo_p_mix_diff_ff", "lo_n_mix_diff_ff")
+    worst = max(differences, key=lambda name: abs(figures[name]))
+    figures["asymmetry_ff"] = abs(figures[worst])
+    figures["worst"] = worst
+    return figures
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("netlist", nargs="?", default=os.environ.get("SIGNOFF_NETLIST"))
+    parser.add_argument("--cell", default="gilbert_core")
+    arguments = parser.parse_args()
+    if not arguments.netlist:
+        sys.exit("asymmetry: no netlist given and SIGNOFF_NETLIST is not set")
+    try:
+        with open(arguments.netlist) as handle:
+            figures = measure(handle.read(), arguments.cell)
+    except (OSError, AsymmetryError) as error:
+        sys.exit(f"asymmetry: {error}")
+    print(f"* asymmetry of {arguments.cell} from {arguments.netlist}, worst is {figures.pop('worst')}")
+    for name, number in figures.items():
+        print(f"{name} = {number:.6g}")
+
+
+if __name__ == "__main__":
+    main()

@@ -3,12 +3,12 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build tables sizing budget layout layout-probe test signoff check offset-mc plots clean
+.PHONY: all build tables sizing budget layout layout-probe extract test test-extracted signoff check offset-mc plots clean
 
 all: build
 
 # build
-build: tables sizing budget
+build: tables sizing budget layout
 
 tables:
 	$(PYTHON) tools/device_tables.py
@@ -19,14 +19,25 @@ sizing: tables
 budget: tables
 	$(PYTHON) -m fenmix.budget
 
+# drawn core, GDS under build/gds/
+layout:
+	$(PYTHON) layout/core.py
+
+# flat extraction of the drawn core for the probe tests
+extract: layout
+	signoff extract signoff/gilbert_core.toml gilbert_core
+
 # kit probe: one device a cell through DRC, LVS and extraction
 layout-probe:
 	$(PYTHON) layout/probe/probe.py
 	signoff run layout/probe/probe.toml
 
 # tests
-test:
+test: extract
 	$(PYTHON) -m pytest -v tests
+
+test-extracted: extract
+	$(PYTHON) -m pytest -v tests/test_extracted.py
 
 # sign-off of every configuration, the last line of each is its verdict
 signoff:

@@ -8,7 +8,6 @@ from pathlib import Path
 from fenmix import benches, kit, netlist, trim
 
 CONDUCTING_A = 10e-6
-START_S = 1e-9
 ROW = re.compile(r"^vce (\S+) (\S+) (\S+) (\S+)\s*$", re.M)
 
 
@@ -17,12 +16,16 @@ def voltage(node):
 
 
 def deck(header_path, netlist_path, devices):
-    """A conversion transient that reduces each device's VCE to its highest and its lowest while conducting."""
+    """A conversion transient that reduces each device's VCE to its highest and its lowest while conducting.
+
+    The tones rise over the settling time, so the extremes are read over one whole IF period after it.
+    """
+    stop_s = benches.SETTLE_S + 1 / benches.IF_HZ
     nodes = sorted({node for device in devices for node in (device.collector, device.emitter) if node != "0"})
     lines = ["Fenmix headroom", f".include {header_path}", f".include {netlist_path}",
              trim.bench_params(lo_on=1, if_dbm=benches.IF_DBM).rstrip(), f".include {trim.FIXTURE}",
              ".save " + " ".join(f"v({node})" for node in nodes), *(f".save {device.current}" for device in devices),
-             ".control", "set noaskquit", f"tran 1p {benches.SETTLE_S:.6e} {START_S:.1e} 4p"]
+             ".control", "set noaskquit", f"tran 1p {stop_s:.6e} {benches.SETTLE_S:.6e} 4p"]
     for index, device in enumerate(devices):
         lines += [f"let vce = {voltage(device.collector)} - {voltage(device.emitter)}",
                   f"let on = {device.current} gt {CONDUCTING_A}",

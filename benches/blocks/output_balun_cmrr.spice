@@ -1,39 +1,44 @@
 output balun common-mode rejection at 5.51 GHz
 
-* Supply and the core's 160 ohm loads at vcc - 0.32 V
+* Supplies, and the core's loads at their drop below vcc
+* The balun copies take their own supply source, so their stack current reads apart from the bias.
+* The core outputs are modelled by their DC level and their load resistance, because the balun
+* alone is judged here. r_load and d_load follow the core's R_L and D_L.
+.param r_load=160 d_load=0.32
 vcc vcc 0 {vdd}
-.options rshunt=1e12
-vmix mix_dc 0 {vdd - 0.32}
+vstack stack_vcc 0 {vdd}
+vmix mix_dc 0 {vdd - d_load}
 
-* Set vb_ob with a replica Q4 unit at 4.5 mA / 8 and its scaled bias resistor
-iob vcc ob_rep 562.5u
-xq_ob_rep ob_rep ob_rep_b ob_rep_e 0 npn13G2 Nx=1
-xr_ob_rep ob_rep_e 0 0 rsil w=1u l=33u
-rob_rep ob_rep_b vb_ob 16k
-evb_ob vb_ob 0 table {v(ob_rep)} = (0, 0) (1.5, 1.5)
+* Bias each copy from its own bias block, fed 100 uA from vcc
+iiref_d vcc iref_d dc 100u
+riref_d vcc iref_d 10meg
+xbias_d vcc 0 iref_d vbn_d vcas_d vb_if_d vb_lo_d vb_ob_d vb_dac_d bias
+iiref_c vcc iref_c dc 100u
+riref_c vcc iref_c 10meg
+xbias_c vcc 0 iref_c vbn_c vcas_c vb_if_c vb_lo_c vb_ob_c vb_dac_c bias
 
 * Drive differentially, half a volt a side
 vdp dp mix_dc dc 0 ac 0.5
 vdn dn mix_dc dc 0 ac 0.5 180
-rdp dp dmix_p 160
-rdn dn dmix_n 160
-xdiff vcc 0 dmix_p dmix_n dob vb_ob output_balun
-cdob dob dout 10n
+rdp dp dmix_p {r_load}
+rdn dn dmix_n {r_load}
+xdiff stack_vcc 0 dmix_p dmix_n dob vb_ob_d output_balun
+xmatch_d dob dout 0 rf_match
 rdout dout 0 50
 
 * Drive in common mode, one volt
 vcp cp mix_dc dc 0 ac 1
-rcp cp cmix_p 160
-rcn cp cmix_n 160
-xcomm vcc 0 cmix_p cmix_n cob vb_ob output_balun
-ccob cob cout 10n
+rcp cp cmix_p {r_load}
+rcn cp cmix_n {r_load}
+xcomm stack_vcc 0 cmix_p cmix_n cob vb_ob_c output_balun
+xmatch_c cob cout 0 rf_match
 rcout cout 0 50
 
 .control
 
 * Check the stack current of each copy
 op
-let stack_ma = (-i(vcc) * 1000 - 0.5625) / 2
+let stack_ma = -1000 * i(vstack) / 2
 print stack_ma
 
 * Compare the two paths at the LO frequency

@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build tables sizing budget test signoff check offset-mc plots clean
+.PHONY: all build tables sizing budget test signoff check offset-mc crossings plots clean
 
 all: build
 
@@ -35,6 +35,9 @@ check: build test signoff
 # long runs, recorded in doc/
 offset-mc:
 	$(PYTHON) tools/offset_mc.py --samples 200 --corners slow_cold fast_hot --record doc/offset_mc.rst
+
+crossings:
+	$(PYTHON) tools/crossings.py --record doc/crossings.rst
 
 plots:
 	$(PYTHON) tools/plots.py

@@ -250,9 +250,9 @@ def output_balun():
     series = [i for i in resistors if x_node in i.nodes[:2] and i.name not in emitter_resistors]
     bias = [i for i in resistors if base_q4 in i.nodes[:2]]
     caps = [i for i in instances if i.model == "cap_cmim"]
-    if len(series) != 1 or len(bias) != 1 or len(caps) != 1:
-        sys.exit("core: output_balun needs one series resistor, one bias resistor and one coupling cap")
-    series, bias, cap = series[0], bias[0], caps[0]
+    if not series or len({tuple(sorted(i.nodes[:2])) for i in series}) != 1 or len(bias) != 1 or len(caps) != 1:
+        sys.exit("core: output_balun needs parallel series resistors, one bias resistor and one coupling cap")
+    bias, cap = bias[0], caps[0]
 
     drawing = Drawing("output_balun")
     unit = npn_unit()
@@ -303,19 +303,27 @@ def output_balun():
     drawing.via(join_x, x_bottom_y, 2, 3)
     drawing.wire(3, join_x, x_top_y, join_x, x_bottom_y)
 
-    # Series resistor from x to ob_out, its near head level with the upper x track
-    series_device = passive(series)
-    series_x = join_x + 3.0
-    heads = place_resistor(drawing, series_device, series_x, x_top_y + (series_device.y1 - series_device.heads[-1][1][1]) + 0.3)
-    near, far = heads[-1], heads[0]
-    drawing.via(near[0], near[1], 1, 3, columns=2, rows=1)
-    drawing.wire(3, join_x, near[1], near[0], near[1])
+    # Series resistors from x to ob_out side by side, near heads level with the upper x track
+    series_device = passive(series[0])
+    series_width = series_device.x1 - series_device.x0
+    series_x = [join_x + 2.0 + series_width / 2 + j * (series_width + 1.0) for j in range(len(series))]
+    far_heads = []
+    for x, resistor in zip(series_x, series):
+        heads = place_resistor(drawing, passive(resistor), x, x_top_y + (series_device.y1 - series_device.heads[-1][1][1]) + 0.3)
+        near, far = heads[-1], heads[0]
+        drawing.via(near[0], near[1], 1, 3, columns=2, rows=1)
+        far_heads.append(far)
+    drawing.wire(3, join_x, near[1], series_x[-1], near[1])
     drawing.wire(3, join_x, x_top_y, join_x, near[1])
-    drawing.port(other_end(series, x_node), 1, far[0], far[1], width=0.2)
+    tie_y = far_heads[0][1] - 1.0
+    for head in far_heads:
+        drawing.wire(1, head[0], head[1], head[0], tie_y - WIRE / 2)
+    drawing.wire(1, series_x[0], tie_y, series_x[-1], tie_y)
+    drawing.port(other_end(series[0], x_node), 1, series_x[0], tie_y)
 
     # Bias resistor and coupling cap at the Q4 end
     bias_device = passive(bias)
-    bias_x = series_x + (series_device.x1 - series_device.x0) / 2 + 2.0 + (bias_device.x1 - bias_device.x0) / 2
+    bias_x = series_x[-1] + series_width / 2 + 2.0 + (bias_device.x1 - bias_device.x0) / 2
     heads = place_resistor(drawing, bias_device, bias_x, q4_b_y - 1.2)
     upper, lower = heads[-1], heads[0]
     drawing.wire(2, right, q4_b_y, bias_x + 3.0, q4_b_y)

@@ -412,7 +412,11 @@ def gilbert_core():
     if_pair = {side: [i for i in npn if i.nodes[1] == f"if_{side}"] for side in "pn"}
     if len(if_pair["p"]) != len(if_pair["n"]) or not if_pair["p"]:
         sys.exit("core: the IF pair needs an equal count of units on if_p and if_n")
-    tails = [i for i in npn if i.nodes[1] == "vbn"]
+    tail_node = far_end(resistor_on(if_pair["p"][0].nodes[2]), if_pair["p"][0].nodes[2])
+    tails = [i for i in npn if i.nodes[0] == tail_node]
+    bias_net = tails[0].nodes[1] if tails else None
+    if not tails or any(i.nodes[1] != bias_net for i in tails) or bias_net not in ports:
+        sys.exit(f"core: the tail units on {tail_node} need one bias port on their bases")
     strings = {"p": [], "n": []}
     for first in [i for i in resistors if "vcc" in i.nodes[:2]]:
         chain, node = [first], far_end(first, "vcc")
@@ -451,9 +455,9 @@ def gilbert_core():
     degeneration = passive(resistor_on(if_pair["p"][0].nodes[2]))
     tail_track = degeneration_top - (degeneration.y1 - degeneration.y0) - CHANNEL_MARGIN
     tail_y = tail_track - CHANNEL_MARGIN - UNIT_TOP
-    bias = channel(tail_y + UNIT_BOTTOM - CHANNEL_MARGIN, ["gnd_vbn", "vbn"])
+    bias = channel(tail_y + UNIT_BOTTOM - CHANNEL_MARGIN, ["gnd_bias", bias_net])
     tail_resistor = passive(resistor_on(tails[0].nodes[2]))
-    tail_resistor_top = bias["vbn"] - CHANNEL_MARGIN
+    tail_resistor_top = bias[bias_net] - CHANNEL_MARGIN
     ground_y = tail_resistor_top - (tail_resistor.y1 - tail_resistor.y0) - CHANNEL_MARGIN
 
     def track(y, half_width, name):
@@ -543,11 +547,11 @@ def gilbert_core():
     bottoms = []
     for k in range(tail_count):
         if k in (0, tail_count - 1):
-            row.dummy(k, bias["gnd_vbn"])
+            row.dummy(k, bias["gnd_bias"])
             continue
         device = tails[k - 1]
         row.collector(k, tail_track)
-        row.base(k, bias["vbn"])
+        row.base(k, bias[bias_net])
         ex, ey = row.emitter(k)
         heads = place_resistor(drawing, passive(resistor_on(device.nodes[2])), ex, tail_resistor_top)
         drawing.wire(3, ex, ey, ex, heads[-1][1])
@@ -578,7 +582,7 @@ def gilbert_core():
     drawing.port("lo_n", 2, quad_half, lo["lo_n"])
     drawing.port("if_p", 2, -if_half, inputs["if_p"])
     drawing.port("if_n", 2, if_half, inputs["if_n"])
-    drawing.port("vbn", 2, -(tail_count * PITCH / 2 - 0.5), bias["vbn"])
+    drawing.port(bias_net, 2, -(tail_count * PITCH / 2 - 0.5), bias[bias_net])
     drawing.write()
 
 

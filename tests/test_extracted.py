@@ -8,7 +8,7 @@ from fenmix import kit, netlist, trim
 
 EXTRACTED = kit.ROOT / "build" / "extracted" / "gilbert_core.spice"
 SCHEMATIC = kit.ROOT / "ip" / "gilbert_core.spice"
-PORTS = ["vcc", "0", "if_p", "if_n", "lo_p", "lo_n", "mix_p", "mix_n", "vbn"]
+PORTS = ["0" if port == "gnd" else port for port in netlist.subcircuits(SCHEMATIC.read_text())["gilbert_core"].ports]
 CELLS = ["bias", "if_balun", "lo_balun", "trim_dac", "output_balun", "rf_match"]
 
 

@@ -114,11 +114,24 @@ def pcell(kind, **parameters):
     return PCELL_CACHE[key]
 
 
+def on_grid(instance, key):
+    """A size in metres, rounded to the 5 nm drawing grid with a note where the schematic is off it."""
+    written = instance.parameters[key]
+    match = re.fullmatch(r"([\d.]+(?:e[-+]?\d+)?)(u|n)?", written)
+    if not match:
+        sys.exit(f"core: {instance.name} has a {key} of {written!r}, which the script can't read")
+    microns = float(match.group(1)) * {"u": 1.0, "n": 1e-3, None: 1e6}[match.group(2)]
+    drawn = round(microns / GRID) * GRID
+    if abs(drawn - microns) > 1e-6:
+        print(f"core: note: {instance.name} {key}={written} is off the 5 nm grid and is drawn as {drawn:.3f}u")
+    return f"{drawn:.3f}".rstrip("0").rstrip(".") + "u"
+
+
 def passive(instance):
     kind = PCELL_KIND.get(instance.model)
     if kind is None:
         sys.exit(f"core: {instance.name} is a {instance.model}, which has no kit PCell here")
-    return pcell(kind, w=instance.parameters["w"], l=instance.parameters["l"])
+    return pcell(kind, w=on_grid(instance, "w"), l=on_grid(instance, "l"))
 
 
 # Drawing
@@ -173,7 +186,8 @@ class Row:
     """npn13G2 units in one row and one orientation, centred on x = 0, with channels of tracks above and below."""
 
     def __init__(self, drawing, unit, y, count):
-        self.drawing, self.unit, self.y = drawing, unit, y
+        self.drawing, self.unit, self.y = drawing, unit, snap(y)
+        y = self.y
         self.x = [snap((i - (count - 1) / 2) * PITCH) for i in range(count)]
         for x in self.x:
             unit.place(drawing.cell, x, y)
@@ -285,7 +299,7 @@ def output_balun():
         bottoms.append((follower, heads[0]))
 
     # Return R5 to x and R3 to ground below the resistor row
-    x_bottom_y = min(head[1] for _, head in bottoms) - CHANNEL_MARGIN
+    x_bottom_y = snap(min(head[1] for _, head in bottoms) - CHANNEL_MARGIN)
     ground_y = x_bottom_y - TRACK - 0.2
     drawing.wire(2, left, x_bottom_y, right, x_bottom_y)
     drawing.wire(2, left, ground_y, right, ground_y, width=1.2)
@@ -384,7 +398,7 @@ def interleaved(count):
 
 def channel(top, names):
     """Tracks of a channel from top down, TRACK apart, by name."""
-    return {name: top - k * TRACK for k, name in enumerate(names)}
+    return {name: snap(top - k * TRACK) for k, name in enumerate(names)}
 
 
 def gilbert_core():
@@ -442,7 +456,7 @@ def gilbert_core():
 
     # Plan the rows and channels from vcc down
     vcc_y = 0.0
-    load_step = (load.y1 - load.y0) + 0.6
+    load_step = snap((load.y1 - load.y0) + 0.6)
     load_top = vcc_y - CHANNEL_MARGIN
     chain_length = len(strings["p"][0])
     mix = channel(load_top - chain_length * load_step - CHANNEL_MARGIN, ["gnd_mix_top", "mix_p", "mix_n", "gnd_mix_bottom"])
@@ -453,12 +467,12 @@ def gilbert_core():
     inputs = channel(if_y + UNIT_BOTTOM - CHANNEL_MARGIN, ["gnd_if_top", "if_p", "if_n", "gnd_if_bottom"])
     degeneration_top = inputs["gnd_if_bottom"] - CHANNEL_MARGIN
     degeneration = passive(resistor_on(if_pair["p"][0].nodes[2]))
-    tail_track = degeneration_top - (degeneration.y1 - degeneration.y0) - CHANNEL_MARGIN
+    tail_track = snap(degeneration_top - (degeneration.y1 - degeneration.y0) - CHANNEL_MARGIN)
     tail_y = tail_track - CHANNEL_MARGIN - UNIT_TOP
     bias = channel(tail_y + UNIT_BOTTOM - CHANNEL_MARGIN, ["gnd_bias", bias_net])
     tail_resistor = passive(resistor_on(tails[0].nodes[2]))
     tail_resistor_top = bias[bias_net] - CHANNEL_MARGIN
-    ground_y = tail_resistor_top - (tail_resistor.y1 - tail_resistor.y0) - CHANNEL_MARGIN
+    ground_y = snap(tail_resistor_top - (tail_resistor.y1 - tail_resistor.y0) - CHANNEL_MARGIN)
 
     def track(y, half_width, name):
         if name.startswith("gnd"):

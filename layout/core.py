@@ -114,6 +114,9 @@ def pcell(kind, **parameters):
     return PCELL_CACHE[key]
 
 
+GRID_NOTES = set()
+
+
 def on_grid(instance, key):
     """A size in metres, rounded to the 5 nm drawing grid with a note where the schematic is off it."""
     written = instance.parameters[key]
@@ -122,8 +125,9 @@ def on_grid(instance, key):
         sys.exit(f"core: {instance.name} has a {key} of {written!r}, which the script can't read")
     microns = float(match.group(1)) * {"u": 1.0, "n": 1e-3, None: 1e6}[match.group(2)]
     drawn = round(microns / GRID) * GRID
-    if abs(drawn - microns) > 1e-6:
-        print(f"core: note: {instance.name} {key}={written} is off the 5 nm grid and is drawn as {drawn:.3f}u")
+    if abs(drawn - microns) > 1e-6 and (written, drawn) not in GRID_NOTES:
+        GRID_NOTES.add((written, drawn))
+        print(f"core: note: {key}={written} ({instance.name} and others) is off the 5 nm grid and is drawn as {drawn:.3f}u")
     return f"{drawn:.3f}".rstrip("0").rstrip(".") + "u"
 
 

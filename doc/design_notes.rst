@@ -98,3 +98,56 @@ sample: -35.8 dBc worst (fast_hot sample 4), conversion gain 11.0 to 13.6 dB wit
 more, and the highest VCE at 1.41 V. The margin on the LO row is under 1 dB on the schematic, and the error budget's own
 estimate of the emitter-node term (fenmix/budget.py) puts the 3-sigma sum near -34.6 dBc, so the drawn and extracted core
 must keep the quad emitter nodes small and symmetric.
+
+Kit probe before drawing
+------------------------
+
+Before any block was drawn, one device of each kind went through an analog configuration of its own (``make
+layout-probe``, layout/probe/probe.toml, kept out of signoff/ so CI does not run it): one npn13G2 placed from the kit's
+sg13g2_pr.gds and flattened, one rppd, one rsil and one cap_cmim from the kit's KLayout PCells, and one npn13G2 beside a
+shorted dummy npn13G2 and a shorted dummy rppd. The first run failed DRC on two faults of the probe itself. Two npn13G2
+placed 7.0 um apart leave their pSD rings 0.30 um apart (pSD.b asks 0.31 um), so units are now placed at the cell's own
+6.7 um, where the rings abut and merge. A Metal1 strap ended 0.03 um from a tap's Metal1 (M1.b). After those two fixes the
+probe passed DRC, LVS and extraction. It showed the following about an analog configuration.
+
+- It needs the corners, a [library] with cells, schematic and layout, and at least one [[spec]] row measured by a bench on
+  one of its cells. An area row alone is refused ("no binding row is measured by a bench").
+- No locked limits file exists for a block, so the lock check passes with a note that the limits are the configuration's
+  own.
+- The substrate terminal of an npn13G2, rppd or rsil is found through one ptap1 labelled gnd. The npn13G2's own pSD ring has
+  no contacts and is not a tap.
+- Ports are found from text on the metal's text purpose (8/25, 10/25, 126/25) over a pin shape (8/2, 10/2, 126/2). A pin
+  shape larger than the metal under it fails Pin.e.
+- Shorted dummies (an npn13G2 with collector, base and emitter on gnd, an rppd with both heads on gnd, a cap_cmim with both
+  plates on one net) are dropped by LVS, so the schematic needs no dummy devices.
+- The extracted netlist keeps the schematic's port and inner net names (pair_p, q4_b), but devices are renumbered (X0,
+  X1 and so on) once a cell holds more than one.
+
+Output balun rejection fell to 19.7 dB when extracted
+-----------------------------------------------------
+
+The first drawn output balun passed DRC and LVS, but its own row (output_balun_cmrr, signoff/output_balun.toml) read
+19.7 dB at slow_cold and 20.3 dB at tt against 34.9 dB on the schematic. Taking the extracted capacitors out a group at a
+time in the slow_cold deck showed the cause: about 25 fF from q4_b to gnd, most of it the coupling cap's Metal5 bottom
+plate over the substrate, which the schematic's cap_cmim does not carry. Moving that capacitance to mix_n left the figure at
+19.6 dB, and retuning R5 alone reached only 20.0 dB (l=40u), because the error is a phase lag of the Q4 path. Adding 20 fF
+from mix_p to gnd restored 39.1 dB at tt, 44.7 dB at slow_cold and 33.2 dB at fast_hot, so the follower's input must carry
+the same plate. The layout now places a shorted dummy cap_cmim, drawn exactly like the coupling cap, on mix_p at the Q5 end,
+which LVS drops. The extracted row then read 32.4 to 42.2 dB over the three corners on the rsil balun.
+
+Quad and load straps shorted mix_p to mix_n
+-------------------------------------------
+
+The first drawn Gilbert core failed LVS with mix_p and mix_n shorted. The load strings sat on half pitches like the quad
+units, so a load strap coming down and a quad strap going up met on Metal1 in the mix channel, where every strap spans
+both mix tracks. The loads now sit on whole pitches (the quad stays on half pitches). The same run failed M1.b at the
+dummies, whose via pads on the base and collector strips came 0.16 um from the emitter's Metal1, and those pads were made
+narrower.
+
+Resistor lengths off the drawing grid
+-------------------------------------
+
+A trial draw of the reworked core with rppd of l=0.842u and l=0.874u failed DRC with Offgrid errors on every layer of the
+rows below those resistors. The PCell draws the length as written, off the 5 nm grid, and the rows placed below it came
+off the grid too. Every placement is now snapped to the grid, and a length off it is drawn at the nearest grid value with
+a note (0.840u and 0.875u, within the 1% that LVS allows). The schematic lengths should be written on the grid.

@@ -127,13 +127,15 @@ Output balun rejection fell to 19.7 dB when extracted
 -----------------------------------------------------
 
 The first drawn output balun passed DRC and LVS, but its own row (output_balun_cmrr, signoff/output_balun.toml) read
-19.7 dB at slow_cold and 20.3 dB at tt against 34.9 dB on the schematic. Taking the extracted capacitors out a group at a
-time in the slow_cold deck showed the cause: about 25 fF from q4_b to gnd, most of it the coupling cap's Metal5 bottom
+19.7 dB at slow_cold and 20.3 dB at tt against 34.9 dB on the schematic. These runs used the bench as it then was (vb_ob
+from a replica, 50 ohm load) with the rsil balun. Taking the extracted capacitors out a group at a time in the slow_cold
+deck showed the cause: about 25 fF from q4_b to gnd, most of it the coupling cap's Metal5 bottom
 plate over the substrate, which the schematic's cap_cmim does not carry. Moving that capacitance to mix_n left the figure at
 19.6 dB, and retuning R5 alone reached only 20.0 dB (l=40u), because the error is a phase lag of the Q4 path. Adding 20 fF
 from mix_p to gnd restored 39.1 dB at tt, 44.7 dB at slow_cold and 33.2 dB at fast_hot, so the follower's input must carry
 the same plate. The layout now places a shorted dummy cap_cmim, drawn exactly like the coupling cap, on mix_p at the Q5 end,
-which LVS drops. The extracted row then read 32.4 to 42.2 dB over the three corners on the rsil balun.
+which LVS drops. The extracted row then read 32.4 to 42.2 dB over the three corners, and 32.5 to 42.4 dB on the bench
+that biases the balun from the bias block into rf_match and 50 ohm.
 
 Quad and load straps shorted mix_p to mix_n
 -------------------------------------------

@@ -83,3 +83,18 @@ def test_a_unit_cut_off_the_port_is_refused(extracted):
     with pytest.raises(netlist.NetlistError, match="if_p"):
         netlist.if_pair_sides(netlist.npn_devices(text, "gilbert_core", "xcore", PORTS),
                               expected=netlist.schematic_if_units(SCHEMATIC))
+
+
+def test_split_ports_are_followed_and_a_real_resistor_is_not():
+    text = (kit.ROOT / "tests" / "cases" / "gilbert_core_split_ports.spice").read_text()
+    devices = netlist.npn_devices(text, "gilbert_core", "xcore", PORTS)
+    bases = {d.path: d.local_base for d in devices}
+    print(bases)
+    assert [bases[f"xcore.x{k}"] for k in range(4)] == ["if_p"] * 4
+    assert [bases[f"xcore.x{k}"] for k in range(4, 8)] == ["if_n"] * 3 + ["n_40"]
+    with pytest.raises(netlist.NetlistError, match="4 IF-pair units on if_p and 3 on if_n"):
+        netlist.if_pair_sides(devices)
+    wired = netlist.npn_devices(text.replace("R2 n_40 if_n 2k", "R2 n_40 if_n 0.2"), "gilbert_core", "xcore", PORTS)
+    assert len(netlist.if_pair_sides(wired, expected=4)["n"]) == 4
+    with pytest.raises(netlist.NetlistError, match="4 IF-pair units a side, not the 8 of its schematic"):
+        netlist.if_pair_sides(wired, expected=8)

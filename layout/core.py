@@ -30,6 +30,8 @@ BASE_STRIP = (-1.26, -1.02)
 # Routing
 WIRE = 0.8
 TRACK = 1.2
+# Tracks of a p and n pair sit further apart, because their mutual capacitance counts twice for a differential signal
+PAIR_TRACK = 2.4
 CHANNEL_MARGIN = 1.0
 
 
@@ -281,7 +283,7 @@ def output_balun():
     vcc_y = row_y + UNIT_TOP + CHANNEL_MARGIN
     x_top_y = vcc_y + TRACK
     mix_p_y = row_y + UNIT_BOTTOM - CHANNEL_MARGIN
-    q4_b_y = mix_p_y - TRACK
+    q4_b_y = mix_p_y - 3 * TRACK
     resistor_top = q4_b_y - CHANNEL_MARGIN
 
     row = Row(drawing, unit, row_y, count)
@@ -401,8 +403,8 @@ def interleaved(count):
 
 
 def channel(top, names):
-    """Tracks of a channel from top down, TRACK apart, by name."""
-    return {name: snap(top - k * TRACK) for k, name in enumerate(names)}
+    """Tracks of a channel from top down, PAIR_TRACK apart, by name."""
+    return {name: snap(top - k * PAIR_TRACK) for k, name in enumerate(names)}
 
 
 def gilbert_core():

@@ -153,3 +153,16 @@ A trial draw of the reworked core with rppd of l=0.842u and l=0.874u failed DRC 
 rows below those resistors. The PCell draws the length as written, off the 5 nm grid, and the rows placed below it came
 off the grid too. Every placement is now snapped to the grid, and a length off it is drawn at the nearest grid value with
 a note (0.840u and 0.875u, within the 1% that LVS allows). The schematic lengths should be written on the grid.
+
+Conversion gain fell 2.3 dB with both cells extracted
+-----------------------------------------------------
+
+The conversion bench at tt (``signoff sim ... conversion --corner tt``, run on a copy of the whole-mixer configuration
+that sets the layout keys of both drawn cells, and on the schematics of branch h3 with 160 ohm loads and the rsil balun)
+read 10.24 dB of gain against 12.57 dB on the schematic. The extracted core alone cost 0.95 dB and the extracted balun
+alone 1.14 dB. The largest terms were the mutual capacitances of the p and n tracks, which ran side by side 0.4 um apart
+and count twice for a differential signal (mix_p to mix_n 9.3 fF, pair_p to pair_n 15.8 fF, lo_p to lo_n 8.5 fF), and
+13.4 fF from the balun's mix_p track to its q4_b track. The core's p and n tracks now sit 2.4 um apart, and the balun's
+mix_p and q4_b tracks 3.6 um apart (3.1 fF). The same bench then read 11.18 dB with both cells extracted and 12.06 dB
+with the core alone, so the layout costs 1.4 dB at tt. The core's largest wiring difference rose from 0.039 fF to
+0.146 fF (pair_p against pair_n), still under 0.3 fF, and the balun's extracted rejection rose to 35.0 dB or more.

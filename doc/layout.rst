@@ -29,7 +29,9 @@ Metal3 at the unit centre. The rppd, rsil and cap_cmim devices and the substrate
 made one at a time by layout/pcells.py with the kit's PCell library. A length off the 5 nm grid is drawn at the nearest grid
 value, and the script prints a note.
 
-Horizontal tracks run on Metal2 in channels between the rows, 0.8 um wide at a 1.2 um pitch. Vertical straps are Metal1
+Horizontal tracks run on Metal2 in channels between the rows, 0.8 um wide. The two tracks of a p and n pair and their
+ground tracks sit 2.4 um apart, because the mutual capacitance of a pair counts twice for a differential signal. Other
+tracks sit 1.2 um apart, and the output balun's mix_p and q4_b tracks 3.6 um apart. Vertical straps are Metal1
 from collectors, bases and resistor heads, and Metal3 from emitters. Each cell has one ground, which taps the substrate
 through a row of ptap1 under the bottom ground track. Dummy units have their collector, base and emitter shorted and tied
 to a ground track, so LVS drops them and the schematics need no dummy devices.
@@ -40,14 +42,14 @@ drawn metal of that net.
 ==============  =====================================================  ===========================================
 Cell            Port                                                    Layer
 ==============  =====================================================  ===========================================
-gilbert_core    vcc, gnd, if_p, if_n, lo_p, lo_n, mix_p, mix_n, vbn     Metal2 tracks, p nets at the left end, n nets
+gilbert_core    vcc, gnd, if_p, if_n, lo_p, lo_n, mix_p, mix_n, vbp     Metal2 tracks, p nets at the left end, n nets
                                                                         at the right end
 output_balun    vcc, gnd, mix_p                                         Metal2 tracks at the left end
 output_balun    mix_n                                                   TopMetal1, the coupling cap's top plate
 output_balun    ob_out, vb_ob                                           Metal1, the resistor heads
 ==============  =====================================================  ===========================================
 
-The core's tail bias port takes its name from the schematic (vbn, or the name that the schematic gives it).
+The core's tail bias port takes its name from the schematic's tail units (vbp).
 
 Gilbert core
 ------------
@@ -67,7 +69,7 @@ down it contains:
 #. one degeneration resistor under each IF-pair unit,
 #. the tail track,
 #. the tail row with a dummy at each end,
-#. the bias channel (ground, vbn),
+#. the bias channel (ground, vbp),
 #. one emitter resistor under each tail unit, and the ground track with its substrate taps.
 
 Metal3 straps at both ends tie every ground track to the bottom one.
@@ -107,31 +109,33 @@ Results
 -------
 
 Each figure comes from ``signoff run signoff/gilbert_core.toml`` or ``signoff run signoff/output_balun.toml`` on commit
-869bec5, with the schematics of that commit (gilbert_core with 8 IF-pair units a side and 160 ohm loads, output_balun with
-R3 and R5 in rsil). Extraction is capacitance only.
+eb7ae73, which holds the settled schematics (gilbert_core with 8 IF-pair units a side, 126 ohm loads and 144 ohm
+degeneration units, output_balun with R3, R5 and R4 in rppd). Extraction is capacitance only.
 
 ======================================================  =====================  ===============================
 Figure                                                  Value                  Limit
 ======================================================  =====================  ===============================
-gilbert_core size                                       124.8 x 64.3 um        
-gilbert_core area                                       8022 um2               
-gilbert_core wiring capacitance                         342.7 fF               
-pair_p total wiring capacitance                         45.025 fF              
-pair_n total wiring capacitance                         44.986 fF              
-pair_p minus pair_n                                     0.039 fF               0.3 fF
-lo_p to mix_p minus lo_p to mix_n                       -0.0001 fF             0.3 fF
-lo_n to mix_p minus lo_n to mix_n                       -0.0001 fF             0.3 fF
-output_balun size                                       211.7 x 62.0 um        
-output_balun area                                       13133 um2              
-output_balun wiring capacitance                         261.3 fF               
-output_balun common-mode rejection at 5.51 GHz          32.5 dB (fast_hot)     20 dB or more
+gilbert_core size                                       124.8 x 77.9 um
+gilbert_core area                                       9723 um2
+gilbert_core wiring capacitance                         267.3 fF
+pair_p total wiring capacitance                         29.405 fF
+pair_n total wiring capacitance                         29.260 fF
+pair_p minus pair_n                                     0.146 fF               0.3 fF
+lo_p to mix_p minus lo_p to mix_n                       0.00002 fF             0.3 fF
+lo_n to mix_p minus lo_n to mix_n                       0.00002 fF             0.3 fF
+output_balun size                                       286.6 x 40.8 um
+output_balun area                                       11693 um2
+output_balun wiring capacitance                         218.3 fF
+output_balun common-mode rejection at 5.51 GHz          28.3 dB (fast_hot)     20 dB or more
 ======================================================  =====================  ===============================
 
-The rejection ranges from 32.5 dB (fast_hot) to 42.4 dB (slow_cold), with 37.5 dB at tt, on the extracted balun
-biased from the bias block and loaded with rf_match and 50 ohm. signoff reports that row as met on the schematic and
-fails it, because the bench also instantiates bias and rf_match, which have no layout. Both cells pass DRC with zero errors and match their
-schematics in LVS. The planted layout fault (tests/faults/quad_base_on_wrong_lo.patch, a quad unit's base on lo_n) is
-caught by LVS.
+The rejection reads 30.3 dB at tt and 30.8 dB at slow_cold on the extracted balun, biased from the bias block of that
+commit and loaded with rf_match and 50 ohm from the bench's 160 ohm sources. The same run on a copy with the bias block of
+the settled schematics (vb_ob held over temperature) and 126 ohm sources read 33.5, 32.4 and 31.8 dB at tt, slow_cold and
+fast_hot. signoff reports the row as met on the schematic and fails it, because the bench also instantiates bias and
+rf_match, which have no layout. The core's degeneration (l=0.842u) and tail (l=0.874u) resistors are drawn at 0.840u and
+0.875u on the 5 nm grid. Both cells pass DRC with zero errors and match their schematics in LVS. The planted layout fault
+(tests/faults/quad_base_on_wrong_lo.patch, a quad unit's base on lo_n) is caught by LVS.
 
 Probes on the extracted core
 ----------------------------

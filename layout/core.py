@@ -323,27 +323,28 @@ def output_balun():
     drawing.via(join_x, x_bottom_y, 2, 3)
     drawing.wire(3, join_x, x_top_y, join_x, x_bottom_y)
 
-    # Series resistors from x to ob_out side by side, near heads level with the upper x track
+    # Series resistors from x to ob_out stacked right of the join, their far heads tied on the right
     series_device = passive(series[0])
     series_width = series_device.x1 - series_device.x0
-    series_x = [join_x + 2.0 + series_width / 2 + j * (series_width + 1.0) for j in range(len(series))]
+    series_step = snap(series_device.y1 - series_device.y0 + 1.0)
+    series_x = snap(join_x + 2.0 + series_width / 2)
+    tie_x = snap(series_x + series_width / 2 + 1.0)
+    top = x_top_y + (series_device.y1 - series_device.heads[-1][1][1]) + 0.3
     far_heads = []
-    for x, resistor in zip(series_x, series):
-        heads = place_resistor(drawing, passive(resistor), x, x_top_y + (series_device.y1 - series_device.heads[-1][1][1]) + 0.3)
+    for j, resistor in enumerate(series):
+        heads = place_resistor(drawing, passive(resistor), series_x, top - j * series_step)
         near, far = heads[-1], heads[0]
         drawing.via(near[0], near[1], 1, 3, columns=2, rows=1)
+        drawing.wire(3, join_x, near[1], near[0], near[1])
+        drawing.wire(1, far[0], far[1], tie_x, far[1], width=0.3)
         far_heads.append(far)
-    drawing.wire(3, join_x, near[1], series_x[-1], near[1])
-    drawing.wire(3, join_x, x_top_y, join_x, near[1])
-    tie_y = far_heads[0][1] - 1.0
-    for head in far_heads:
-        drawing.wire(1, head[0], head[1], head[0], tie_y - WIRE / 2)
-    drawing.wire(1, series_x[0], tie_y, series_x[-1], tie_y)
-    drawing.port(other_end(series[0], x_node), 1, series_x[0], tie_y)
+    drawing.wire(3, join_x, x_top_y, join_x, top)
+    drawing.wire(1, tie_x, far_heads[0][1] + 0.15, tie_x, far_heads[-1][1] - 0.15, width=0.6)
+    drawing.port(other_end(series[0], x_node), 1, tie_x, far_heads[-1][1], width=0.3)
 
     # Bias resistor and coupling cap at the Q4 end
     bias_device = passive(bias)
-    bias_x = series_x[-1] + series_width / 2 + 2.0 + (bias_device.x1 - bias_device.x0) / 2
+    bias_x = tie_x + 2.0 + (bias_device.x1 - bias_device.x0) / 2
     heads = place_resistor(drawing, bias_device, bias_x, q4_b_y - 1.2)
     upper, lower = heads[-1], heads[0]
     drawing.wire(2, right, q4_b_y, bias_x + 3.0, q4_b_y)
@@ -361,10 +362,10 @@ def output_balun():
     top_node = cap.nodes[0]
     drawing.port(top_node, "top1", plate[0], plate[1], width=2.0)
 
-    # Balance the coupling cap's bottom plate with a shorted dummy cap on mix_p at the Q5 end.
+    # Balance the coupling cap's bottom plate with a shorted dummy cap on mix_p beside the Q5 end.
     # The plate's 20 fF to the substrate lags the Q4 path at 5.51 GHz, and the null falls to 20 dB
     # unless the follower's input carries the same plate.
-    dummy_x1 = left - (cap_x0 - right)
+    dummy_x1 = left - 5.0
     dummy_x0 = dummy_x1 - (cap_device.x1 - cap_device.x0)
     dummy_y0 = mix_p_y - (cap_device.y1 - cap_device.y0) / 2
     cap_device.place(drawing.cell, snap(dummy_x0 - cap_device.x0), snap(dummy_y0 - cap_device.y0))

@@ -98,18 +98,19 @@ Output balun
 The Q5 and Q4 units alternate in one row, each with its own emitter resistor (R5 or R3) directly under it, so the two
 paths see one gradient. Collectors go up to the vcc and x tracks, and bases go down to the mix_p and q4_b tracks. Under
 the resistor row, R5 returns to a second x track and R3 to the ground track. The two x tracks are joined at the Q4 end,
-where R4 (one or more parallel units) leads to ob_out. The bias resistor and the coupling cap sit at the Q4 end on the
+where R4 (its parallel units stacked) leads to ob_out. The bias resistor and the coupling cap sit at the Q4 end on the
 q4_b track.
 
 The coupling cap's Metal5 bottom plate adds about 20 fF from q4_b to the substrate, which the schematic's cap_cmim does not
 carry, and which lags the Q4 path at 5.51 GHz. A shorted dummy cap_cmim, drawn exactly like the coupling cap, therefore
-sits on mix_p at the Q5 end, so the follower's input carries the same plate. LVS drops it.
+sits on mix_p beside the Q5 end, so the follower's input carries the same plate. LVS drops it. Without it the
+rejection falls to about 20 dB.
 
 Results
 -------
 
 Each figure comes from ``signoff run signoff/gilbert_core.toml`` or ``signoff run signoff/output_balun.toml`` on commit
-eb7ae73, which holds the settled schematics (gilbert_core with 8 IF-pair units a side, 126 ohm loads and 144 ohm
+713110e, which holds the settled schematics (gilbert_core with 8 IF-pair units a side, 126 ohm loads and 144 ohm
 degeneration units, output_balun with R3, R5 and R4 in rppd). Extraction is capacitance only.
 
 ======================================================  =====================  ===============================
@@ -123,15 +124,15 @@ pair_n total wiring capacitance                         29.260 fF
 pair_p minus pair_n                                     0.146 fF               0.3 fF
 lo_p to mix_p minus lo_p to mix_n                       0.00002 fF             0.3 fF
 lo_n to mix_p minus lo_n to mix_n                       0.00002 fF             0.3 fF
-output_balun size                                       286.6 x 40.8 um
+output_balun size                                       218.7 x 40.8 um
 output_balun area                                       11693 um2
-output_balun wiring capacitance                         218.3 fF
-output_balun common-mode rejection at 5.51 GHz          28.3 dB (fast_hot)     20 dB or more
+output_balun wiring capacitance                         209.9 fF
+output_balun common-mode rejection at 5.51 GHz          27.1 dB (fast_hot)     20 dB or more
 ======================================================  =====================  ===============================
 
-The rejection reads 30.3 dB at tt and 30.8 dB at slow_cold on the extracted balun, biased from the bias block of that
+The rejection reads 28.1 dB at tt and 27.9 dB at slow_cold on the extracted balun, biased from the bias block of that
 commit and loaded with rf_match and 50 ohm from the bench's 160 ohm sources. The same run on a copy with the bias block of
-the settled schematics (vb_ob held over temperature) and 126 ohm sources read 33.5, 32.4 and 31.8 dB at tt, slow_cold and
+the settled schematics (vb_ob held over temperature) and 126 ohm sources read 30.5, 29.4 and 30.1 dB at tt, slow_cold and
 fast_hot. signoff reports the row as met on the schematic and fails it, because the bench also instantiates bias and
 rf_match, which have no layout. The core's degeneration (l=0.842u) and tail (l=0.874u) resistors are drawn at 0.840u and
 0.875u on the 5 nm grid. Both cells pass DRC with zero errors and match their schematics in LVS. The planted layout fault

@@ -122,10 +122,10 @@ gilbert_core wiring capacitance                         267.3 fF
 pair_p total wiring capacitance                         29.405 fF
 pair_n total wiring capacitance                         29.260 fF
 pair_p minus pair_n                                     0.146 fF               0.3 fF
-lo_p to mix_p minus lo_p to mix_n                       0.00002 fF             0.3 fF
-lo_n to mix_p minus lo_n to mix_n                       0.00002 fF             0.3 fF
+lo_p to mix_p minus lo_p to mix_n                       -0.00002 fF            0.3 fF
+lo_n to mix_p minus lo_n to mix_n                       -0.00002 fF            0.3 fF
 output_balun size                                       218.7 x 40.8 um
-output_balun area                                       11693 um2
+output_balun area                                       8923 um2
 output_balun wiring capacitance                         209.9 fF
 output_balun common-mode rejection at 5.51 GHz          27.1 dB (fast_hot)     20 dB or more
 ======================================================  =====================  ===============================

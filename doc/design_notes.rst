@@ -166,3 +166,6 @@ and count twice for a differential signal (mix_p to mix_n 9.3 fF, pair_p to pair
 mix_p and q4_b tracks 3.6 um apart (3.1 fF). The same bench then read 11.18 dB with both cells extracted and 12.06 dB
 with the core alone, so the layout costs 1.4 dB at tt. The core's largest wiring difference rose from 0.039 fF to
 0.146 fF (pair_p against pair_n), still under 0.3 fF, and the balun's extracted rejection rose to 35.0 dB or more.
+With the settled schematics (branch h1, commit e56e821) and the layout of commit 713110e, the same bench on a copy of
+that tree with both layout keys set reads 12.16 dB at tt and 12.13 dB at fast_hot, against 13.20 and 13.02 dB on the
+schematic. The estimated 8 fF wire loads on mix_p and mix_n were still in the top level in those runs.

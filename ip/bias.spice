@@ -93,14 +93,31 @@ xrlo_load vcc vb_lo gnd rppd w=1u l=37.2u    $ drop falls as VBE rises, so LO VC
 xclo vb_lo gnd cap_cmim w=20u l=20u    $ decouples vb_lo
 
 * vb_dac follower
-* The follower drop equals the sink's base-emitter voltage plus its
-* resistor drop, so vb_dac is VBE of the helper less VT ln 2.
-xqdac dac_collector iref dac_emitter gnd npn13G2    $ one unit at twice a sink unit's density
-xrdac_col vcc dac_collector gnd rppd w=1u l=192u    $ 0.5 V drop for VCE under 1.5 V
-xrdac_shift dac_emitter vb_dac gnd rppd w=1u l=69u    $ equals the sink resistor, so the drops cancel
-xqdac_sink1 vb_dac ref_base dac_sink_emitter gnd npn13G2    $ 2 units, so vb_dac sits VT ln 2 low
+* Sixteen follower units against two sink units, with equal resistor drops,
+* put vb_dac VT ln 8 above the helper's VBE. A DAC cell unit near 1 uA then
+* has about 6.5 VT across its emitter resistor, which keeps the VBE draw of
+* each cell small against the drop that sets its current.
+xqdac1 dac_collector iref dac_emitter gnd npn13G2    $ 16 units at 1 uA, for VT ln 8 against the sink
+xqdac2 dac_collector iref dac_emitter gnd npn13G2
+xqdac3 dac_collector iref dac_emitter gnd npn13G2
+xqdac4 dac_collector iref dac_emitter gnd npn13G2
+xqdac5 dac_collector iref dac_emitter gnd npn13G2
+xqdac6 dac_collector iref dac_emitter gnd npn13G2
+xqdac7 dac_collector iref dac_emitter gnd npn13G2
+xqdac8 dac_collector iref dac_emitter gnd npn13G2
+xqdac9 dac_collector iref dac_emitter gnd npn13G2
+xqdac10 dac_collector iref dac_emitter gnd npn13G2
+xqdac11 dac_collector iref dac_emitter gnd npn13G2
+xqdac12 dac_collector iref dac_emitter gnd npn13G2
+xqdac13 dac_collector iref dac_emitter gnd npn13G2
+xqdac14 dac_collector iref dac_emitter gnd npn13G2
+xqdac15 dac_collector iref dac_emitter gnd npn13G2
+xqdac16 dac_collector iref dac_emitter gnd npn13G2
+xrdac_col vcc dac_collector gnd rppd w=1u l=130u    $ 0.5 V drop for VCE under 1.5 V
+xrdac_shift dac_emitter vb_dac gnd rppd w=1u l=40u    $ equals the sink resistor, so the drops cancel
+xqdac_sink1 vb_dac ref_base dac_sink_emitter gnd npn13G2    $ 2 units at 8 times a follower unit's current
 xqdac_sink2 vb_dac ref_base dac_sink_emitter gnd npn13G2
-xrdac_sink dac_sink_emitter gnd gnd rppd w=1u l=69u    $ equals the shift resistor
+xrdac_sink dac_sink_emitter gnd gnd rppd w=1u l=40u    $ about 15 uA, so the cells' base current is a small share
 xcdac vb_dac gnd cap_cmim w=20u l=20u    $ decouples vb_dac
 
 .ends bias

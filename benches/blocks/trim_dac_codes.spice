@@ -4,15 +4,14 @@ vcc vcc 0 {vdd}
 iiref vcc iref dc 100u
 riref vcc iref 10meg
 xbias vcc 0 iref vbn vcas vb_if vb_lo vb_ob vb_dac bias
-vtail tail_c 0 0.6
-xqt1 tail_c vbn et1 0 npn13G2
-xrt1 et1 0 0 rppd w=1u l=1.3u
 
-* DAC supply and IF load stand-ins
-vdac vcc_dac 0 {vdd}
-vifp if_p 0 {vdd - 0.7}
-vifn if_n 0 {vdd - 0.7}
-xdut vcc_dac 0 if_p if_n vb_dac trim_sign trim_mag0 trim_mag1 trim_mag2 trim_mag3 trim_mag4 trim_mag5 trim_dac
+* IF balun load at rest, its input on the termination alone
+xif vcc 0 if_in if_p if_n vb_if vbn if_balun
+
+* DAC, with a probe in each output
+vifp if_p dac_p 0
+vifn if_n dac_n 0
+xdut vcc 0 dac_p dac_n vb_dac trim_sign trim_mag0 trim_mag1 trim_mag2 trim_mag3 trim_mag4 trim_mag5 trim_dac
 
 * bits through 1 kohm
 vsign sign_src 0 0
@@ -37,9 +36,10 @@ xrc rc_top 0 0 rppd w=7u l=37.5u
 .options gear reltol=1e-4
 .control
 let current = vector(128)
+let vce_dac = vector(13)
+let supply = vector(2)
 let vce_dac = vector(9)
 let dac_nodes = vector(2)
-let supply = vector(128)
 let m = 0
 let s = 0
 let bit = 0
@@ -67,8 +67,7 @@ repeat 2
     alter vmag5 dc = $&bit
     op
     let index = s * 64 + m
-    let current[index] = i(vifp) - i(vifn)
-    let supply[index] = -i(vdac)
+    let current[index] = i(vifn) - i(vifp)
     destroy op2
     let m = m + 1
   end
@@ -103,10 +102,9 @@ let dac_step_min_lsb = vecmin(step)
 let dac_code0_na = max(abs(current[0]), abs(current[64])) * 1e9
 let rc_value = $rc_value
 let dac_step_mv = lsb * rc_value * 1e3
-let dac_supply_ua = vecmax(supply) * 1e6
-print dac_lsb_na dac_fs_pos_ua dac_fs_neg_ua dac_dnl_max_lsb dac_step_min_lsb dac_code0_na dac_step_mv dac_supply_ua rc_value
+print dac_lsb_na dac_fs_pos_ua dac_fs_neg_ua dac_dnl_max_lsb dac_step_min_lsb dac_code0_na dac_step_mv rc_value
 
-* headroom of the npn devices at full scale and at code 1
+* headroom of the DAC's npn devices at full scale, code 1 and code 0
 alter vsign dc = 0
 alter vmag0 dc = $vdd_value
 alter vmag1 dc = $vdd_value
@@ -115,16 +113,21 @@ alter vmag3 dc = $vdd_value
 alter vmag4 dc = $vdd_value
 alter vmag5 dc = $vdd_value
 op
-let vce_dac[0] = v(xdut.sum) - v(xdut.bit0_emitter)
-let vce_dac[1] = v(xdut.sum) - v(xdut.bit1_emitter)
-let vce_dac[2] = v(xdut.sum) - v(xdut.bit2_emitter)
-let vce_dac[3] = v(xdut.sum) - v(xdut.bit3_emitter)
-let vce_dac[4] = v(xdut.sum) - v(xdut.bit4_emitter_a)
-let vce_dac[5] = v(xdut.sum) - v(xdut.bit5_emitter_a)
-let vce_dac[6] = v(vcc_dac) - v(xdut.cascode_gate)
-let vce_dac[7] = v(xdut.cascode_sink) - v(xdut.cascode_emitter)
-let dac_nodes[0] = v(xdut.sum)
-let dac_nodes[1] = v(xdut.line)
+let vce_dac[0] = v(xdut.sum) - v(xdut.bit5_emitter)
+let vce_dac[1] = v(xdut.sum) - v(xdut.bit2_emitter)
+let vce_dac[2] = v(xdut.bit0_collector) - v(xdut.bit0_emitter)
+let vce_dac[3] = v(xdut.line) - v(xdut.bit0_collector)
+let vce_dac[4] = v(xdut.dump) - v(xdut.bit0_collector)
+let vce_dac[5] = v(xdut.line) - v(xdut.sum)
+let vce_dac[6] = v(vcc) - v(xdut.dump)
+let vce_dac[7] = v(xdut.split_middle) - v(xdut.split_foot)
+let dac_sum_v = v(xdut.sum)
+let dac_line_v = v(xdut.line)
+let dac_split_v = v(xdut.split_base)
+let dac_emitter_mv = v(xdut.bit5_emitter) * 1e3
+let dac_switch_mv = v(xdut.bit5_switch) * 1e3
+let supply[0] = -i(vcc)
+print dac_sum_v dac_line_v dac_split_v dac_emitter_mv dac_switch_mv
 destroy op2
 alter vmag1 dc = 0
 alter vmag2 dc = 0
@@ -132,9 +135,18 @@ alter vmag3 dc = 0
 alter vmag4 dc = 0
 alter vmag5 dc = 0
 op
-let vce_dac[8] = v(xdut.sum) - v(xdut.bit0_emitter)
+let vce_dac[8] = v(xdut.bit0_collector) - v(xdut.bit0_emitter)
+let vce_dac[9] = v(xdut.line) - v(xdut.bit0_collector)
+let vce_dac[10] = v(xdut.dump) - v(xdut.bit0_collector)
+destroy op2
+alter vmag0 dc = 0
+op
+let vce_dac[11] = v(xdut.line) - v(xdut.sum)
+let vce_dac[12] = v(vcc) - v(xdut.dump)
+let supply[1] = -i(vcc)
+let dac_supply_ua = (supply[0] - supply[1]) * 1e6
 let dac_vce_max_v = vecmax(vce_dac)
 let dac_vce_min_v = vecmin(vce_dac)
-print dac_vce_max_v dac_vce_min_v
+print dac_vce_max_v dac_vce_min_v dac_supply_ua
 .endc
 .end

@@ -30,7 +30,10 @@ def main():
     netlist_path, header_path = Path(os.environ["SIGNOFF_NETLIST"]), Path(os.environ["SIGNOFF_HEADER"])
     vdd = float(os.environ["SIGNOFF_VDD"])
     try:
-        code, imbalance, step, _ = trim.search(netlist_path, header_path, folder, vdd)
+        code, imbalance, step, points, slope = trim.search(netlist_path, header_path, folder, vdd)
+        reach, worst = trim.dac_figures(points, slope)
+        print(f"trimmed: DAC reach {reach:.3f} mV at if_in, worst step {worst:.3f} LSB, "
+              f"slope {slope * 1e3:.3f} uA/mV", flush=True)
         sides = trim.probes(netlist_path.read_text())
         deck = folder / "trim_transient.spice"
         deck.write_text(transient_deck(header_path.resolve(), netlist_path.resolve(), sides, code, vdd))
@@ -49,6 +52,8 @@ def main():
     print(f"trim_code = {trim.signed(code)}")
     print(f"trim_imbalance_ua = {imbalance * 1e6:.5f}")
     print(f"trim_step_ua = {step * 1e6:.5f}")
+    print(f"dac_reach_mv = {reach:.4f}")
+    print(f"dac_worst_step_lsb = {worst:.4f}")
     return 0
 
 

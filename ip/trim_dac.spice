@@ -12,69 +12,69 @@
 * bit 5, 8 cells
 xqbit5a sum vb_dac bit5_emitter gnd npn13G2    $ two units a cell, so their VBE draws average
 xqbit5b sum vb_dac bit5_emitter gnd npn13G2
-xrbit5 bit5_emitter bit5_switch gnd rppd w=1u l=300u    $ sets the 4 LSB cell current
+xrbit5 bit5_emitter bit5_switch gnd rppd w=1u l=340u    $ sets the 4 LSB cell current
 xmbit5 bit5_switch trim_mag5 gnd gnd sg13_hv_nmos w=1u l=0.45u ad=0.3p as=0.3p pd=2.6u ps=2.6u    $ one switch a cell, all alike
 xqbit5_2a sum vb_dac bit5_emitter_2 gnd npn13G2
 xqbit5_2b sum vb_dac bit5_emitter_2 gnd npn13G2
-xrbit5_2 bit5_emitter_2 bit5_switch_2 gnd rppd w=1u l=300u
+xrbit5_2 bit5_emitter_2 bit5_switch_2 gnd rppd w=1u l=340u
 xmbit5_2 bit5_switch_2 trim_mag5 gnd gnd sg13_hv_nmos w=1u l=0.45u ad=0.3p as=0.3p pd=2.6u ps=2.6u
 xqbit5_3a sum vb_dac bit5_emitter_3 gnd npn13G2
 xqbit5_3b sum vb_dac bit5_emitter_3 gnd npn13G2
-xrbit5_3 bit5_emitter_3 bit5_switch_3 gnd rppd w=1u l=300u
+xrbit5_3 bit5_emitter_3 bit5_switch_3 gnd rppd w=1u l=340u
 xmbit5_3 bit5_switch_3 trim_mag5 gnd gnd sg13_hv_nmos w=1u l=0.45u ad=0.3p as=0.3p pd=2.6u ps=2.6u
 xqbit5_4a sum vb_dac bit5_emitter_4 gnd npn13G2
 xqbit5_4b sum vb_dac bit5_emitter_4 gnd npn13G2
-xrbit5_4 bit5_emitter_4 bit5_switch_4 gnd rppd w=1u l=300u
+xrbit5_4 bit5_emitter_4 bit5_switch_4 gnd rppd w=1u l=340u
 xmbit5_4 bit5_switch_4 trim_mag5 gnd gnd sg13_hv_nmos w=1u l=0.45u ad=0.3p as=0.3p pd=2.6u ps=2.6u
 xqbit5_5a sum vb_dac bit5_emitter_5 gnd npn13G2
 xqbit5_5b sum vb_dac bit5_emitter_5 gnd npn13G2
-xrbit5_5 bit5_emitter_5 bit5_switch_5 gnd rppd w=1u l=300u
+xrbit5_5 bit5_emitter_5 bit5_switch_5 gnd rppd w=1u l=340u
 xmbit5_5 bit5_switch_5 trim_mag5 gnd gnd sg13_hv_nmos w=1u l=0.45u ad=0.3p as=0.3p pd=2.6u ps=2.6u
 xqbit5_6a sum vb_dac bit5_emitter_6 gnd npn13G2
 xqbit5_6b sum vb_dac bit5_emitter_6 gnd npn13G2
-xrbit5_6 bit5_emitter_6 bit5_switch_6 gnd rppd w=1u l=300u
+xrbit5_6 bit5_emitter_6 bit5_switch_6 gnd rppd w=1u l=340u
 xmbit5_6 bit5_switch_6 trim_mag5 gnd gnd sg13_hv_nmos w=1u l=0.45u ad=0.3p as=0.3p pd=2.6u ps=2.6u
 xqbit5_7a sum vb_dac bit5_emitter_7 gnd npn13G2
 xqbit5_7b sum vb_dac bit5_emitter_7 gnd npn13G2
-xrbit5_7 bit5_emitter_7 bit5_switch_7 gnd rppd w=1u l=300u
+xrbit5_7 bit5_emitter_7 bit5_switch_7 gnd rppd w=1u l=340u
 xmbit5_7 bit5_switch_7 trim_mag5 gnd gnd sg13_hv_nmos w=1u l=0.45u ad=0.3p as=0.3p pd=2.6u ps=2.6u
 xqbit5_8a sum vb_dac bit5_emitter_8 gnd npn13G2
 xqbit5_8b sum vb_dac bit5_emitter_8 gnd npn13G2
-xrbit5_8 bit5_emitter_8 bit5_switch_8 gnd rppd w=1u l=300u
+xrbit5_8 bit5_emitter_8 bit5_switch_8 gnd rppd w=1u l=340u
 xmbit5_8 bit5_switch_8 trim_mag5 gnd gnd sg13_hv_nmos w=1u l=0.45u ad=0.3p as=0.3p pd=2.6u ps=2.6u
 
 * bit 4, 4 cells
 xqbit4a sum vb_dac bit4_emitter gnd npn13G2
 xqbit4b sum vb_dac bit4_emitter gnd npn13G2
-xrbit4 bit4_emitter bit4_switch gnd rppd w=1u l=300u
+xrbit4 bit4_emitter bit4_switch gnd rppd w=1u l=340u
 xmbit4 bit4_switch trim_mag4 gnd gnd sg13_hv_nmos w=1u l=0.45u ad=0.3p as=0.3p pd=2.6u ps=2.6u
 xqbit4_2a sum vb_dac bit4_emitter_2 gnd npn13G2
 xqbit4_2b sum vb_dac bit4_emitter_2 gnd npn13G2
-xrbit4_2 bit4_emitter_2 bit4_switch_2 gnd rppd w=1u l=300u
+xrbit4_2 bit4_emitter_2 bit4_switch_2 gnd rppd w=1u l=340u
 xmbit4_2 bit4_switch_2 trim_mag4 gnd gnd sg13_hv_nmos w=1u l=0.45u ad=0.3p as=0.3p pd=2.6u ps=2.6u
 xqbit4_3a sum vb_dac bit4_emitter_3 gnd npn13G2
 xqbit4_3b sum vb_dac bit4_emitter_3 gnd npn13G2
-xrbit4_3 bit4_emitter_3 bit4_switch_3 gnd rppd w=1u l=300u
+xrbit4_3 bit4_emitter_3 bit4_switch_3 gnd rppd w=1u l=340u
 xmbit4_3 bit4_switch_3 trim_mag4 gnd gnd sg13_hv_nmos w=1u l=0.45u ad=0.3p as=0.3p pd=2.6u ps=2.6u
 xqbit4_4a sum vb_dac bit4_emitter_4 gnd npn13G2
 xqbit4_4b sum vb_dac bit4_emitter_4 gnd npn13G2
-xrbit4_4 bit4_emitter_4 bit4_switch_4 gnd rppd w=1u l=300u
+xrbit4_4 bit4_emitter_4 bit4_switch_4 gnd rppd w=1u l=340u
 xmbit4_4 bit4_switch_4 trim_mag4 gnd gnd sg13_hv_nmos w=1u l=0.45u ad=0.3p as=0.3p pd=2.6u ps=2.6u
 
 * bit 3, 2 cells
 xqbit3a sum vb_dac bit3_emitter gnd npn13G2
 xqbit3b sum vb_dac bit3_emitter gnd npn13G2
-xrbit3 bit3_emitter bit3_switch gnd rppd w=1u l=300u
+xrbit3 bit3_emitter bit3_switch gnd rppd w=1u l=340u
 xmbit3 bit3_switch trim_mag3 gnd gnd sg13_hv_nmos w=1u l=0.45u ad=0.3p as=0.3p pd=2.6u ps=2.6u
 xqbit3_2a sum vb_dac bit3_emitter_2 gnd npn13G2
 xqbit3_2b sum vb_dac bit3_emitter_2 gnd npn13G2
-xrbit3_2 bit3_emitter_2 bit3_switch_2 gnd rppd w=1u l=300u
+xrbit3_2 bit3_emitter_2 bit3_switch_2 gnd rppd w=1u l=340u
 xmbit3_2 bit3_switch_2 trim_mag3 gnd gnd sg13_hv_nmos w=1u l=0.45u ad=0.3p as=0.3p pd=2.6u ps=2.6u
 
 * bit 2, 1 cell
 xqbit2a sum vb_dac bit2_emitter gnd npn13G2
 xqbit2b sum vb_dac bit2_emitter gnd npn13G2
-xrbit2 bit2_emitter bit2_switch gnd rppd w=1u l=300u
+xrbit2 bit2_emitter bit2_switch gnd rppd w=1u l=340u
 xmbit2 bit2_switch trim_mag2 gnd gnd sg13_hv_nmos w=1u l=0.45u ad=0.3p as=0.3p pd=2.6u ps=2.6u
 
 * bits 0 and 1
@@ -84,7 +84,7 @@ xmbit2 bit2_switch trim_mag2 gnd gnd sg13_hv_nmos w=1u l=0.45u ad=0.3p as=0.3p p
 * bit 1
 xqbit1a bit1_collector vb_dac bit1_emitter gnd npn13G2
 xqbit1b bit1_collector vb_dac bit1_emitter gnd npn13G2
-xrbit1 bit1_emitter bit1_switch gnd rppd w=1u l=300u
+xrbit1 bit1_emitter bit1_switch gnd rppd w=1u l=340u
 xmbit1 bit1_switch trim_mag1 gnd gnd sg13_hv_nmos w=1u l=0.45u ad=0.3p as=0.3p pd=2.6u ps=2.6u
 xqsplit1a line split_base bit1_collector gnd npn13G2    $ a quarter of the cell, two make bit 1
 xqsplit1b line split_base bit1_collector gnd npn13G2
@@ -94,7 +94,7 @@ xqsplit1d dump split_base bit1_collector gnd npn13G2
 * bit 0
 xqbit0a bit0_collector vb_dac bit0_emitter gnd npn13G2
 xqbit0b bit0_collector vb_dac bit0_emitter gnd npn13G2
-xrbit0 bit0_emitter bit0_switch gnd rppd w=1u l=300u
+xrbit0 bit0_emitter bit0_switch gnd rppd w=1u l=340u
 xmbit0 bit0_switch trim_mag0 gnd gnd sg13_hv_nmos w=1u l=0.45u ad=0.3p as=0.3p pd=2.6u ps=2.6u
 xqsplit0a line split_base bit0_collector gnd npn13G2    $ a quarter of the cell, the LSB
 xqsplit0b dump split_base bit0_collector gnd npn13G2

@@ -14,11 +14,26 @@ def cells_with(core_path):
     return "\n".join(texts)
 
 
-def run_search(tmp_path, core_path):
+def run_search(tmp_path, core_path, full=False):
+    tmp_path.mkdir(parents=True, exist_ok=True)
     (tmp_path / "cells.spice").write_text(cells_with(core_path))
     (tmp_path / "header.spice").write_text(kit.header(kit.corners()["tt"]))
     environment = kit.spiceinit(tmp_path / "spice")
-    return trim.search(tmp_path / "cells.spice", tmp_path / "header.spice", tmp_path, 2.5, environment)
+    return trim.search(tmp_path / "cells.spice", tmp_path / "header.spice", tmp_path, 2.5, environment, full=full)
+
+
+def weight_points(rest, weights, other, compressed=0.0):
+    """Side currents at the eight weight codes of a DAC with the given bit weights, in amperes of imbalance."""
+    imbalances = {(0, 0): rest, (1, 63): rest + other * sum(weights)}
+    imbalances.update({(0, 1 << bit): rest + weight for bit, weight in enumerate(weights)})
+    return {code: (2e-3 + value / 2, 2e-3 - value / 2) for code, value in imbalances.items()}
+
+
+def text_of(points):
+    return "".join(f"trim_point {sign} {magnitude} {side_p!r} {side_n!r}\n" for (sign, magnitude), (side_p, side_n) in points.items())
+
+
+BINARY = [1e-6 * 2 ** bit for bit in range(6)]
 
 
 # netlist reading
@@ -76,16 +91,118 @@ def test_missing_point_is_refused():
         trim.parse_points("trim_point 0 0 1e-3 9.9e-4\n", [(0, 0), (0, 1)])
 
 
+# DAC figures from the weight points
+
+def test_binary_dac_has_known_reach_and_unit_steps():
+    points = weight_points(-20e-6, BINARY, -1.0)
+    reach, worst = trim.dac_figures(points, 100e-6 / 1e-3)
+    print(f"reach {reach:.4f} mV, worst step {worst:.4f} LSB")
+    assert reach == pytest.approx(0.63, rel=1e-9)
+    assert worst == pytest.approx(1.0, rel=1e-9)
+
+
+@pytest.mark.parametrize("other, expected", [(-0.5, 0.315), (-2.0, 0.63)])
+def test_reach_is_the_smaller_sign_in_either_order(other, expected):
+    reach, _ = trim.dac_figures(weight_points(0.0, BINARY, other), 100e-6 / 1e-3)
+    assert reach == pytest.approx(expected, rel=1e-9)
+
+
+def test_doubled_weights_double_the_reach():
+    reach, worst = trim.dac_figures(weight_points(0.0, [2 * weight for weight in BINARY], -1.0), 0.1)
+    assert reach == pytest.approx(1.26, rel=1e-9)
+    assert worst == pytest.approx(1.0, rel=1e-9)
+
+
+def test_reach_follows_the_slope_whatever_its_sign():
+    assert trim.dac_figures(weight_points(0.0, BINARY, -1.0), -0.1)[0] == pytest.approx(0.63, rel=1e-9)
+    assert trim.dac_figures(weight_points(0.0, BINARY, -1.0), 0.2)[0] == pytest.approx(0.315, rel=1e-9)
+
+
+def test_light_top_bit_steps_the_wrong_way():
+    weights = BINARY[:5] + [30e-6]
+    _, worst = trim.dac_figures(weight_points(0.0, weights, -1.0), 0.1)
+    mean = (sum(weights) * 2) / 126
+    print(f"worst step {worst:.4f} LSB")
+    assert worst == pytest.approx((30e-6 - 31e-6) / mean, rel=1e-9)
+    assert worst < 0
+
+
+def test_signs_that_pull_the_same_side_are_caught():
+    _, worst = trim.dac_figures(weight_points(0.0, BINARY, 0.5), 0.1)
+    print(f"worst step {worst:.4f} LSB with both signs alike")
+    assert worst < 0
+
+
+def test_missing_weight_point_is_refused():
+    points = weight_points(0.0, BINARY, -1.0)
+    del points[(0, 8)]
+    with pytest.raises(trim.TrimError, match="weight point"):
+        trim.dac_figures(points, 0.1)
+
+
+def test_garbled_weight_point_is_refused():
+    text = text_of(weight_points(0.0, BINARY, -1.0)).replace("trim_point 0 16 ", "trim_point 0 16 x")
+    with pytest.raises(trim.TrimError):
+        trim.dac_figures(trim.parse_points(text, trim.WEIGHT_CODES), 0.1)
+
+
+def test_zero_slope_is_refused():
+    with pytest.raises(trim.TrimError):
+        trim.dac_figures(weight_points(0.0, BINARY, -1.0), 0.0)
+
+
+# slope at if_in
+
+def test_slope_has_known_answer():
+    text = ("slope_point 0 2.0e-3 1.99e-3\nacross 0 1.0e-4\n"
+            "slope_point 1 2.05e-3 1.94e-3\nacross 1 6.0e-4\n")
+    slope, across = trim.parse_slope(text)
+    assert slope == pytest.approx(0.2, rel=1e-9)
+    assert across == pytest.approx(1e-4)
+    assert trim.parse_rest(text) == pytest.approx(1e-5)
+
+
+@pytest.mark.parametrize("text", ["slope_point 0 2.0e-3 1.99e-3\nacross 0 1.0e-4\n",
+                                  "slope_point 0 2.0e-3 1.99e-3\nacross 0 1.0e-4\nslope_point 1 2.05e-3 nan\nacross 1 6.0e-4\n",
+                                  "slope_point 0 2.0e-3 1.99e-3\nacross 0 1.0e-4\nslope_point 1 2.05e-3 1.94e-3\nacross 1 1.0e-4\n"])
+def test_missing_or_garbled_slope_is_refused(text):
+    with pytest.raises(trim.TrimError):
+        trim.parse_slope(text)
+
+
 # simulations at typical
 
 def test_unbalanced_core_is_nulled_within_one_step(tmp_path):
     print("trim search on the unbalanced core at tt")
-    code, imbalance, step, points = run_search(tmp_path, CASES / "gilbert_core_unbalanced.spice")
+    code, imbalance, step, points, _ = run_search(tmp_path, CASES / "gilbert_core_unbalanced.spice")
     untrimmed = points[(0, 0)][0] - points[(0, 0)][1]
     print(f"code {trim.signed(code):+d}, {untrimmed * 1e6:.3f} uA untrimmed, {imbalance * 1e6:.4f} uA trimmed, step {step * 1e6:.4f} uA")
     assert abs(untrimmed) > 5 * step
     assert code[1] > 0
     assert abs(imbalance) <= step
+
+
+@pytest.mark.parametrize("case", ["gilbert_core_unbalanced.spice", "gilbert_core_unbalanced_n.spice"])
+def test_short_search_picks_the_code_of_the_full_sweep(tmp_path, case):
+    print(f"short search and full sweep on {case} at tt")
+    code, imbalance, _, points, slope = run_search(tmp_path / "short", CASES / case)
+    swept, swept_imbalance, _, everything, _ = run_search(tmp_path / "full", CASES / case, full=True)
+    print(f"short {trim.signed(code):+d} ({imbalance * 1e6:.4f} uA) from {len(points)} points, "
+          f"full {trim.signed(swept):+d} ({swept_imbalance * 1e6:.4f} uA)")
+    assert code == swept
+    assert len(points) < 20
+
+    # check the superposition once against every swept code
+    found = trim.estimates(points)
+    lsb = (found[63] - found[-63]) / 126
+    error = max(abs(found[trim.signed(other)] - trim.imbalance(everything, other)) for other in everything) / abs(lsb)
+    reach, worst = trim.dac_figures(points, slope)
+    measured = {trim.signed(other): trim.imbalance(everything, other) for other in everything}
+    swept_worst = min((measured[value + 1] - measured[value]) / lsb for value in range(-63, 63))
+    print(f"superposition within {error:.3f} LSB, worst step {worst:.3f} LSB against {swept_worst:.3f} swept, reach {reach:.3f} mV")
+    assert error < 0.5
+    assert worst == pytest.approx(swept_worst, abs=0.1)
+    assert worst > 0
 
 
 def test_missing_probe_exits_non_zero(tmp_path, monkeypatch, capsys):

@@ -36,6 +36,13 @@ check: build test signoff
 offset-mc:
 	$(PYTHON) tools/offset_mc.py --samples 200 --corners slow_cold fast_hot --record doc/offset_mc.rst
 
+.PHONY: trim-yield trim-drift
+trim-yield:
+	$(PYTHON) tools/trim_yield.py --samples 100 $(if $(CORNER),--corner $(CORNER)) --record doc/trim_yield.rst
+
+trim-drift:
+	$(PYTHON) tools/trim_drift.py --samples 10 --corner tt --record doc/trim_drift.rst
+
 plots:
 	$(PYTHON) tools/plots.py
 

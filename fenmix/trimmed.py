@@ -7,12 +7,13 @@ from pathlib import Path
 from fenmix import benches, kit, netlist, spectrum, trim
 
 
-def transient_deck(header_path, netlist_path, sides, code, vdd):
+def transient_deck(header_path, netlist_path, sides, code, vdd, untrimmed=True):
     """Conversion transients at code 0 and at the trimmed code, with the trimmed imbalance read again."""
     lines = ["Fenmix conversion before and after trim", f".include {header_path}", f".include {netlist_path}",
              trim.bench_params(lo_on=1, if_dbm=benches.IF_DBM).rstrip(), f".include {trim.FIXTURE}",
-             ".control", "set noaskquit",
-             f"tran 1p {benches.SETTLE_S + benches.RECORD_S:.6e} 0 2p", "wrdata untrimmed.txt v(rf_out)", "destroy all"]
+             ".control", "set noaskquit"]
+    if untrimmed:
+        lines += [f"tran 1p {benches.SETTLE_S + benches.RECORD_S:.6e} 0 2p", "wrdata untrimmed.txt v(rf_out)", "destroy all"]
     lines += trim.apply_code(code, vdd)
     lines += ["op", f"let side_p = {' + '.join(sides['p'])}", f"let side_n = {' + '.join(sides['n'])}",
               f"echo trim_point {code[0]} {code[1]} $&side_p $&side_n", "destroy all",

@@ -1,5 +1,7 @@
 """Production trim search"""
 
+import importlib.util
+
 import pytest
 
 from fenmix import kit, netlist, trim
@@ -214,3 +216,85 @@ def test_missing_probe_exits_non_zero(tmp_path, monkeypatch, capsys):
     status = trim.main([str(tmp_path / "cells.spice"), str(tmp_path / "header.spice"), "--folder", str(tmp_path), "--vdd", "2.5"])
     assert status != 0
     assert "error: trim" in capsys.readouterr().err
+
+
+# yield record
+
+def yield_tool():
+    spec = importlib.util.spec_from_file_location("trim_yield", kit.ROOT / "tools" / "trim_yield.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def values_file(tmp_path, rows):
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\n" + "".join(f"{row},{where},{value},dBc,schematic\n" for row, where, value in rows))
+    return path
+
+
+def test_yield_counts_samples_under_the_limit():
+    tool = yield_tool()
+    result = tool.summary({1: -40.0, 2: -34.0, 3: -36.5, 4: -35.0}, 4)
+    print(result)
+    assert result["passing"] == 2
+    assert result["fraction"] == pytest.approx(0.5)
+    assert (result["worst"], result["worst_dbc"]) == (2, -34.0)
+
+
+@pytest.mark.parametrize("values", [{1: -30.0, 2: -40.0}, {1: -40.0, 2: -30.0}])
+def test_yield_worst_sample_in_either_order(values):
+    result = yield_tool().summary(values, 2)
+    assert result["worst_dbc"] == -30.0
+    assert values[result["worst"]] == -30.0
+
+
+def test_yield_missing_sample_is_refused():
+    tool = yield_tool()
+    with pytest.raises(tool.YieldError, match="no figure"):
+        tool.summary({1: -40.0, 3: -41.0}, 3)
+
+
+@pytest.mark.parametrize("first, second", [("fast_hot", "tt"), ("tt", "fast_hot")])
+def test_worst_corner_of_a_recorded_run(tmp_path, first, second):
+    path = values_file(tmp_path, [("lo_feedthrough", f"{first} sample 1", -38.0), ("lo_feedthrough", f"{second} sample 2", -36.0),
+                                  ("lo_feedthrough_untrimmed", f"{first} sample 1", -20.0)])
+    assert yield_tool().worst_corner(path) == second
+
+
+@pytest.mark.parametrize("rows", [[("lo_feedthrough", "tt sample 1", "n/a")], [("lo_feedthrough", "tt", -40.0)], []])
+def test_garbled_or_empty_run_is_refused(tmp_path, rows):
+    tool = yield_tool()
+    with pytest.raises(tool.YieldError):
+        tool.worst_corner(values_file(tmp_path, rows))
+
+
+def test_missing_run_is_refused(tmp_path):
+    tool = yield_tool()
+    with pytest.raises(tool.YieldError, match="can't read"):
+        tool.worst_corner(tmp_path / "values.csv")
+
+
+# drift record
+
+def drift_tool():
+    spec = importlib.util.spec_from_file_location("trim_drift", kit.ROOT / "tools" / "trim_drift.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def drift_sample(lo_ft, residual):
+    return {temp: {"lo_ft_dbc": lo_ft[index], "residual_lsb": residual[index]} for index, temp in enumerate((27, -20, 85))}
+
+
+@pytest.mark.parametrize("order", [(1, 2), (2, 1)])
+def test_drift_summary_picks_the_worst_seed_at_each_temperature(order):
+    samples = {1: drift_sample((-40.0, -33.0, -38.0), (0.2, -0.9, 0.4)), 2: drift_sample((-42.0, -36.0, -31.0), (-0.3, 0.5, 1.2))}
+    table = drift_tool().summary({seed: samples[seed] for seed in order})
+    print(table)
+    assert (table[27]["worst"], table[-20]["worst"], table[85]["worst"]) == (1, 1, 2)
+    assert (table[-20]["worst_dbc"], table[85]["worst_dbc"]) == (-33.0, -31.0)
+    assert (table[27]["passing"], table[-20]["passing"], table[85]["passing"]) == (2, 1, 1)
+    assert table[-20]["residual_lsb"] == pytest.approx(0.9)
+    assert table[85]["residual_lsb"] == pytest.approx(1.2)

@@ -76,7 +76,7 @@ def write_record(path, table, arguments, minutes):
     lines = ["Offset Monte Carlo", "==================", "",
              "This file is written by tools/offset_mc.py. The run below drew the kit's mismatch models at operating points,",
              "with the trim code at 0 and the LO at rest, and referred the Gilbert IF-pair imbalance to the IF input through its",
-             f"response to {offset.PROBE_A * 1e6:.0f} uA of DC into if_in, about 0.5 mV across the termination. The sign is that of the",
+             f"response to {trim.PROBE_A * 1e6:.0f} uA of DC into if_in, about 0.5 mV across the termination. The sign is that of the",
              f"voltage across the termination that nulls the imbalance. Seeds are 1 to {arguments.samples} at each corner.", "",
              f"Command: ``{command}``, {minutes:.1f} minutes on {arguments.jobs} workers.", "",
              ".. list-table:: IF-referred offset against the +-6.3 mV trim range", "   :header-rows: 1", "",

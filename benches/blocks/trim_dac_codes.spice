@@ -36,10 +36,9 @@ xrc rc_top 0 0 rppd w=7u l=37.5u
 .options gear reltol=1e-4
 .control
 let current = vector(128)
-let vce_dac = vector(13)
+let vce_dac = vector(10)
+let vce_off = vector(3)
 let supply = vector(2)
-let vce_dac = vector(9)
-let dac_nodes = vector(2)
 let m = 0
 let s = 0
 let bit = 0
@@ -104,7 +103,7 @@ let rc_value = $rc_value
 let dac_step_mv = lsb * rc_value * 1e3
 print dac_lsb_na dac_fs_pos_ua dac_fs_neg_ua dac_dnl_max_lsb dac_step_min_lsb dac_code0_na dac_step_mv rc_value
 
-* headroom of the DAC's npn devices at full scale, code 1 and code 0
+* headroom of the DAC's npn devices at full scale, code 1 and code 0, the lowest of those conducting
 alter vsign dc = 0
 alter vmag0 dc = $vdd_value
 alter vmag1 dc = $vdd_value
@@ -115,19 +114,19 @@ alter vmag5 dc = $vdd_value
 op
 let vce_dac[0] = v(xdut.sum) - v(xdut.bit5_emitter)
 let vce_dac[1] = v(xdut.sum) - v(xdut.bit2_emitter)
-let vce_dac[2] = v(xdut.bit0_collector) - v(xdut.bit0_emitter)
-let vce_dac[3] = v(xdut.line) - v(xdut.bit0_collector)
-let vce_dac[4] = v(xdut.dump) - v(xdut.bit0_collector)
-let vce_dac[5] = v(xdut.line) - v(xdut.sum)
-let vce_dac[6] = v(vcc) - v(xdut.dump)
-let vce_dac[7] = v(xdut.split_middle) - v(xdut.split_foot)
+let vce_dac[2] = v(xdut.dump) - v(xdut.bit0_emitter)
+let vce_dac[3] = v(dac_p) - v(xdut.cascode_p)
+let vce_dac[4] = v(xdut.dump_collector) - v(xdut.dump)
+let vce_off[0] = v(dac_n) - v(xdut.cascode_n)
+let vce_dac[5] = v(vcc) - v(xdut.dump_collector)
+let vce_dac[6] = v(xdut.cascode_middle) - v(xdut.cascode_foot)
 let dac_sum_v = v(xdut.sum)
-let dac_line_v = v(xdut.line)
-let dac_split_v = v(xdut.split_base)
+let dac_tap_v = v(xdut.cascode_p)
+let dac_cascode_base_v = v(xdut.cascode_base)
 let dac_emitter_mv = v(xdut.bit5_emitter) * 1e3
 let dac_switch_mv = v(xdut.bit5_switch) * 1e3
 let supply[0] = -i(vcc)
-print dac_sum_v dac_line_v dac_split_v dac_emitter_mv dac_switch_mv
+print dac_sum_v dac_tap_v dac_cascode_base_v dac_emitter_mv dac_switch_mv
 destroy op2
 alter vmag1 dc = 0
 alter vmag2 dc = 0
@@ -135,17 +134,20 @@ alter vmag3 dc = 0
 alter vmag4 dc = 0
 alter vmag5 dc = 0
 op
-let vce_dac[8] = v(xdut.bit0_collector) - v(xdut.bit0_emitter)
-let vce_dac[9] = v(xdut.line) - v(xdut.bit0_collector)
-let vce_dac[10] = v(xdut.dump) - v(xdut.bit0_collector)
+let vce_dac[7] = v(xdut.sum) - v(xdut.bit0_emitter)
+let vce_dac[8] = v(xdut.dump) - v(xdut.bit0_emitter)
+let vce_dac[9] = v(xdut.dump_collector) - v(xdut.dump)
 destroy op2
 alter vmag0 dc = 0
 op
-let vce_dac[11] = v(xdut.line) - v(xdut.sum)
-let vce_dac[12] = v(vcc) - v(xdut.dump)
+let vce_off[1] = v(dac_p) - v(xdut.cascode_p)
+let vce_off[2] = v(dac_n) - v(xdut.cascode_n)
 let supply[1] = -i(vcc)
 let dac_supply_ua = (supply[0] - supply[1]) * 1e6
-let dac_vce_max_v = vecmax(vce_dac)
+let highest = vector(2)
+let highest[0] = vecmax(vce_dac)
+let highest[1] = vecmax(vce_off)
+let dac_vce_max_v = vecmax(highest)
 let dac_vce_min_v = vecmin(vce_dac)
 print dac_vce_max_v dac_vce_min_v dac_supply_ua
 .endc

@@ -98,3 +98,82 @@ sample: -35.8 dBc worst (fast_hot sample 4), conversion gain 11.0 to 13.6 dB wit
 more, and the highest VCE at 1.41 V. The margin on the LO row is under 1 dB on the schematic, and the error budget's own
 estimate of the emitter-node term (fenmix/budget.py) puts the 3-sigma sum near -34.6 dBc, so the drawn and extracted core
 must keep the quad emitter nodes small and symmetric.
+
+Trim DAC short of its range and not monotonic
+---------------------------------------------
+
+The first DAC set each bit with its own device current and emitter resistor, so each bit had its own VT ln(I0/I) drop
+and its own switch drop. The whole-mixer search showed the step from code 15 to 16 and from 47 to 48 moving the Gilbert
+IF-pair imbalance the wrong way (-1.4 LSB at tt), and the full scale reached only 5.2 to 6.1 mV at the IF input at
+slow_cold against the offset bench's slope. The emitter drops were 74 to 130 mV, so the 10% area draw of one npn13G2 moved
+a bit by 2 to 3.5% as well.
+
+The DAC is now built from one cell of 4 LSB: four npn13G2 at vb_dac over one rppd and one nmos switch. Bits 2 to 5 are 1,
+2, 4 and 8 cells with a switch each. Bits 0 and 1 are one cell each, whose four units split the current by their areas,
+so bit 1 takes two units to the output and bit 0 one, and the rest goes to a dump cascode. Every switch carries the same
+current, so its drop no longer changes the weights. The vb_dac follower in the bias tree now has 16 units against two sink
+units with equal resistor drops, which puts vb_dac VT ln 8 above the helper's VBE and about 7 VT (194 mV at tt) across each
+cell resistor. The cell current stays PTAT. The sign is steered by two nmos switches under one npn cascode on each IF line.
+
+The trim_dac_codes bench (no mismatch, both supply ends) gives a largest DNL of 0.013 LSB and a smallest step of
+0.988 LSB at every corner, a full scale of 24.9, 31.0 and 39.1 uA at slow_cold, tt and fast_hot, and DAC VCE from 0.47 to
+1.18 V. With mismatch, the trimmed bench reads the reach and the worst step from the search's own points and the
+sample's own slope. Three samples at each corner (``signoff sim signoff/fenmix.toml trimmed --corner tt,slow_cold,fast_hot
+--samples 3``, schematic) gave:
+
+.. list-table:: DAC figures from the trimmed bench, three samples a corner
+   :header-rows: 1
+
+   * - Corner
+     - dac_reach_mv
+     - dac_worst_step_lsb
+     - lo_ft_dbc after trim
+   * - slow_cold
+     - 7.37 to 7.43
+     - 0.70 to 0.91
+     - -50.97 to -43.64
+   * - tt
+     - 8.74 to 8.82
+     - 0.70 to 0.91
+     - -46.82 to -39.75
+   * - fast_hot
+     - 10.54 to 10.68
+     - 0.70 to 0.91
+     - -55.54 to -36.13
+
+The worst step follows the draw of the seed more than the corner, because it comes from the area draw of the units at a
+major carry. The LO row's worst of these (fast_hot sample 2) is set by the untrimmed terms. Its residual imbalance was
+7.2 uA against a step of 19 uA.
+
+Note that the reach referred to the IF input is the full-scale current times R_e + r_e of the IF balun, because the step
+at the Gilbert input is I R_c and the balun gain is R_c / (R_e + r_e). The cell resistor was sized for about 7.4 mV at
+slow_cold with the IF balun at R_c = 1.4 kohm and a gain near 4.5. A balun with more R_e + r_e at the cold end raises the
+reach there.
+
+DAC steering node loaded one IF line
+------------------------------------
+
+The first unit-cell version kept the steering switches above a shared npn cascode, so the cascode collector and the
+kept splitter collectors hung on whichever IF line the sign selected. An AC check at 11.02 GHz (twice the LO) on the IF
+balun with the DAC at code +10 and -10, fast_hot, no mismatch, gave a swing of 2.5 fF in the capacitance difference
+between if_p and if_n with the sign, against 0.72 fF for the first DAC. This check was run by hand on both netlists, and
+the trim_dac_codes bench now makes it as dac_cap_swing_ff. Capacitance at the IF-pair bases acts on the quad emitter-node
+ripple like the emitter-node capacitance itself. The switches also worked as source followers there, because of their
+body effect, and left the cascode 0.41 V of VCE at slow_cold and 2.375 V.
+
+The switches now sit under the cascodes, one npn cascode a line, so each line carries one collector whatever the sign.
+The same check now gives 0.11 fF of swing, and the switches work with about
+1.6 V of gate drive. Note that LO feedthrough of one sample can't be compared between the two versions, because the added
+devices come before the core in the netlist and change the core's mismatch draw.
+
+Short trim search
+-----------------
+
+The search now reads the bit weights from eight operating points (code 0, each bit alone, and code -63), then bisects
+on the signed code with real operating points and takes the least |imbalance| of the bracket and its neighbours, in one
+ngspice session. Two probe points at if_in give the sample's own slope. On slow_cold sample 2 (kit headers, schematic) the
+short search took 4.7 s and the 127-code sweep 40 s, and both picked code -9. Superposition of the bit weights was within
+0.37 LSB of the swept imbalance at every code. The test on the two planted cores gives the same code from both searches.
+
+At fast_hot every operating point falls back to dynamic gmin stepping, with the first DAC as well, so the short search
+takes 20 to 28 s there. Raising the DC iteration limit did not remove the fallback.

@@ -11,6 +11,10 @@ xif vcc 0 if_in if_p if_n vb_if vbn if_balun
 * DAC, with a probe in each output
 vifp if_p dac_p 0
 vifn if_n dac_n 0
+
+* AC probes for the load on each IF line
+iacp 0 if_p dc 0 ac 0
+iacn 0 if_n dc 0 ac 0
 xdut vcc 0 dac_p dac_n vb_dac trim_sign trim_mag0 trim_mag1 trim_mag2 trim_mag3 trim_mag4 trim_mag5 trim_dac
 
 * bits through 1 kohm
@@ -38,6 +42,7 @@ xrc rc_top 0 0 rppd w=7u l=37.5u
 let current = vector(128)
 let vce_dac = vector(10)
 let vce_off = vector(3)
+let skew = vector(2)
 let supply = vector(2)
 let m = 0
 let s = 0
@@ -150,5 +155,30 @@ let highest[1] = vecmax(vce_off)
 let dac_vce_max_v = vecmax(highest)
 let dac_vce_min_v = vecmin(vce_dac)
 print dac_vce_max_v dac_vce_min_v dac_supply_ua
+
+* capacitance skew between the IF lines at 2 f_LO, for either sign at code 10
+let s = 0
+repeat 2
+  let bit = s * $vdd_value
+  alter vsign dc = $&bit
+  alter vmag0 dc = 0
+  alter vmag1 dc = $vdd_value
+  alter vmag2 dc = 0
+  alter vmag3 dc = $vdd_value
+  alter iacp ac = 1
+  alter iacn ac = 0
+  ac lin 1 11.02e9 11.02e9
+  let skew[s] = imag(1 / v(if_p)) / (2 * pi * 11.02e9)
+  destroy all
+  alter iacp ac = 0
+  alter iacn ac = 1
+  ac lin 1 11.02e9 11.02e9
+  let skew[s] = skew[s] - imag(1 / v(if_n)) / (2 * pi * 11.02e9)
+  destroy all
+  let s = s + 1
+end
+let dac_cap_swing_ff = abs(skew[1] - skew[0]) * 1e15
+let dac_cap_skew_ff = skew[0] * 1e15
+print dac_cap_swing_ff dac_cap_skew_ff
 .endc
 .end

@@ -111,9 +111,9 @@ a bit by 2 to 3.5% as well.
 The DAC is now built from one cell of 4 LSB: four npn13G2 at vb_dac over one rppd and one nmos switch. Bits 2 to 5 are 1,
 2, 4 and 8 cells with a switch each. Bits 0 and 1 are one cell each, whose four units split the current by their areas,
 so bit 1 takes two units to the output and bit 0 one, and the rest goes to a dump cascode. Every switch carries the same
-current, so its drop no longer changes the weights. The vb_dac follower in the bias tree now has 16 units against two sink
-units with equal resistor drops, which puts vb_dac VT ln 8 above the helper's VBE and about 7 VT (194 mV at tt) across each
-cell resistor. The cell current stays PTAT. The sign is steered by two nmos switches under one npn cascode on each IF line.
+current, so its drop no longer changes the weights. The vb_dac follower in the bias tree now has 16 units against two
+sink units with equal resistor drops, which puts vb_dac VT ln 8 above the helper's VBE and about 7.5 VT (194 mV at tt)
+across each cell resistor. The cell current stays PTAT. The sign is steered by two nmos switches under one npn cascode on each IF line.
 
 The trim_dac_codes bench (no mismatch, both supply ends) gives a largest DNL of 0.013 LSB and a smallest step of
 0.988 LSB at every corner, a full scale of 24.9, 31.0 and 39.1 uA at slow_cold, tt and fast_hot, and DAC VCE from 0.47 to

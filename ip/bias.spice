@@ -94,8 +94,8 @@ xclo vb_lo gnd cap_cmim w=20u l=20u    $ decouples vb_lo
 
 * vb_dac follower
 * Sixteen follower units against two sink units, with equal resistor drops,
-* put vb_dac VT ln 8 above the helper's VBE. A DAC cell unit near 1 uA then
-* has about 6.5 VT across its emitter resistor, which keeps the VBE draw of
+* put vb_dac VT ln 8 above the helper's VBE. A DAC cell unit near 0.5 uA then
+* has about 7.5 VT across its cell resistor, which keeps the VBE draw of
 * each cell small against the drop that sets its current.
 xqdac1 dac_collector iref dac_emitter gnd npn13G2    $ 16 units at 1 uA, for VT ln 8 against the sink
 xqdac2 dac_collector iref dac_emitter gnd npn13G2

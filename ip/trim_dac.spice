@@ -4,7 +4,7 @@
 
 * unit cells
 * Every cell is four npn13G2 at vb_dac over one rppd and one nmos switch, and
-* carries 4 LSB. vb_dac sits about 7 VT above a cell unit's VBE, so the cell
+* carries 4 LSB. vb_dac sits about 7.5 VT above a cell unit's VBE, so the cell
 * current is PTAT and times any rppd it holds over the res corners. Bits 2
 * to 5 are 1, 2, 4 and 8 cells with a switch each, so every switch carries
 * the same current and the weights stay binary whatever its drop.

@@ -24,7 +24,7 @@ def run_search(tmp_path, core_path, full=False):
     return trim.search(tmp_path / "cells.spice", tmp_path / "header.spice", tmp_path, 2.5, environment, full=full)
 
 
-def weight_points(rest, weights, other, compressed=0.0):
+def weight_points(rest, weights, other):
     """Side currents at the eight weight codes of a DAC with the given bit weights, in amperes of imbalance."""
     imbalances = {(0, 0): rest, (1, 63): rest + other * sum(weights)}
     imbalances.update({(0, 1 << bit): rest + weight for bit, weight in enumerate(weights)})

@@ -55,6 +55,13 @@ offset-mc:
 crossings:
 	$(PYTHON) tools/crossings.py --record doc/crossings.rst
 
+.PHONY: trim-yield trim-drift
+trim-yield:
+	$(PYTHON) tools/trim_yield.py --samples 100 $(if $(CORNER),--corner $(CORNER)) --record doc/trim_yield.rst
+
+trim-drift:
+	$(PYTHON) tools/trim_drift.py --samples 10 --corner tt --record doc/trim_drift.rst
+
 plots:
 	$(PYTHON) tools/plots.py
 

@@ -7,12 +7,13 @@ from pathlib import Path
 from fenmix import benches, kit, netlist, spectrum, trim
 
 
-def transient_deck(header_path, netlist_path, sides, code, vdd):
+def transient_deck(header_path, netlist_path, sides, code, vdd, untrimmed=True):
     """Conversion transients at code 0 and at the trimmed code, with the trimmed imbalance read again."""
     lines = ["Fenmix conversion before and after trim", f".include {header_path}", f".include {netlist_path}",
              trim.bench_params(lo_on=1, if_dbm=benches.IF_DBM).rstrip(), f".include {trim.FIXTURE}",
-             ".control", "set noaskquit",
-             f"tran 1p {benches.SETTLE_S + benches.RECORD_S:.6e} 0 2p", "wrdata untrimmed.txt v(rf_out)", "destroy all"]
+             ".control", "set noaskquit"]
+    if untrimmed:
+        lines += [f"tran 1p {benches.SETTLE_S + benches.RECORD_S:.6e} 0 2p", "wrdata untrimmed.txt v(rf_out)", "destroy all"]
     lines += trim.apply_code(code, vdd)
     lines += ["op", f"let side_p = {' + '.join(sides['p'])}", f"let side_n = {' + '.join(sides['n'])}",
               f"echo trim_point {code[0]} {code[1]} $&side_p $&side_n", "destroy all",
@@ -30,7 +31,10 @@ def main():
     netlist_path, header_path = Path(os.environ["SIGNOFF_NETLIST"]), Path(os.environ["SIGNOFF_HEADER"])
     vdd = float(os.environ["SIGNOFF_VDD"])
     try:
-        code, imbalance, step, _ = trim.search(netlist_path, header_path, folder, vdd)
+        code, imbalance, step, points, slope = trim.search(netlist_path, header_path, folder, vdd)
+        reach, worst = trim.dac_figures(points, slope)
+        print(f"trimmed: DAC reach {reach:.3f} mV at if_in, worst step {worst:.3f} LSB, "
+              f"slope {slope * 1e3:.3f} uA/mV", flush=True)
         sides = trim.probes(netlist_path.read_text())
         deck = folder / "trim_transient.spice"
         deck.write_text(transient_deck(header_path.resolve(), netlist_path.resolve(), sides, code, vdd))
@@ -49,6 +53,8 @@ def main():
     print(f"trim_code = {trim.signed(code)}")
     print(f"trim_imbalance_ua = {imbalance * 1e6:.5f}")
     print(f"trim_step_ua = {step * 1e6:.5f}")
+    print(f"dac_reach_mv = {reach:.4f}")
+    print(f"dac_worst_step_lsb = {worst:.4f}")
     return 0
 
 

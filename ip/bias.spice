@@ -1,12 +1,13 @@
 * Fenmix bias tree
 
-.subckt bias vcc gnd iref vbn vcas vb_if vb_lo vb_ob vb_dac
+.subckt bias vcc gnd iref vbn vbp vb_if vb_lo vb_ob vb_dac
 
 * reference diode
 * The collector resistor keeps the reference under 1.5 V of VCE, because the
 * beta helper puts its collector two VBE above ground.
 xqref ref_collector ref_base ref_emitter gnd npn13G2    $ one unit at 100 uA
-xrref_col iref ref_collector gnd rppd w=1u l=15.1u    $ keeps the reference under 1.5 V of VCE
+xrref_tap iref ref_tap gnd rppd w=1u l=4.37u    $ 1.2 kohm, the vbp follower's shift at iref
+xrref_col ref_tap ref_collector gnd rppd w=1u l=10.45u    $ with the tap, keeps the reference under 1.5 V of VCE
 * emitter resistor, two strings of five
 xrref1 ref_emitter ref_string1a gnd rppd w=1u l=1.3u    $ 2.5 tail units, so 100 uA matches 250 uA
 xrref2 ref_string1a ref_string1b gnd rppd w=1u l=1.3u
@@ -18,7 +19,7 @@ xrref7 ref_string2a ref_string2b gnd rppd w=1u l=1.3u
 xrref8 ref_string2b ref_string2c gnd rppd w=1u l=1.3u
 xrref9 ref_string2c ref_string2d gnd rppd w=1u l=1.3u
 xrref10 ref_string2d gnd gnd rppd w=1u l=1.3u
-xcref iref gnd cap_cmim w=36u l=36u    $ decouples iref, which serves as vcas
+xcref iref gnd cap_cmim w=36u l=36u    $ decouples iref, which also biases the tree's cascodes
 
 * beta helper
 xqhelp helper_collector iref ref_base gnd npn13G2    $ one unit at 2.5 times the vbn follower's density
@@ -31,24 +32,63 @@ xqanchor ref_base ref_base anchor_emitter gnd npn13G2    $ one unit, a reference
 xranchor anchor_emitter gnd gnd rppd w=1u l=2.9u    $ lower than a copy's, for the vb_lo return
 xcbase ref_base gnd cap_cmim w=20u l=20u    $ decouples the reference bases
 
-* cascode bias
-* The iref node sits one VBE above ref_base and serves as vcas.
-xrvcas iref vcas gnd rsil w=1u l=1u    $ one rsil square, isolates vcas from iref
-
 * vbn follower
 * The helper at 2.5 times the follower's density adds back the VBE
 * that a tail unit at 250 uA has over the reference at 100 uA.
 xqvbn vbn_collector iref vbn gnd npn13G2    $ one unit at 1/2.5 of the helper's density
 xrvbn_col vcc vbn_collector gnd rppd w=1u l=76.7u    $ 0.55 V drop for VCE under 1.5 V
 xqvbn_sink vbn ref_base vbn_sink_emitter gnd npn13G2    $ one unit, the follower's current sink
-xrvbn_sink vbn_sink_emitter gnd gnd rppd w=1u l=29u    $ 19 uA, plus 9 uA of tail base current
+xrvbn_sink vbn_sink_emitter gnd gnd rppd w=1u l=29u    $ 19 uA, plus 4 uA of LO tail base current
 xcvbn vbn gnd cap_cmim w=40u l=40u    $ decouples vbn at the tail bases
+
+* vbp follower, the tail bias of the IF balun and the Gilbert core
+* The base sits on a tap of the reference's collector resistor, so iref across the tap takes
+* most of the constant iref x R part out, and 32 units at low density put VT ln 32 back.
+* The tail units then carry mostly PTAT current, so g_m (R_e + r_e) of both pairs holds
+* over temperature.
+xqvbp1 vbp_collector ref_tap vbp gnd npn13G2    $ 32 units at about 0.9 uA each, for VT ln 32 over vbn
+xqvbp2 vbp_collector ref_tap vbp gnd npn13G2
+xqvbp3 vbp_collector ref_tap vbp gnd npn13G2
+xqvbp4 vbp_collector ref_tap vbp gnd npn13G2
+xqvbp5 vbp_collector ref_tap vbp gnd npn13G2
+xqvbp6 vbp_collector ref_tap vbp gnd npn13G2
+xqvbp7 vbp_collector ref_tap vbp gnd npn13G2
+xqvbp8 vbp_collector ref_tap vbp gnd npn13G2
+xqvbp9 vbp_collector ref_tap vbp gnd npn13G2
+xqvbp10 vbp_collector ref_tap vbp gnd npn13G2
+xqvbp11 vbp_collector ref_tap vbp gnd npn13G2
+xqvbp12 vbp_collector ref_tap vbp gnd npn13G2
+xqvbp13 vbp_collector ref_tap vbp gnd npn13G2
+xqvbp14 vbp_collector ref_tap vbp gnd npn13G2
+xqvbp15 vbp_collector ref_tap vbp gnd npn13G2
+xqvbp16 vbp_collector ref_tap vbp gnd npn13G2
+xqvbp17 vbp_collector ref_tap vbp gnd npn13G2
+xqvbp18 vbp_collector ref_tap vbp gnd npn13G2
+xqvbp19 vbp_collector ref_tap vbp gnd npn13G2
+xqvbp20 vbp_collector ref_tap vbp gnd npn13G2
+xqvbp21 vbp_collector ref_tap vbp gnd npn13G2
+xqvbp22 vbp_collector ref_tap vbp gnd npn13G2
+xqvbp23 vbp_collector ref_tap vbp gnd npn13G2
+xqvbp24 vbp_collector ref_tap vbp gnd npn13G2
+xqvbp25 vbp_collector ref_tap vbp gnd npn13G2
+xqvbp26 vbp_collector ref_tap vbp gnd npn13G2
+xqvbp27 vbp_collector ref_tap vbp gnd npn13G2
+xqvbp28 vbp_collector ref_tap vbp gnd npn13G2
+xqvbp29 vbp_collector ref_tap vbp gnd npn13G2
+xqvbp30 vbp_collector ref_tap vbp gnd npn13G2
+xqvbp31 vbp_collector ref_tap vbp gnd npn13G2
+xqvbp32 vbp_collector ref_tap vbp gnd npn13G2
+xrvbp_col vcc vbp_collector gnd rppd w=1u l=68u    $ 0.5 V drop for VCE under 1.5 V
+xqvbp_sink vbp ref_base vbp_sink_emitter gnd npn13G2    $ one unit, the follower's current sink
+xrvbp_sink vbp_sink_emitter gnd gnd rppd w=1u l=29u    $ 19 uA, plus about 9 uA of tail base current
+xcvbp vbp gnd cap_cmim w=40u l=40u    $ decouples vbp at the tail bases
 
 * vb_ob follower
 * Twelve units at about 1.7 uA each put vb_ob at VBE of a Q4 unit at
-* 562 uA plus its rsil drop (0.135 V) and the drop of its 2 kohm base
-* resistor. VT ln 4 against three units covers the larger rsil drop, and
-* both rise with temperature at nearly the same rate.
+* 562 uA plus its R3 drop (0.135 V) and the drop of its 2 kohm base
+* resistor. VT ln 4 against three units covers the R3 drop above the
+* reference's 0.1 V. R3 is rppd like the reference resistor, so the stack
+* current holds over temperature.
 xqob1 ob_collector iref vb_ob gnd npn13G2    $ 12 units at about 1.7 uA each
 xqob2 ob_collector iref vb_ob gnd npn13G2
 xqob3 ob_collector iref vb_ob gnd npn13G2
@@ -77,7 +117,7 @@ xqif5 if_cascode ref_base if_emitter gnd npn13G2
 xqif6 if_cascode ref_base if_emitter gnd npn13G2
 xrif_emitter if_emitter gnd gnd rppd w=1u l=11.3u    $ sets the vb_if sink current
 xqif_cas vb_if iref if_cascode gnd npn13G2    $ one unit, cascodes the sink
-xrif_load vcc vb_if gnd rppd w=1u l=37.3u    $ its drop below vcc sets vb_if
+xrif_load vcc vb_if gnd rppd w=1u l=41.6u    $ its 0.61 V drop below vcc sets vb_if, so the IF balun keeps 0.4 V of VCE when its PTAT tail is hot
 xcif vb_if gnd cap_cmim w=20u l=20u    $ decouples vb_if
 
 * vb_lo sink

@@ -1,6 +1,6 @@
 * IF input balun
 
-.subckt if_balun vcc gnd if_in if_p if_n vb_if vbn
+.subckt if_balun vcc gnd if_in if_p if_n vb_if vbp
 
 * input termination
 xrterm if_in vb_if gnd rppd w=20u l=3.6u    $ 50 ohm input termination
@@ -54,13 +54,13 @@ xrea ea tail gnd rppd w=7u l=5.9u    $ R_e 226 ohm, for a gain of 4.5
 xreb eb tail gnd rppd w=7u l=5.9u    $ R_e 226 ohm, for a gain of 4.5
 
 * tail
-xqt1 tail vbn et1 gnd npn13G2    $ 4 units for 1.0 mA
-xqt2 tail vbn et2 gnd npn13G2
-xqt3 tail vbn et3 gnd npn13G2
-xqt4 tail vbn et4 gnd npn13G2
-xrt1 et1 gnd gnd rppd w=1u l=1.3u
-xrt2 et2 gnd gnd rppd w=1u l=1.3u
-xrt3 et3 gnd gnd rppd w=1u l=1.3u
-xrt4 et4 gnd gnd rppd w=1u l=1.3u
+xqt1 tail vbp et1 gnd npn13G2    $ 4 units for 1.0 mA at 27 C, mostly PTAT
+xqt2 tail vbp et2 gnd npn13G2
+xqt3 tail vbp et3 gnd npn13G2
+xqt4 tail vbp et4 gnd npn13G2
+xrt1 et1 gnd gnd rppd w=1u l=0.874u    $ 296 ohm, the core's tail unit
+xrt2 et2 gnd gnd rppd w=1u l=0.874u
+xrt3 et3 gnd gnd rppd w=1u l=0.874u
+xrt4 et4 gnd gnd rppd w=1u l=0.874u
 
 .ends if_balun

@@ -2,11 +2,12 @@
 
 .subckt lo_balun vcc gnd lo_in lo_p lo_n vb_lo vbn
 
-* input termination, 25 ohm twice, tapped at its middle
-* The pair sees half the 0.32 V peak at lo_in. Full drive would lift the tail
-* node at the LO crest until the tail units pass 1.5 V of VCE at fast hot.
-xrterm1 lo_in lo_tap gnd rppd w=20u l=1.66u    $ 25 ohm, the lo_in half
-xrterm2 lo_tap vb_lo gnd rppd w=20u l=1.66u    $ 25 ohm, the vb_lo half
+* input termination, 15 and 35 ohm, tapped
+* The pair sees 0.7 of the 0.32 V peak at lo_in. Full drive would lift the tail
+* node at the LO crest until the tail units pass 1.5 V of VCE at fast hot, and
+* less drive switches the quad less fully, which leaves more LO after trim.
+xrterm1 lo_in lo_tap gnd rppd w=20u l=0.885u    $ 15 ohm, the lo_in side
+xrterm2 lo_tap vb_lo gnd rppd w=20u l=2.42u    $ 35 ohm, the vb_lo side
 
 * vb_lo decoupling
 * The termination returns 6 mA peak at 5.51 GHz through this node, and

@@ -4,13 +4,13 @@ Bias tree start-up from a supply ramp
 vcc vcc 0 pwl(0 0 100n {vdd})
 iiref vcc iref pwl(0 0 100n 100u)
 riref vcc iref 10meg
-xdut vcc 0 iref vbn vcas vb_if vb_lo vb_ob vb_dac bias
+xdut vcc 0 iref vbn vbp vb_if vb_lo vb_ob vb_dac bias
 
 * decoupling that the IF and LO baluns hang on their bias lines
 cvb_if vb_if 0 50p
 cvb_lo vb_lo 0 17p
 
-* tail units, 30 of them as in the three blocks
+* LO balun tail units on vbn, 10 of them
 vtail tail_c 0 0.6
 xqt1 tail_c vbn et1 0 npn13G2
 xrt1 et1 0 0 rppd w=1u l=1.3u
@@ -32,46 +32,49 @@ xqt9 tail_c vbn et9 0 npn13G2
 xrt9 et9 0 0 rppd w=1u l=1.3u
 xqt10 tail_c vbn et10 0 npn13G2
 xrt10 et10 0 0 rppd w=1u l=1.3u
-xqt11 tail_c vbn et11 0 npn13G2
-xrt11 et11 0 0 rppd w=1u l=1.3u
-xqt12 tail_c vbn et12 0 npn13G2
-xrt12 et12 0 0 rppd w=1u l=1.3u
-xqt13 tail_c vbn et13 0 npn13G2
-xrt13 et13 0 0 rppd w=1u l=1.3u
-xqt14 tail_c vbn et14 0 npn13G2
-xrt14 et14 0 0 rppd w=1u l=1.3u
-xqt15 tail_c vbn et15 0 npn13G2
-xrt15 et15 0 0 rppd w=1u l=1.3u
-xqt16 tail_c vbn et16 0 npn13G2
-xrt16 et16 0 0 rppd w=1u l=1.3u
-xqt17 tail_c vbn et17 0 npn13G2
-xrt17 et17 0 0 rppd w=1u l=1.3u
-xqt18 tail_c vbn et18 0 npn13G2
-xrt18 et18 0 0 rppd w=1u l=1.3u
-xqt19 tail_c vbn et19 0 npn13G2
-xrt19 et19 0 0 rppd w=1u l=1.3u
-xqt20 tail_c vbn et20 0 npn13G2
-xrt20 et20 0 0 rppd w=1u l=1.3u
-xqt21 tail_c vbn et21 0 npn13G2
-xrt21 et21 0 0 rppd w=1u l=1.3u
-xqt22 tail_c vbn et22 0 npn13G2
-xrt22 et22 0 0 rppd w=1u l=1.3u
-xqt23 tail_c vbn et23 0 npn13G2
-xrt23 et23 0 0 rppd w=1u l=1.3u
-xqt24 tail_c vbn et24 0 npn13G2
-xrt24 et24 0 0 rppd w=1u l=1.3u
-xqt25 tail_c vbn et25 0 npn13G2
-xrt25 et25 0 0 rppd w=1u l=1.3u
-xqt26 tail_c vbn et26 0 npn13G2
-xrt26 et26 0 0 rppd w=1u l=1.3u
-xqt27 tail_c vbn et27 0 npn13G2
-xrt27 et27 0 0 rppd w=1u l=1.3u
-xqt28 tail_c vbn et28 0 npn13G2
-xrt28 et28 0 0 rppd w=1u l=1.3u
-xqt29 tail_c vbn et29 0 npn13G2
-xrt29 et29 0 0 rppd w=1u l=1.3u
-xqt30 tail_c vbn et30 0 npn13G2
-xrt30 et30 0 0 rppd w=1u l=1.3u
+
+* IF balun and core tail units on vbp, 20 of them
+vptail ptail_c 0 0.6
+xqp1 ptail_c vbp ep1 0 npn13G2
+xrp1 ep1 0 0 rppd w=1u l=0.874u
+xqp2 ptail_c vbp ep2 0 npn13G2
+xrp2 ep2 0 0 rppd w=1u l=0.874u
+xqp3 ptail_c vbp ep3 0 npn13G2
+xrp3 ep3 0 0 rppd w=1u l=0.874u
+xqp4 ptail_c vbp ep4 0 npn13G2
+xrp4 ep4 0 0 rppd w=1u l=0.874u
+xqp5 ptail_c vbp ep5 0 npn13G2
+xrp5 ep5 0 0 rppd w=1u l=0.874u
+xqp6 ptail_c vbp ep6 0 npn13G2
+xrp6 ep6 0 0 rppd w=1u l=0.874u
+xqp7 ptail_c vbp ep7 0 npn13G2
+xrp7 ep7 0 0 rppd w=1u l=0.874u
+xqp8 ptail_c vbp ep8 0 npn13G2
+xrp8 ep8 0 0 rppd w=1u l=0.874u
+xqp9 ptail_c vbp ep9 0 npn13G2
+xrp9 ep9 0 0 rppd w=1u l=0.874u
+xqp10 ptail_c vbp ep10 0 npn13G2
+xrp10 ep10 0 0 rppd w=1u l=0.874u
+xqp11 ptail_c vbp ep11 0 npn13G2
+xrp11 ep11 0 0 rppd w=1u l=0.874u
+xqp12 ptail_c vbp ep12 0 npn13G2
+xrp12 ep12 0 0 rppd w=1u l=0.874u
+xqp13 ptail_c vbp ep13 0 npn13G2
+xrp13 ep13 0 0 rppd w=1u l=0.874u
+xqp14 ptail_c vbp ep14 0 npn13G2
+xrp14 ep14 0 0 rppd w=1u l=0.874u
+xqp15 ptail_c vbp ep15 0 npn13G2
+xrp15 ep15 0 0 rppd w=1u l=0.874u
+xqp16 ptail_c vbp ep16 0 npn13G2
+xrp16 ep16 0 0 rppd w=1u l=0.874u
+xqp17 ptail_c vbp ep17 0 npn13G2
+xrp17 ep17 0 0 rppd w=1u l=0.874u
+xqp18 ptail_c vbp ep18 0 npn13G2
+xrp18 ep18 0 0 rppd w=1u l=0.874u
+xqp19 ptail_c vbp ep19 0 npn13G2
+xrp19 ep19 0 0 rppd w=1u l=0.874u
+xqp20 ptail_c vbp ep20 0 npn13G2
+xrp20 ep20 0 0 rppd w=1u l=0.874u
 
 * IF balun base load, 16 units sharing its 1 mA tail
 vifc ifc 0 1.8
@@ -111,31 +114,35 @@ ilo loe 0 2.5m
 vq4c q4c 0 1.1
 xrq4b vb_ob q4b 0 rppd w=1u l=7.4u
 xq41 q4c q4b q4e1 0 npn13G2
-xr41 q4e1 0 0 rsil w=1u l=33u
+xr41 q4e1 0 0 rppd w=4u l=3.43u
 xq42 q4c q4b q4e2 0 npn13G2
-xr42 q4e2 0 0 rsil w=1u l=33u
+xr42 q4e2 0 0 rppd w=4u l=3.43u
 xq43 q4c q4b q4e3 0 npn13G2
-xr43 q4e3 0 0 rsil w=1u l=33u
+xr43 q4e3 0 0 rppd w=4u l=3.43u
 xq44 q4c q4b q4e4 0 npn13G2
-xr44 q4e4 0 0 rsil w=1u l=33u
+xr44 q4e4 0 0 rppd w=4u l=3.43u
 xq45 q4c q4b q4e5 0 npn13G2
-xr45 q4e5 0 0 rsil w=1u l=33u
+xr45 q4e5 0 0 rppd w=4u l=3.43u
 xq46 q4c q4b q4e6 0 npn13G2
-xr46 q4e6 0 0 rsil w=1u l=33u
+xr46 q4e6 0 0 rppd w=4u l=3.43u
 xq47 q4c q4b q4e7 0 npn13G2
-xr47 q4e7 0 0 rsil w=1u l=33u
+xr47 q4e7 0 0 rppd w=4u l=3.43u
 xq48 q4c q4b q4e8 0 npn13G2
-xr48 q4e8 0 0 rsil w=1u l=33u
+xr48 q4e8 0 0 rppd w=4u l=3.43u
 
 .options gear reltol=1e-4
 .control
-tran 10n 8u
+tran 10n 16u
 let if_drop = v(vcc) - v(vb_if)
 let lo_drop = v(vcc) - v(vb_lo)
-let tail_each = -i(vtail) / 30 * 1e6
+let tail_each = -i(vtail) / 10 * 1e6
+let ptail_each = -i(vptail) / 20 * 1e6
 let q4_stack = -i(vq4c) * 1e3
 meas tran tail_start_ua find tail_each at=8u
 meas tran vbn_start_v find v(vbn) at=8u
+meas tran ptat_tail_start_ua find ptail_each at=8u
+meas tran ptat_tail_late_ua find ptail_each at=16u
+meas tran vbp_start_v find v(vbp) at=8u
 meas tran vb_if_start_drop find if_drop at=8u
 meas tran vb_lo_start_drop find lo_drop at=8u
 meas tran q4_start_ma find q4_stack at=8u
@@ -143,6 +150,7 @@ meas tran vbn_max max v(vbn)
 meas tran vbn_settle_s when v(vbn)=0.98*vbn_start_v cross=last
 meas tran vb_if_settle_s when if_drop=1.02*vb_if_start_drop cross=last
 let vbn_overshoot_mv = (vbn_max - vbn_start_v) * 1e3
-print vbn_overshoot_mv
+let ptat_tail_settled_pct = 100 * ptat_tail_start_ua / ptat_tail_late_ua
+print vbn_overshoot_mv ptat_tail_settled_pct
 .endc
 .end

@@ -17,12 +17,12 @@ xcd6 vb_if gnd cap_cmim w=75u l=75u
 
 * collector loads
 * R_c and R_e share one width so their ratio tracks over the res corners.
-* R_c has four times the area of a 60 um2 resistor, because at that size the
-* degeneration mismatch alone puts 1.2 mV at the input and lifts 3 sigma past
-* the +-6.3 mV trim range. R_e at the same width is 41 um2, and its 0.11 V drop
-* keeps its share near 0.4 mV.
-xrca vcc if_n gnd rppd w=7u l=37.5u    $ R_c 1.4 kohm, 0.70 V at 0.5 mA
-xrcb vcc if_p gnd rppd w=7u l=37.5u    $ R_c 1.4 kohm, 0.70 V at 0.5 mA
+* Both are 14 um wide (R_c 1050 um2, R_e 170 um2). The PTAT tail carries 30%
+* more current at fast hot than at 27 C, which raises the drops whose mismatch
+* the offset sees, and at 7 um the offset bench put mean - 3 sigma at -6.43 mV
+* at fast_hot, past the +-6.3 mV trim range.
+xrca vcc if_n gnd rppd w=14u l=75.2u    $ R_c 1.4 kohm, 0.73 V at 0.52 mA
+xrcb vcc if_p gnd rppd w=14u l=75.2u    $ R_c 1.4 kohm, 0.73 V at 0.52 mA
 
 * input side, base on if_in
 xqa1 if_n if_in ea gnd npn13G2    $ 8 units a side at 62 uA, for offset
@@ -50,8 +50,8 @@ xqb8 if_p vb_if eb gnd npn13G2
 * mismatch at the quad) falls in dBc as the IF signal at the core rises.
 * One R_e a side at the width of R_c. A resistor a unit at that width would
 * need eight times the length each, so the side's emitters join first.
-xrea ea tail gnd rppd w=7u l=5.9u    $ R_e 226 ohm, for a gain of 4.5
-xreb eb tail gnd rppd w=7u l=5.9u    $ R_e 226 ohm, for a gain of 4.5
+xrea ea tail gnd rppd w=14u l=12.07u    $ R_e 226 ohm, for a gain of 4.5
+xreb eb tail gnd rppd w=14u l=12.07u    $ R_e 226 ohm, for a gain of 4.5
 
 * tail
 xqt1 tail vbp et1 gnd npn13G2    $ 4 units for 1.0 mA at 27 C, mostly PTAT

@@ -98,3 +98,44 @@ sample: -35.8 dBc worst (fast_hot sample 4), conversion gain 11.0 to 13.6 dB wit
 more, and the highest VCE at 1.41 V. The margin on the LO row is under 1 dB on the schematic, and the error budget's own
 estimate of the emitter-node term (fenmix/budget.py) puts the 3-sigma sum near -34.6 dBc, so the drawn and extracted core
 must keep the quad emitter nodes small and symmetric.
+
+Gain spread over temperature and corners
+----------------------------------------
+
+With every tail a fixed ratio of iref, the conversion bench at tt read 14.18 dB at -20 C and 10.47 dB at 85 C (3.71 dB), and
+2.63 dB over the locked corners. The IF balun and core tails now come from a new vbp line. Its follower (32 units at low
+density) sits on a 1.2 kohm tap of the reference's collector resistor, so iref across the tap removes most of the constant
+iref x R part, and the tail current is about 60% PTAT (+25% from -20 to 85 C at tt, bias_op deck). R3, R5 and R4 of the
+output balun are rppd, so vb_ob's law holds the stack at 4.51 mA at both temperature ends. Attempts, all with the
+conversion bench at tt and -20/85 C: rppd output stage and a follower with a 100 uA shift sink (30% PTAT) gave 1.84 dB; the
+tapped follower with 32 units gave 1.56 dB; with the core at R_L 126 ohm and R_e 18 ohm, the LO tap below and the wider IF
+balun resistors (commit 3789a41) it reads 13.53 and 12.12 dB (1.40 dB), and 12.99 / 12.80 / 12.85 dB at tt / slow_cold /
+fast_hot (0.19 dB).
+
+Headroom under the PTAT tail
+----------------------------
+
+The hotter tail raised D_L and D_IF. With R_L at 126 ohm the quad kept 0.43 V, but the IF balun input side fell to
+0.390 V at fast_hot and 2.625 V (headroom bench). The vb_if load now drops 0.61 V instead of 0.55 V, and the lowest VCE
+reads 0.435 V (headroom bench, both supply ends, three corners) and 0.430 V when read over a whole IF period after the ramp.
+The highest is 1.461 V (Q4, fast_hot, 2.625 V, whole period).
+
+IF offset past the trim range at fast_hot
+-----------------------------------------
+
+The PTAT tail carries 30% more IF balun current at fast_hot, which raises the resistor share of the offset. The offset bench
+(30 samples) read mean - 3 sigma at -6.43 mV at fast_hot with R_c and R_e 7 um wide. At 14 um it reads -6.23 mV (met, thin).
+The larger R_c lowered the IF balun gain from 4.48 to 4.29 at tt (4.25 slow_cold, 4.29 fast_hot, 4.41 and 4.13 at -20 and
+85 C), read from the IF differential at 290 MHz in a development deck.
+
+LO feedthrough after trim
+-------------------------
+
+Lowering R_e from 30 to 18 ohm raised the IF current at the quad by 2.3 dB at tt and 3.3 dB at fast_hot, but fast_hot sample 1
+still read -35.3 dBc (trimmed bench, 5 samples), and -35.4 dBc with R_e at 11 ohm. A code sweep of that sample with the IF
+off showed -49.7 dBm of LO at the trimmed code 12 and -61.3 dBm at code 13: the trim at rest leaves an offset that only
+appears with the LO on, so it follows the IF current and does not fall in dBc. More complete switching shrinks it: LO drive
++3 dB read -36.8 dBc, -3 dB read -32.8 dBc, a 0.6 tap on the LO termination -36.2 dBc and a 0.7 tap -36.8 dBc. The 0.7 tap
+(15 and 35 ohm) is built. The trimmed bench over 30 samples at commit 3789a41 reads -40.9 dBc worst (slow_cold sample 2),
+-42.1 dBc worst at fast_hot. One quad unit at its 1-sigma area draw moves the LO by -52 to -64 dBc (conversion deck without
+mismatch, each corner), and fenmix/budget.py sums these per unit.

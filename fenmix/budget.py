@@ -10,22 +10,67 @@ RPPD_SIGMA_UM = 1.5e-2     # rppd sheet mismatch for 1 um2, scaled by 1/sqrt(are
 IF_DBM = -25.0
 TWO_TONE_DBM = -31.0
 TRIM_RANGE_V = 6.3e-3
-STEP_AT_INPUT_V = 0.1e-3
-QUAD_CBC_F = 1.86e-15      # base-collector capacitance of one unit at the quad's bias
-LO_SIDE_V = 0.125          # LO swing at each quad base
 LO_HZ = 5.51e9
-QUAD_NODE_UNIT_F = 10e-15  # quad Cje and diffusion charge of one unit at 1 mA, at its emitter node
-PAIR_NODE_UNIT_F = 2.5e-15 # IF-pair Cbc and Ccs of one unit, at the same node
-NODE_RIPPLE_V = 0.04       # ripple at twice the LO frequency on each quad emitter node
-OUTPUT_CMRR_DB = 20.0
+RF_HZ = 5.8e9
+OUTPUT_CMRR_DB = 30.0
 CM_LO_AT_CORE_DBC = -25.0  # common-mode LO at the core outputs against the wanted sideband
-LOAD_POLE_DB = -1.2
-BIAS_TREE_MA = 0.35
+BIAS_TREE_MA = 0.36
 DAC_FULL_SCALE_MA = 0.025
+
+# resistor and temperature law of the tails
+# rppd moves by 10% over the res corners. The vbp tails are 60% PTAT, and that
+# share also scales as 1/R, while the rest follows iref.
+RES_FACTOR = {"tt": 1.0, "slow_cold": 1.10, "fast_hot": 0.90}
+PTAT_SHARE = sizing.PTAT_SHARE
+STACK_RES_LAW = True       # vb_ob and R3 are both rppd, so the stack current goes as 1/R and holds over temperature
+
+# gain elements
+CORE_R_L = 126.0           # three strings of two 189 ohm rppd units
+CORE_R_E = 18.0            # eight 144 ohm rppd units
+IF_R_C = 1400.0
+IF_R_E = 229.0
+R5_OHM, R4_OHM = 33.0, 5.0
+MIX_NODE_F = 60e-15        # quad collectors 9 fF, follower 11 fF, wire 8 fF, and Q4's input on mix_n, averaged over both outputs
+IF_NODE_F = 75e-15         # wire 25 fF, R_c to substrate about 28 fF, the IF balun and IF-pair collectors 22 fF
+LO_SWING_V = {"tt": 0.294, "slow_cold": 0.320, "fast_hot": 0.266}
+# LO differential peak at the quad bases, fundamental over the last IF period of the conversion deck at each corner.
+
+# The quad's transit and the emitter-node charge take a loss that the switching and
+# load-pole terms leave out. It is set once from the tt conversion run, so the other
+# two corners test the budget.
+TRANSIT_LOSS_DB = -0.49
+
+# measured figures, schematic at commit 3789a41
+MEASURED_GAIN_RUN = "signoff sim signoff/fenmix.toml conversion --corner tt,slow_cold,fast_hot"
+MEASURED_GAIN_DB = {"tt": 12.992, "slow_cold": 12.803, "fast_hot": 12.852}
+MEASURED_LO_RUN = "signoff sim signoff/fenmix.toml trimmed --corner tt,slow_cold,fast_hot --samples 10"
+MEASURED_LO_WORST = (-40.884, "slow_cold sample 2")
+
+# LO left after a trim at rest by one quad unit at 1.1 and at 0.9 times its area (its
+# 1-sigma draw either way), read as lo_ft_dbc of the conversion deck without mismatch at
+# code 0. The two readings and the deck's own residual give the unit's share by the
+# parallelogram rule. Units a, b, c and d stand for both units of their device.
+QUAD_UNIT_RUN = "conversion deck at each corner, one quad unit at m=1.1 and m=0.9, schematic at commit 3789a41"
+QUAD_UNIT_DBC = {
+    "tt": {"base": -67.19, "a": (-61.64, -58.24), "b": (-63.67, -55.80), "c": (-56.44, -60.20), "d": (-60.64, -61.64)},
+    "slow_cold": {"base": -62.75, "a": (-63.76, -57.82), "b": (-67.80, -54.83), "c": (-55.36, -63.80), "d": (-58.82, -64.93)},
+    "fast_hot": {"base": -66.75, "a": (-58.74, -52.36), "b": (-57.04, -52.70), "c": (-53.62, -54.20), "d": (-54.52, -57.37)},
+}
+
+# LO left by 2 fF added at one quad emitter node, the same deck
+NODE_2FF_DBC = {"tt": -47.6, "slow_cold": -45.7, "fast_hot": -50.0}
+PAIR_NODE_UNIT_F = 2.45e-15  # IF-pair Cbc, Cbep and Ccs of one unit at its operating point
+
+STEP_AT_INPUT_V = {"tt": 0.114e-3, "slow_cold": 0.100e-3, "fast_hot": 0.130e-3}
+WORST_OF_10 = 1.83         # median of the largest |x| of ten normal draws, in sigma
 
 
 def db(ratio):
     return 20 * math.log10(ratio)
+
+
+def amplitude(dbc):
+    return 10 ** (dbc / 20)
 
 
 def peak(dbm):
@@ -43,11 +88,25 @@ def pair_vbe_sigma(units, temp_c):
     return devices.thermal_voltage(temp_c) * AREA_SIGMA * math.sqrt(2 / units)
 
 
-def im3_dbc(amplitude, temp_c, degeneration, single_ended=False):
+def im3_dbc(amplitude_v, temp_c, degeneration, single_ended=False):
     """First-order IM3 of a degenerated pair (tanh) or single device (exp) for two tones of that amplitude."""
     thermal = devices.thermal_voltage(temp_c)
-    ratio = (3 / 4) * amplitude ** 2 / thermal ** 2 / (6 if single_ended else 12)
+    ratio = (3 / 4) * amplitude_v ** 2 / thermal ** 2 / (6 if single_ended else 12)
     return db(ratio / degeneration ** 3)
+
+
+def tail_law(table, corner):
+    """Tail current of the vbp tails at a corner against 27 C and typical resistors."""
+    kelvin = table.temp_c + 273.15
+    return (1 - PTAT_SHARE) + PTAT_SHARE * kelvin / 300.15 / RES_FACTOR[corner]
+
+
+def switching(swing, thermal):
+    """Fundamental of a pair driven by swing (differential peak) against a square wave."""
+    steps = 2000
+    total = sum(math.tanh(swing * math.sin(angle) / (2 * thermal)) * math.sin(angle)
+                for angle in (2 * math.pi * (k + 0.5) / steps for k in range(steps)))
+    return (2 * total / steps) / (4 / math.pi)
 
 
 def currents():
@@ -60,76 +119,114 @@ def currents():
 
 
 def gains(tables, corner="tt"):
+    """Conversion gain terms at one corner, in dB."""
     table = tables[corner]
+    thermal = devices.thermal_voltage(table.temp_c)
+    res = RES_FACTOR[corner]
+    law = tail_law(table, corner)
+    if_side = sizing.IF_TAIL_UNITS * sizing.TAIL_UNIT_A / 2 * law
+    core_side = sizing.CORE_TAIL_UNITS * sizing.TAIL_UNIT_A / 2 * law
+    r_e_if = table.r_e(if_side, sizing.IF_PAIR_UNITS)
+    r_e_core = table.r_e(core_side, sizing.CORE_PAIR_UNITS)
+
+    # IF balun into the core's input and its node capacitance
+    core_input = table.beta(core_side / sizing.CORE_PAIR_UNITS) * (CORE_R_E * res + r_e_core)
+    load = IF_R_C * res * core_input / (IF_R_C * res + core_input)
+    if_pole = abs(1 / complex(1, 2 * math.pi * 290e6 * load * IF_NODE_F))
+    if_gain = load / (IF_R_E * res + r_e_if) * if_pole
+
+    # core, switched by a finite LO, into its load pole
+    core_gain = 2 / math.pi * CORE_R_L * res / (CORE_R_E * res + r_e_core)
+    switch = switching(LO_SWING_V[corner], thermal)
+    pole = abs(1 / complex(1, 2 * math.pi * RF_HZ * CORE_R_L * res * MIX_NODE_F))
+
+    # output balun into 50 ohm, both paths alike
+    stack = sizing.STACK_A / res
+    source = R4_OHM * res + R5_OHM * res + table.r_e(stack, sizing.STACK_UNITS)
+    output = 50 / (50 + source)
     found = sizing.sizes(tables)
-    if_side = sizing.IF_TAIL_UNITS * sizing.TAIL_UNIT_A / 2
-    core_side = sizing.CORE_TAIL_UNITS * sizing.TAIL_UNIT_A / 2
-    if_gain = found["if_balun R_c"][0] / (found["if_balun R_e"][0] + table.r_e(if_side, sizing.IF_PAIR_UNITS))
-    core_gain = 2 / math.pi * found["gilbert_core R_L"][0] / (found["gilbert_core R_e"][0] + table.r_e(core_side, sizing.CORE_PAIR_UNITS))
     match_loss = 10 * math.log10(1 + found["rf_match loss R"][0] / 50)
-    return [("IF port to Gilbert input, R_c / (R_e + r_e)", db(if_gain)),
+    return [(f"IF port to Gilbert input, R_c / (R_e + r_e) at {law:.2f} of the 27 C tail", db(if_gain)),
             ("Gilbert, (2/pi) R_L / (R_e + r_e)", db(core_gain)),
-            ("Load pole at 5.8 GHz and switching loss", LOAD_POLE_DB),
-            ("Output balun into a matched 50 ohm load (v_load = v_d / 2)", db(0.5)),
+            (f"Switching by {LO_SWING_V[corner]:.3f} V of LO at VT = {thermal * 1e3:.1f} mV", db(switch)),
+            (f"Load pole, R_L with {MIX_NODE_F * 1e15:.0f} fF", db(pole)),
+            ("Quad transit and emitter-node loss, set at tt", TRANSIT_LOSS_DB),
+            ("Output balun into 50 ohm, 50 / (50 + R4 + R5 + r_e)", db(output)),
             (f"rf_match loss at Q = {sizing.MATCH_Q:.0f}", -match_loss)]
 
 
-def offsets(tables, temp_c):
+def offsets(tables, corner):
     """One-sigma offset terms referred to the IF input, in volts."""
+    table = tables[corner]
     found = sizing.sizes(tables)
-    if_side = sizing.IF_TAIL_UNITS * sizing.TAIL_UNIT_A / 2
-    core_side = sizing.CORE_TAIL_UNITS * sizing.TAIL_UNIT_A / 2
+    law = tail_law(table, corner)
+    if_side = sizing.IF_TAIL_UNITS * sizing.TAIL_UNIT_A / 2 * law
+    core_side = sizing.CORE_TAIL_UNITS * sizing.TAIL_UNIT_A / 2 * law
     gain = sizing.IF_GAIN
-    r_c_area = found["if_balun R_c area"][0]
+    r_c_area = sizing.IF_RESISTOR_WIDTH * found["if_balun R_c length"][0] * 1e-6 * 1e12
     r_e_area = sizing.IF_RESISTOR_WIDTH * found["if_balun R_e length"][0] * 1e-6 * 1e12
-    core_unit_area = 2.0 * 1.59
-    return [(f"IF balun pair, {sizing.IF_PAIR_UNITS} units a side", pair_vbe_sigma(sizing.IF_PAIR_UNITS, temp_c)),
+    core_unit_area = 2.0 * 0.842
+    return [(f"IF balun pair, {sizing.IF_PAIR_UNITS} units a side", pair_vbe_sigma(sizing.IF_PAIR_UNITS, table.temp_c)),
             (f"IF balun R_c pair, {r_c_area:.0f} um2 each, through the balun gain",
-             if_side * found["if_balun R_c"][0] * resistor_pair_sigma(r_c_area) / gain),
-            (f"IF balun R_e pair, {r_e_area:.0f} um2 each", if_side * found["if_balun R_e"][0] * resistor_pair_sigma(r_e_area)),
+             if_side * IF_R_C * resistor_pair_sigma(r_c_area) / gain),
+            (f"IF balun R_e pair, {r_e_area:.0f} um2 each", if_side * IF_R_E * resistor_pair_sigma(r_e_area)),
             (f"Gilbert IF pair, {sizing.CORE_PAIR_UNITS} units a side, through the balun gain",
-             pair_vbe_sigma(sizing.CORE_PAIR_UNITS, temp_c) / gain),
+             pair_vbe_sigma(sizing.CORE_PAIR_UNITS, table.temp_c) / gain),
             ("Gilbert degeneration, one unit a device, through the balun gain",
-             core_side * found["gilbert_core R_e"][0] * resistor_pair_sigma(core_unit_area * sizing.CORE_PAIR_UNITS) / gain)]
+             core_side * CORE_R_E * resistor_pair_sigma(core_unit_area * sizing.CORE_PAIR_UNITS) / gain)]
 
 
-def feedthrough(tables):
-    """LO feedthrough terms after trim against the wanted sideband, in dBc."""
-    table = tables["tt"]
-    found = sizing.sizes(tables)
+def quad_unit_sigma(corner):
+    """LO amplitude against the wanted sideband of the eight quad units' draws together, one sigma."""
+    figures = QUAD_UNIT_DBC[corner]
+    if figures["base"] is None or any(None in figures[device] for device in "abcd"):
+        return None
+    base = amplitude(figures["base"])
+    shares = []
+    for device in "abcd":
+        larger, smaller = (amplitude(value) for value in figures[device])
+        shares.append(math.sqrt(max((larger ** 2 + smaller ** 2) / 2 - base ** 2, 0.0)))
+    return math.sqrt(sum(2 * share ** 2 for share in shares))
+
+
+def feedthrough(corner):
+    """LO terms after trim at one corner against the wanted sideband, in dBc, for the median worst of ten samples."""
     input_amplitude = peak(IF_DBM)
-    core_side = sizing.CORE_TAIL_UNITS * sizing.TAIL_UNIT_A / 2
-    side_current = input_amplitude * sizing.IF_GAIN / 2 / (found["gilbert_core R_e"][0] + table.r_e(core_side, sizing.CORE_PAIR_UNITS))
-    wanted_current = 4 / math.pi * side_current
-    quad_sigma = QUAD_CBC_F * AREA_SIGMA * math.sqrt(4 * sizing.QUAD_UNITS)
-    leak = 2 * math.pi * LO_HZ * quad_sigma * LO_SIDE_V
+    rows = [("Trim residual, half a step", db(STEP_AT_INPUT_V[corner] / input_amplitude)),
+            (f"Common-mode LO through the output balun, {OUTPUT_CMRR_DB:.0f} dB rejection", CM_LO_AT_CORE_DBC - OUTPUT_CMRR_DB)]
 
-    # emitter-node mismatch, switched back to the LO frequency by the quad
-    node_variance = 2 * sizing.QUAD_UNITS * QUAD_NODE_UNIT_F ** 2 + sizing.CORE_PAIR_UNITS * PAIR_NODE_UNIT_F ** 2
-    node_sigma = AREA_SIGMA * math.sqrt(2 * node_variance)
-    node_leak = 2 / math.pi * 2 * math.pi * 2 * LO_HZ * node_sigma * NODE_RIPPLE_V
-    return [("Trim residual, half a step, worst", db(2 * STEP_AT_INPUT_V / 2 / input_amplitude)),
-            ("Trim residual, a quarter step, typical", db(2 * STEP_AT_INPUT_V / 4 / input_amplitude)),
-            (f"Common-mode LO through the output balun, {OUTPUT_CMRR_DB:.0f} dB rejection", CM_LO_AT_CORE_DBC - OUTPUT_CMRR_DB),
-            ("Quad Cbc mismatch, 3 sigma", db(3 * leak / wanted_current)),
-            ("Quad emitter-node capacitance mismatch, 3 sigma", db(3 * node_leak / wanted_current))]
+    # quad units, counted one at a time
+    quad = quad_unit_sigma(corner)
+    if quad is not None:
+        rows.append(("Quad units after a trim at rest, 8 units, worst of 10", db(WORST_OF_10 * quad)))
+
+    # IF-pair units hang their collector capacitance on the emitter nodes
+    if corner in NODE_2FF_DBC:
+        node_sigma = AREA_SIGMA * PAIR_NODE_UNIT_F * math.sqrt(2 * sizing.CORE_PAIR_UNITS)
+        rows.append((f"IF-pair units at the emitter nodes, {2 * sizing.CORE_PAIR_UNITS} units, worst of 10",
+                     NODE_2FF_DBC[corner] + db(WORST_OF_10 * node_sigma / 2e-15)))
+    return rows
 
 
 def linearity(tables):
     """IM3 of each stage at two tones of -31 dBm, first order."""
     table = tables["tt"]
-    found = sizing.sizes(tables)
     thermal = devices.thermal_voltage(table.temp_c)
     if_side = sizing.IF_TAIL_UNITS * sizing.TAIL_UNIT_A / 2
     core_side = sizing.CORE_TAIL_UNITS * sizing.TAIL_UNIT_A / 2
     tone = peak(TWO_TONE_DBM)
-    if_degeneration = 1 + if_side / thermal * found["if_balun R_e"][0]
-    core_degeneration = 1 + core_side / thermal * found["gilbert_core R_e"][0]
+    found = sizing.sizes(tables)
+    if_degeneration = 1 + if_side / thermal * IF_R_E
+    core_degeneration = 1 + core_side / thermal * CORE_R_E
     stack_degeneration = 1 + found["output_balun R3 = R5"][0] / (thermal / sizing.STACK_A)
     output_tone = tone * 10 ** (sum(value for _, value in gains(tables)) / 20)
     return [("IF balun", im3_dbc(tone, table.temp_c, if_degeneration)),
             ("Gilbert IF pair", im3_dbc(tone * sizing.IF_GAIN, table.temp_c, core_degeneration)),
             ("Output balun common-emitter device", im3_dbc(output_tone, table.temp_c, stack_degeneration, single_ended=True))]
+
+
+def power_sum(values):
+    return 10 * math.log10(sum(10 ** (value / 10) for value in values))
 
 
 def print_table(title, unit, rows, total=None):
@@ -150,19 +247,52 @@ def main():
     total = sum(value for _, value in rows)
     print_table("Supply current, typical", "mA", rows, (f"Total, against 16 mA ({(1 - total / 16) * 100:.0f}% margin)", total))
 
+    # conversion gain against the conversion bench
+    print(f"\nbudget: measured gain from '{MEASURED_GAIN_RUN}', schematic")
+    comparison = []
     for corner in ("tt", "slow_cold", "fast_hot"):
         rows = gains(tables, corner)
-        print_table(f"Conversion gain at 5.800 GHz, {corner}", "dB", rows, ("Total, against 0 dB", sum(v for _, v in rows)))
+        total = sum(value for _, value in rows)
+        print_table(f"Conversion gain at 5.800 GHz, {corner}", "dB", rows, ("Total, against 0 dB", total))
+        comparison.append((corner, total, MEASURED_GAIN_DB[corner]))
+    print("\nConversion gain, budget against the conversion bench")
+    for corner, model, measured in comparison:
+        verdict = "within" if abs(model - measured) <= 0.5 else "outside"
+        print(f"{corner:<10} budget {model:6.2f} dB  measured {measured:6.2f} dB  difference {model - measured:+.2f} dB, {verdict} 0.5 dB")
+    totals = [model for _, model, _ in comparison]
+    print(f"Spread over the corners {max(totals) - min(totals):.2f} dB (budget), "
+          f"{max(MEASURED_GAIN_DB.values()) - min(MEASURED_GAIN_DB.values()):.2f} dB (measured)")
 
-    for temp_c in (27, 85):
-        rows = [(name, value * 1e3) for name, value in offsets(tables, temp_c)]
+    for corner in ("tt", "fast_hot"):
+        rows = [(name, value * 1e3) for name, value in offsets(tables, corner)]
         sigma = math.sqrt(sum(value ** 2 for _, value in rows))
-        print_table(f"Offset at the IF input, one sigma, {temp_c} C", "mV", rows,
+        print_table(f"Offset at the IF input, one sigma, {corner}", "mV", rows,
                     (f"Total (3 sigma {3 * sigma:.2f} mV against +-{TRIM_RANGE_V * 1e3:.1f} mV)", sigma))
 
-    rows = feedthrough(tables)
-    power = 10 * math.log10(sum(10 ** (value / 10) for name, value in rows if "typical" not in name))
-    print_table("LO feedthrough after trim, against the wanted sideband", "dBc", rows, ("Sum of powers, worst terms, against -35 dBc", power))
+    # LO feedthrough after trim against the trimmed bench
+    print(f"\nbudget: quad unit terms from the {QUAD_UNIT_RUN}")
+    worst = []
+    for corner in ("tt", "slow_cold", "fast_hot"):
+        rows = feedthrough(corner)
+        total = power_sum([value for _, value in rows])
+        print_table(f"LO feedthrough after trim, {corner}, against the wanted sideband", "dBc", rows,
+                    ("Sum of powers, against -35 dBc", total))
+        if quad_unit_sigma(corner) is None:
+            print(f"budget: {corner} has no quad unit figures, so its sum leaves that term out")
+        else:
+            worst.append((total, corner))
+    value, where = MEASURED_LO_WORST
+    if not worst:
+        print("\nerror: budget: no corner has its quad unit figures", file=sys.stderr)
+        return 1
+    model, corner = max(worst)
+    print("\nLO feedthrough after trim, worst of 30 samples, budget against the trimmed bench")
+    if value is None:
+        print(f"budget {model:.1f} dBc at {corner}; no measured figure is recorded")
+    else:
+        verdict = "within" if abs(model - value) <= 2.0 else "outside"
+        print(f"budget {model:.1f} dBc at {corner}  measured {value:.1f} dBc at {where} ('{MEASURED_LO_RUN}', schematic)  "
+              f"difference {model - value:+.1f} dB, {verdict} 2 dB")
 
     rows = linearity(tables)
     im3 = db(sum(10 ** (value / 20) for _, value in rows))

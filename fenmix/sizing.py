@@ -9,20 +9,23 @@ from fenmix import devices, kit
 # budgets and operating point
 TAIL_UNIT_A = 250e-6
 TAIL_UNIT_DROP_V = 0.10
+PTAT_TAIL_DROP_V = 0.074
+PTAT_SHARE = 0.6
 IREF_A = 100e-6
 IF_TAIL_UNITS, LO_TAIL_UNITS, CORE_TAIL_UNITS = 4, 10, 16
 IF_PAIR_UNITS, LO_PAIR_UNITS, CORE_PAIR_UNITS, QUAD_UNITS = 8, 5, 8, 2
 D_IF_V = 0.70
 IF_GAIN = 4.5
-RC_AREA_UM2 = 4 * 60.0
-IF_RESISTOR_WIDTH = 7e-6
-D_L_V = 0.32
-CORE_DEGENERATION_RATIO = 1.5
+RC_AREA_UM2 = 1000.0
+IF_RESISTOR_WIDTH = 14e-6
+D_L_V = 0.26
+CORE_DEGENERATION_RATIO = 1.0
 LO_SWING_V = 0.25
 LO_DEGENERATION_V = 0.04
 STACK_A = 4.5e-3
 STACK_UNITS = 8
 R3_DROP_V = 0.135
+R3_WIDTH = 4e-6
 SOURCE_OHM = 50.0
 STEP_AT_INPUT_V = 0.1e-3
 STEP_MARGIN = 1.2
@@ -37,9 +40,12 @@ def sizes(tables):
     tt, hot = tables["tt"], tables["fast_hot"]
     found = {}
 
-    # tail unit
+    # tail units, vbn for the LO balun and vbp for the IF balun and core
     tail_ohm = TAIL_UNIT_DROP_V / TAIL_UNIT_A
-    found["tail unit R"] = (tail_ohm, "ohm", f"{TAIL_UNIT_DROP_V} V at {TAIL_UNIT_A * 1e6:.0f} uA")
+    found["tail unit R"] = (tail_ohm, "ohm", f"{TAIL_UNIT_DROP_V} V at {TAIL_UNIT_A * 1e6:.0f} uA, LO balun on vbn")
+    ptat_ohm = PTAT_TAIL_DROP_V / TAIL_UNIT_A
+    found["PTAT tail unit R"] = (ptat_ohm, "ohm", f"{PTAT_TAIL_DROP_V} V at {TAIL_UNIT_A * 1e6:.0f} uA, {PTAT_SHARE:.0%} PTAT from vbp")
+    found["PTAT tail unit R length"] = (devices.length_for("rppd", ptat_ohm, 1e-6) * 1e6, "um", "rppd w=1u")
 
     # IF balun
     if_side = IF_TAIL_UNITS * TAIL_UNIT_A / 2
@@ -62,13 +68,14 @@ def sizes(tables):
 
     # Gilbert core
     core_side = CORE_TAIL_UNITS * TAIL_UNIT_A / 2
-    r_e_core_hot = hot.r_e(core_side, CORE_PAIR_UNITS)
     r_e_core = tt.r_e(core_side, CORE_PAIR_UNITS)
-    core_degeneration = CORE_DEGENERATION_RATIO * r_e_core_hot
+    core_degeneration = CORE_DEGENERATION_RATIO * r_e_core
     r_l = D_L_V / core_side
     found["gilbert_core R_L"] = (r_l, "ohm", f"D_L {D_L_V} V at {core_side * 1e3:.1f} mA")
-    found["gilbert_core R_e"] = (core_degeneration, "ohm", f"{CORE_DEGENERATION_RATIO} r_e at 85 C")
+    found["gilbert_core R_e"] = (core_degeneration, "ohm", f"{CORE_DEGENERATION_RATIO} r_e at 27 C, held by the PTAT tail")
     found["gilbert_core R_e unit"] = (core_degeneration * CORE_PAIR_UNITS, "ohm", "one unit a device")
+    found["gilbert_core R_e unit length"] = (devices.length_for("rppd", core_degeneration * CORE_PAIR_UNITS, 2e-6) * 1e6, "um", "rppd w=2u")
+    found["gilbert_core R_L unit length"] = (devices.length_for("rppd", r_l * 3 / 2, 2e-6) * 1e6, "um", "rppd w=2u, three strings of two")
     found["gilbert_core gain"] = (20 * math.log10(2 / math.pi * r_l / (core_degeneration + r_e_core)), "dB", "(2/pi) R_L / (R_e + r_e)")
     found["gilbert_core quad fT"] = (tt.ft(core_side / 2 / QUAD_UNITS) / 1e9, "GHz", f"{QUAD_UNITS} units a device, the fewest")
 
@@ -77,8 +84,8 @@ def sizes(tables):
     r_e_stack = tt.r_e(STACK_A, STACK_UNITS)
     beta = tt.beta(STACK_A / STACK_UNITS)
     found["output_balun R3 = R5"] = (r3, "ohm", f"R3 x I = {R3_DROP_V} V")
-    found["output_balun R3 unit"] = (r3 * STACK_UNITS, "ohm", f"one rsil a unit, {STACK_UNITS} units")
-    found["output_balun R3 unit length"] = (devices.length_for("rsil", r3 * STACK_UNITS, 1e-6) * 1e6, "um", "rsil w=1u")
+    found["output_balun R3 unit"] = (r3 * STACK_UNITS, "ohm", f"one rppd a unit, {STACK_UNITS} units")
+    found["output_balun R3 unit length"] = (devices.length_for("rppd", r3 * STACK_UNITS, R3_WIDTH) * 1e6, "um", f"rppd w={R3_WIDTH * 1e6:.0f}u, as wide as R5")
     found["output_balun R4"] = (SOURCE_OHM - r3 - r_e_stack - r_l / beta, "ohm", "50 ohm - (R5 + r_e5 + R_L/beta)")
 
     # trim DAC
@@ -107,6 +114,9 @@ def netlist_value(cell, device, parameter):
 CHECKS = [
     ("if_balun R_c length", "if_balun", "xrca", "l", 1e6),
     ("if_balun R_e length", "if_balun", "xrea", "l", 1e6),
+    ("PTAT tail unit R length", "gilbert_core", "xr_tail1", "l", 1e6),
+    ("gilbert_core R_e unit length", "gilbert_core", "xr_degen_p1", "l", 1e6),
+    ("gilbert_core R_L unit length", "gilbert_core", "xr_load_p1a", "l", 1e6),
     ("output_balun R3 unit length", "output_balun", "xr3_1", "l", 1e6),
     ("trim_dac bit 0 R length", "trim_dac", "xrbit0", "l", 1e6),
     ("trim_dac bit 3 R length", "trim_dac", "xrbit3", "l", 1e6),

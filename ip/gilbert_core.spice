@@ -31,7 +31,7 @@ xq_quad_d1 mix_n lo_p pair_n gnd npn13G2 Nx=1    $ 2 units a device, 1 mA a unit
 xq_quad_d2 mix_n lo_p pair_n gnd npn13G2 Nx=1
 
 * IF pair
-* Each unit has its own 144 ohm resistor, so R_e is 18 ohm a side (1.4 r_e) and drops 0.04 V.
+* Each unit has its own 144 ohm resistor, so R_e is 18 ohm a side (1.4 VT/I at 27 C) and drops 0.04 V.
 * The low R_e raises the IF signal current at the quad, against which the emitter-node LO leakage
 * is fixed. The PTAT tail holds r_e, so the low share of R_e costs little gain over temperature.
 xq_if_p1 pair_p if_p emit_p1 gnd npn13G2 Nx=1    $ 8 units a side at 250 uA, for offset

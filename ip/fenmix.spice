@@ -16,8 +16,6 @@ xwire_if_p if_p gnd cparasitic c=25f     $ IF balun to core, about 100 um
 xwire_if_n if_n gnd cparasitic c=25f
 xwire_lo_p lo_p gnd cparasitic c=15f     $ LO balun to quad, about 60 um, kept short
 xwire_lo_n lo_n gnd cparasitic c=15f
-xwire_mix_p mix_p gnd cparasitic c=8f    $ inside the drawn core, about 30 um
-xwire_mix_n mix_n gnd cparasitic c=8f
 xwire_ob ob_out gnd cparasitic c=30f     $ core edge to the match, about 120 um
 xwire_if_in if_in gnd cparasitic c=40f   $ pad to IF balun
 xwire_lo_in lo_in gnd cparasitic c=40f   $ pad to LO balun

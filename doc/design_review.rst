@@ -81,3 +81,95 @@ built yet, and the item stands in the sign-off pending list (signoff/pending).
        because the balun gain rose to 4.5, and its smaller drop keeps its term near 0.4 mV. The 200-sample run gives 3 sigma
        of 5.6 mV at 85 C. The offset budget in fenmix/budget.py counts both terms.
      - ``make offset-mc`` (doc/offset_mc.rst), and the offset table that ``make budget`` prints.
+
+Review of the first cut and of the plan for the drawn core
+----------------------------------------------------------
+
+Findings C1 to C8 come from a reading of the first cut (every block as transistors, met on the schematic at three corners).
+Findings P1 to P5 come from a reading of the plan for the drawn core. Figures below name the bench and the commit of the run.
+Runs marked 6e255a9 were ``signoff sim`` runs on the extracted gilbert_core and output_balun, not a full sign-off run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - The conversion gain falls from 14.18 dB at -20 C to 10.47 dB at 85 C at typical process, 3.71 dB against the 3 dB
+       spread limit, while the locked corners show only 2.63 dB.
+     - serious
+     - The IF balun and core tails are fed from a mostly PTAT line (vbp), the core's R_L and R_e fell to 126 and 18 ohm,
+       and R3, R5 and R4 are rppd. The conversion bench at tt reads 12.56 dB at -20 C and 11.18 dB at 85 C (1.39 dB,
+       6e255a9, extracted core).
+     - conv_gain_temp row and the conv_gain_temp_spread_db goal (3 dB) beside the locked spread.
+   * - C2
+     - Four of 30 trimmed samples lie within 1.7 dB of -35 dBc, and the budget's 3-sigma sum is -34.6 dBc.
+     - serious
+     - More IF signal current at the quad (R_e 18 ohm) with the same quad. The trimmed bench read -40.9 dBc worst of 30 on
+       the schematic with the earlier DAC (branch commit 3789a41), and -39.6 dBc worst of 2 slow_cold samples on the
+       extracted core with the new DAC (6e255a9). The full 30-sample run on the merged design is the sign-off run.
+     - lo_feedthrough row. ``make trim-yield`` is written but not yet recorded.
+   * - C3
+     - The DAC reaches 5.2 mV at the IF input at slow_cold and steps the wrong way at codes 15 to 16 and 47 to 48.
+     - serious
+     - The DAC is built from one 4 LSB cell with its own switch, bits 2 to 5 are 1 to 8 cells, and bits 0 and 1 split a
+       cell by area. It reads 7.67 mV of reach and 0.39 LSB as its smallest step in two slow_cold samples (6e255a9).
+     - dac_reach and dac_monotonic rows, every trimmed sample at every corner.
+   * - C4
+     - A code found at 27 C leaves -31.1 dBc at 85 C.
+     - serious
+     - The PTAT tail makes the IF balun's resistor share of the offset PTAT, as the DAC step is.
+     - ``make trim-drift``, written and smoke-tested on 2 samples, not yet recorded.
+   * - C5
+     - Probes that take the IF-pair units by the base port name drop units of an extracted core that splits the net.
+     - moderate
+     - fenmix/netlist.py follows the port through net pieces and wiring resistors and requires the schematic's count a side.
+     - tests/test_extracted.py on build/extracted/gilbert_core.spice (8 units a side, every npn13G2).
+   * - C6
+     - The headroom transient ended with the tone ramp, so the positive IF crest was seen at 69% drive.
+     - moderate
+     - The bench reads one whole IF period after the ramp.
+     - vce_max and vce_min rows.
+   * - C7
+     - The output balun bench set vb_ob from an ideal source on a replica and loaded the balun with 50 ohm.
+     - moderate
+     - The bench biases each copy from its own bias block and loads it with rf_match and 50 ohm.
+     - output_balun_cmrr row, 30.5 dB at tt (6e255a9). In the output balun's own configuration the row is pending as a
+       tool item, because signoff fails a row whose bench holds schematic-only cells.
+   * - C8
+     - The bias block's vcas output is not used.
+     - minor
+     - The port is gone, and its position carries vbp.
+     - Every bench that instantiates the bias block.
+   * - P1
+     - A full PTAT tail takes the quad to about 0.34 V of VCE at fast hot.
+     - serious
+     - R_L fell to 126 ohm with the PTAT share. The headroom bench reads 0.52 V lowest at tt on the extracted core
+       (6e255a9).
+     - vce_min row at both supply ends.
+   * - P2
+     - A one-row a b c d d c b a quad puts 2.4 to 3.1 fF more on pair_p than on pair_n.
+     - serious
+     - The quad is drawn a b b a | d c c d, with pair_p the mirror image of pair_n (doc/layout.rst).
+     - wiring_asymmetry row of the core's own configuration (0.146 fF against 0.3 fF), and the lo_feedthrough row on the
+       extracted core.
+   * - P3
+     - A block deck gives the core another part's mismatch draw.
+     - serious
+     - Sample-dependent parameters are measured on the whole-mixer fixture.
+     - Waits for the model benches.
+   * - P4
+     - rsil in the output stage moves its gain 1.4 dB from -20 C to 85 C.
+     - serious
+     - R3, R5 and R4 are rppd, and the null was tuned again.
+     - conv_gain_temp row and goal, output_balun_cmrr row.
+   * - P5
+     - The extracted sign-off with model_trim would take about 35 minutes on 8 cores.
+     - moderate
+     - The short search reads eight bit weights and bisects the signed code (about 5 s at slow_cold against 40 s).
+     - tests/test_trim.py shows the short search picks the full sweep's code on both planted cores. The sign-off time is
+       measured again in the README.

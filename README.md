@@ -7,7 +7,7 @@ Fenmix is a trimmed 5.8 GHz up-conversion mixer IP for the ISM transmit path of 
                ^  ^                        ^
  trim_* --> [trim_dac]          lo_p/lo_n  |
  lo_in  --> [lo_balun] --------------------+
- iref   --> [bias] --> vbn, vcas, vb_if, vb_lo, vb_ob, vb_dac (to every block)
+ iref   --> [bias] --> vbn, vbp, vb_if, vb_lo, vb_ob, vb_dac (to every block)
 ```
 
 ## Results
@@ -72,9 +72,9 @@ make check
 | lo_in | input | 5.510 GHz, 0 dBm, 50 ohm on chip (two 25 ohm halves) to vb_lo. Drive it AC-coupled |
 | rf_out | output | 5.800 GHz into 50 ohm, AC-coupled by rf_match |
 | iref | input | 100 uA into the pin. The pin sits at 1.5 to 1.8 V over the corners, so a source from vcc needs about 0.6 V of compliance |
-| trim_sign, trim_mag0 to trim_mag5 | input | Static CMOS levels, 0 or vcc. Code = (-1)^sign x magnitude. trim_sign low pulls the DAC current from if_p, high from if_n. About 0.11 mV a step referred to if_in at 27 C, +-6.3 mV or more at every corner |
+| trim_sign, trim_mag0 to trim_mag5 | input | Static CMOS levels, 0 or vcc. Code = (-1)^sign x magnitude. trim_sign low pulls the DAC current from if_p, high from if_n. About 0.14 mV a step referred to if_in at tt and PTAT, so the full scale reaches 7.3 mV or more at slow_cold in the whole mixer (dac_reach row, every trimmed sample) |
 
-Every npn13G2 stays between 0.4 V and 1.5 V of VCE at both supply ends and every corner under full drive. The headroom bench reports both extremes over all 141 units.
+Every npn13G2 stays between 0.4 V and 1.5 V of VCE at both supply ends and every corner under full drive. The headroom bench reports both extremes over all 257 units, the extracted core's shorted dummies included.
 
 ## Files
 

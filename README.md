@@ -12,8 +12,25 @@ Fenmix is a trimmed 5.8 GHz up-conversion mixer IP for the ISM transmit path of 
 
 ## Results
 
-Every figure below comes from one sign-off run, `signoff run signoff/fenmix.toml` on commit 88787d6, and is a schematic
-simulation with estimated wire loads. No block is drawn yet, so no figure is extracted. Worst means the worst over the
+The gilbert_core and output_balun cells are now drawn (doc/layout.rst), and every row of `signoff/fenmix.toml` runs on
+their capacitance extraction. No whole sign-off run of the drawn design is recorded here yet. These figures come from
+`signoff sim` runs on commit 6e255a9, with the core extracted and every other block a schematic:
+
+| Figure | Limit | Figure on 6e255a9 | Run |
+|---|---|---|---|
+| Conversion gain at tt | 0 dB or more | 12.02 dB | conversion, tt |
+| Gain at -20 C and 85 C, tt | spread 3 dB or less (project goal) | 12.56 and 11.18 dB, 1.39 dB apart | conversion, tt, --at temp |
+| LO feedthrough after trim | -35 dBc or less | -35.4 dBc worst (fast_hot sample 2), -37.9 dBc worst at tt | trimmed, 10 samples a corner, taken from the CI run of 6e255a9 |
+| DAC reach at the IF input | 6.3 mV or more | 7.50 mV (slow_cold) | same run |
+| DAC smallest step | above 0 LSB | 0.36 LSB | same run |
+| S22, 5.7 to 5.9 GHz | -8 dB or less | -22.9 dB | s22, tt |
+| Supply current | 16 mA or less | 12.8 mA | conversion, tt |
+| VCE over every unit | 0.4 to 1.5 V | 0.52 to 1.44 V | headroom, tt, both supply ends |
+| Bias loop phase margin | 45 degrees or more | 75.2 degrees | stability, tt |
+| Output noise at 5.80 GHz (stretch) | -155 dBm/Hz or less | -156.0 dBm/Hz (fast_hot) | noise, three corners |
+
+The table below is the first cut's, from one sign-off run, `signoff run signoff/fenmix.toml` on commit 88787d6. It is a
+schematic simulation with estimated wire loads, from before the core was drawn. Worst means the worst over the
 corners tt, slow_cold and fast_hot (and both supply ends where the row says so).
 
 | Figure | Limit | Worst | Range | Status |

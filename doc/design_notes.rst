@@ -289,3 +289,12 @@ appears with the LO on, so it follows the IF current and does not fall in dBc. M
 (15 and 35 ohm) is built. The trimmed bench over 30 samples at commit 3789a41 reads -40.9 dBc worst (slow_cold sample 2),
 -42.1 dBc worst at fast_hot. One quad unit at its 1-sigma area draw moves the LO by -52 to -64 dBc (conversion deck without
 mismatch, each corner), and fenmix/budget.py sums these per unit.
+
+LO balun tail 5% high after the PTAT split
+------------------------------------------
+
+Once the IF balun and core tails moved to vbp, only the ten LO balun tail units were left on vbn. Their base current fell,
+so the vbn follower ran at 23 uA instead of its planned 28 uA, its VBE fell and vbn rose. The bias_startup row read 259.4
+to 263.0 uA against 237.5 to 262.5 uA (fast_hot at 2.375 V failed) in the fresh-clone CI run of commit 6e255a9. The
+follower's sink resistor is now l=23u instead of 29u, so the sink carries 24 uA and the follower 28 uA again, and the same
+bench reads 252.7 to 253.5 uA at the three corners and both supply ends.

@@ -38,7 +38,7 @@ xcbase ref_base gnd cap_cmim w=20u l=20u    $ decouples the reference bases
 xqvbn vbn_collector iref vbn gnd npn13G2    $ one unit at 1/2.5 of the helper's density
 xrvbn_col vcc vbn_collector gnd rppd w=1u l=76.7u    $ 0.55 V drop for VCE under 1.5 V
 xqvbn_sink vbn ref_base vbn_sink_emitter gnd npn13G2    $ one unit, the follower's current sink
-xrvbn_sink vbn_sink_emitter gnd gnd rppd w=1u l=29u    $ 19 uA, plus 4 uA of LO tail base current
+xrvbn_sink vbn_sink_emitter gnd gnd rppd w=1u l=23u    $ 24 uA, plus 4 uA of LO tail base current, so the follower runs at its planned 28 uA
 xcvbn vbn gnd cap_cmim w=40u l=40u    $ decouples vbn at the tail bases
 
 * vbp follower, the tail bias of the IF balun and the Gilbert core

@@ -298,3 +298,14 @@ so the vbn follower ran at 23 uA instead of its planned 28 uA, its VBE fell and 
 to 263.0 uA against 237.5 to 262.5 uA (fast_hot at 2.375 V failed) in the fresh-clone CI run of commit 6e255a9. The
 follower's sink resistor is now l=23u instead of 29u, so the sink carries 24 uA and the follower 28 uA again, and the same
 bench reads 252.7 to 253.5 uA at the three corners and both supply ends.
+
+A trimmed transient that took twenty minutes
+--------------------------------------------
+
+In the fresh-clone CI run of commit 6e255a9, the trimmed transient of fast_hot sample 9 on the extracted core ran past the
+bench's 30-minute limit, while each other sample took 2 to 3 minutes. The circuit was not at fault: a 2 ns piece of the same
+deck took 137 s, of which 118 s were spent factoring the matrix, against 10 s for sample 10. Sparse 1.3, ngspice's default
+solver, had reordered that sample's matrix into a dense fill. The trim search and the trimmed transients now use KLU
+(``.options klu`` in their decks), which runs the same 2 ns in 7 s. With it, ``signoff sim signoff/fenmix.toml trimmed
+--corner fast_hot --samples 10 -j 8`` finished all ten samples in under five minutes, sample 9 at -44.8 dBc, and sample 10
+read -46.270 dBc under both solvers. The noise bench keeps Sparse, because KLU breaks ``.noise``.

@@ -29,7 +29,8 @@ R3_WIDTH = 4e-6
 SOURCE_OHM = 50.0
 STEP_AT_INPUT_V = 0.1e-3
 STEP_MARGIN = 1.2
-DAC_REFERENCE_A = 85e-6
+DAC_CELL_LSB = 4
+DAC_CELL_DROP_VT = 7.5
 MATCH_HZ = 5.8e9
 MATCH_Q = 10.0
 MATCH_L_H = 0.4e-9
@@ -89,12 +90,14 @@ def sizes(tables):
     found["output_balun R4"] = (SOURCE_OHM - r3 - r_e_stack - r_l / beta, "ohm", "50 ohm - (R5 + r_e5 + R_L/beta)")
 
     # trim DAC
-    lsb = STEP_MARGIN * STEP_AT_INPUT_V * IF_GAIN / r_c
-    found["trim_dac LSB"] = (lsb * 1e9, "nA", f"{STEP_AT_INPUT_V * 1e3} mV at the IF input x {STEP_MARGIN} for the cold range")
-    for bit in range(4):
-        current = lsb * 2 ** bit
-        drop = devices.thermal_voltage(tt.temp_c) * math.log(DAC_REFERENCE_A / current)
-        found[f"trim_dac bit {bit} R length"] = (devices.length_for("rppd", drop / current, 1e-6) * 1e6, "um", f"VT ln(I0/I) = {drop * 1e3:.0f} mV")
+    cold = tables["slow_cold"]
+    lsb_cold = STEP_MARGIN * STEP_AT_INPUT_V * IF_GAIN / r_c
+    lsb = lsb_cold * devices.thermal_voltage(tt.temp_c) / devices.thermal_voltage(cold.temp_c)
+    cell_a = DAC_CELL_LSB * lsb
+    cell_drop = DAC_CELL_DROP_VT * devices.thermal_voltage(tt.temp_c)
+    found["trim_dac LSB"] = (lsb * 1e9, "nA", f"{STEP_AT_INPUT_V * 1e3} mV at the IF input x {STEP_MARGIN} at slow_cold, PTAT to 27 C")
+    found["trim_dac cell R length"] = (devices.length_for("rppd", cell_drop / cell_a, 1e-6) * 1e6, "um",
+                                       f"{DAC_CELL_DROP_VT} VT across it at {DAC_CELL_LSB} LSB, rppd w=1u")
 
     # bias and match
     found["bias reference R"] = (TAIL_UNIT_DROP_V / IREF_A, "ohm", "the tail unit's drop at iref")
@@ -118,8 +121,8 @@ CHECKS = [
     ("gilbert_core R_e unit length", "gilbert_core", "xr_degen_p1", "l", 1e6),
     ("gilbert_core R_L unit length", "gilbert_core", "xr_load_p1a", "l", 1e6),
     ("output_balun R3 unit length", "output_balun", "xr3_1", "l", 1e6),
-    ("trim_dac bit 0 R length", "trim_dac", "xrbit0", "l", 1e6),
-    ("trim_dac bit 3 R length", "trim_dac", "xrbit3", "l", 1e6),
+    ("trim_dac cell R length", "trim_dac", "xrbit0", "l", 1e6),
+    ("trim_dac cell R length", "trim_dac", "xrbit5_8", "l", 1e6),
 ]
 
 

@@ -14,6 +14,10 @@ FULL_SCALE = 63
 CODES = [(sign, magnitude) for sign in (0, 1) for magnitude in range(64) if sign == 0 or magnitude]
 WEIGHT_CODES = [(0, 0), *((0, 1 << bit) for bit in range(6)), (1, FULL_SCALE)]
 BISECTION_STEPS = 7
+# KLU, not Sparse 1.3: with Sparse, one fast_hot mismatch draw of the extracted core reordered its matrix into
+# a dense fill and spent 40 ms a time point factoring it (about 20 minutes a transient); KLU takes 7 s for the
+# same 2 ns. The search and the transients use the same solver, so their operating points agree.
+SOLVER = ".options klu"
 PROBE_A = 10e-6  # into the 50 ohm termination, about 0.5 mV at if_in
 POINT = re.compile(r"^trim_point (\d) (\d+) (\S+) (\S+)\s*$", re.M)
 ACROSS = re.compile(r"^across (\d) (\S+)\s*$", re.M)
@@ -64,7 +68,7 @@ def point_lines(sides, sign, magnitude):
 
 
 def deck_head(title, header_path, netlist_path, elements=()):
-    return [title, f".include {header_path}", f".include {netlist_path}", bench_params().rstrip(),
+    return [title, f".include {header_path}", f".include {netlist_path}", SOLVER, bench_params().rstrip(),
             f".include {FIXTURE}", *elements, ".control", "set noaskquit"]
 
 

@@ -9,7 +9,7 @@ from fenmix import benches, kit, netlist, spectrum, trim
 
 def transient_deck(header_path, netlist_path, sides, code, vdd, untrimmed=True):
     """Conversion transients at code 0 and at the trimmed code, with the trimmed imbalance read again."""
-    lines = ["Fenmix conversion before and after trim", f".include {header_path}", f".include {netlist_path}",
+    lines = ["Fenmix conversion before and after trim", f".include {header_path}", f".include {netlist_path}", trim.SOLVER,
              trim.bench_params(lo_on=1, if_dbm=benches.IF_DBM).rstrip(), f".include {trim.FIXTURE}",
              ".control", "set noaskquit"]
     if untrimmed:

@@ -57,10 +57,10 @@ crossings:
 
 .PHONY: trim-yield trim-drift
 trim-yield:
-	$(PYTHON) tools/trim_yield.py --samples 100 $(if $(CORNER),--corner $(CORNER)) --record doc/trim_yield.rst
+	$(PYTHON) tools/trim_yield.py --samples 100 $(if $(CORNER),--corner $(CORNER)) $(if $(JOBS),--jobs $(JOBS)) --record doc/trim_yield.rst
 
 trim-drift:
-	$(PYTHON) tools/trim_drift.py --samples 10 --corner tt --record doc/trim_drift.rst
+	$(PYTHON) tools/trim_drift.py --samples 10 --corner tt $(if $(JOBS),--jobs $(JOBS)) --record doc/trim_drift.rst
 
 plots:
 	$(PYTHON) tools/plots.py

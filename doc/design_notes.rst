@@ -309,3 +309,27 @@ solver, had reordered that sample's matrix into a dense fill. The trim search an
 (``.options klu`` in their decks), which runs the same 2 ns in 7 s. With it, ``signoff sim signoff/fenmix.toml trimmed
 --corner fast_hot --samples 10 -j 8`` finished all ten samples in under five minutes, sample 9 at -44.8 dBc, and sample 10
 read -46.270 dBc under both solvers. The noise bench keeps Sparse, because KLU breaks ``.noise``.
+
+LO feedthrough after trim short of the -38 dBc target
+-----------------------------------------------------
+
+The drawn-core issue aims at -38 dBc for the worst of the 30 trimmed samples on the schematic. After the PTAT tails, the
+lower core loads and the unit-cell DAC went in, ``signoff sim signoff/fenmix.toml trimmed --schematic --samples 10 -j 8`` at
+commit 835ff29 read -36.09 dBc worst (tt sample 7), -40.97 dBc at slow_cold and -38.65 dBc at fast_hot. The same bench on the
+extracted core read -35.43 dBc worst at fast_hot. The row's -35 dBc is met in both, the target is not.
+
+Tt sample 7 was taken apart with its own mismatch header and the trimmed transient at the codes around the one chosen. Its
+imbalance at rest is +9.81 uA at code -14 and -9.85 uA at code -13 (the step is 19.6 uA), so the search stood exactly half a
+step from balance. With the LO on, code -14 reads -36.1 dBc and code -13 reads -49.8 dBc, and codes -12, -15 and -16 read
+-34.3, -29.7 and -26.7 dBc. The readings fit an in-phase term that sees the rest imbalance plus about 7.6 uA, so the LO-on
+balance lies 0.39 step from the rest balance. With the IF off, code -14 still leaves -49.8 dBm of LO against -48.0 dBm with it
+on, so the extra term does not follow the IF. It behaves like a fixed LO path of the sample's own draw, such as the quad's
+capacitance mismatch coupling the LO to the outputs, which a trim at rest can't see.
+
+Two levers were tried on that sample. A stronger LO (the LO balun loads at 120 instead of 97 ohm, 1.8 dB more swing) left
+code -13 at -49.6 dBc and moved code -14 to -35.7 dBc, so more complete switching does not shrink this term, unlike the
+quad term at commit 3789a41. A finer step would halve the half-step residual, but the specification fixes a 7-bit
+sign-magnitude DAC over 6.3 mV, and the step is already 0.14 mV at tt because the reach must hold 6.3 mV at slow_cold and at
+the passive corners (7.49 mV worst at slow_cold). Together with the attempts under "LO feedthrough after trim" above (R_e
+at 18 and 11 ohm, LO drive and the termination tap), the target stays open with -36.09 dBc on the schematic and -35.43 dBc
+extracted. Fewer IF-pair and quad units on the emitter nodes is the remaining lever, and it needs the core drawn again.

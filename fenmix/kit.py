@@ -68,3 +68,14 @@ def run(deck_path, environment=None, minutes=30):
         reason = found.group(0) if done.returncode == 0 else f"exit code {done.returncode}"
         raise SimulationError(f"{deck_path}: ngspice failed ({reason}); see {deck_path.with_suffix('.log')}")
     return output
+
+
+def revision():
+    """The commit that a record comes from, marked when the tree differs from it."""
+    try:
+        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True, check=True)
+        changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT, capture_output=True,
+                                 text=True, check=True)
+    except (OSError, subprocess.CalledProcessError):
+        return "a tree outside git"
+    return f"commit {commit.stdout.strip()}" + (" with uncommitted changes" if changed.stdout.strip() else "")

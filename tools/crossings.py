@@ -8,6 +8,10 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from fenmix import kit  # noqa: E402
+
 BLOCKS = ["bias_op", "if_balun_gain", "lo_balun_drive", "trim_dac_codes", "gilbert_core_conversion", "output_balun_cmrr",
           "rf_match_s22"]
 WHOLE = ["conversion", "headroom"]
@@ -81,6 +85,7 @@ def main(argv=None):
     parser.add_argument("--trimmed-samples", type=int, default=3)
     arguments = parser.parse_args(argv)
     rows = limits()
+    revision = kit.revision()
     table, commands, failures = [], [], []
     plan = [(label, config, corner, at, benches, None) for label, config, corner, at, benches in CROSSINGS]
     plan += [(label, config, corner, at, ["trimmed"], arguments.trimmed_samples) for label, config, corner, at in TRIMMED]
@@ -95,8 +100,9 @@ def main(argv=None):
     lines = ["Crossings", "=========", "",
              "This file is written by ``make crossings`` (tools/crossings.py) and lists every figure that the benches printed",
              "at the crossings of the supply, temperature and process ranges that the locked corners do not pair. The",
-             "verdict column compares a figure with the project's rows on the same figure, where there is one. These are",
-             "schematic runs.", "",
+             "verdict column compares a figure with the project's rows on the same figure, where there is one. Runs from",
+             "signoff/fenmix.toml simulate gilbert_core and output_balun from their capacitance extraction and the other",
+             "blocks from their schematics. Runs from benches/blocks/blocks.toml and benches/crossings.toml are schematic.", "",
              ".. list-table::", "   :header-rows: 1", "", "   * - Crossing", "     - Where", "     - Figure", "     - Value",
              "     - Rows"]
     for label, where, figure, value, verdict in table:
@@ -104,7 +110,7 @@ def main(argv=None):
         lines += [f"   * - {label}", f"     - {where}", f"     - {figure}", f"     - {shown}", f"     - {verdict or '-'}"]
     lines += ["", "Runs that gave no figure", "------------------------", ""]
     lines += [f"- {text}" for text in failures] or ["None."]
-    lines += ["", "Commands", "--------", "", "::", ""] + [f"   {command}" for command in commands] + [""]
+    lines += ["", "Commands", "--------", "", f"These ran on {revision}.", "", "::", ""] + [f"   {command}" for command in commands] + [""]
     arguments.record.write_text("\n".join(lines))
     print(f"crossings: {len(table)} figures, {len(failures)} runs without figures, written to {arguments.record}")
     missed = [row for row in table if "missed" in row[4]]

@@ -119,7 +119,7 @@ def write_record(path, results, table, arguments, minutes):
              "from the trimmed transient of the whole mixer on the schematic. The residual is the Gilbert IF-pair imbalance",
              "left at the held code, in steps of the DAC at that temperature, and the best code is what a new search there",
              f"would pick. Samples are the seeds 1 to {arguments.samples}.", "",
-             f"Command: ``{command}``, {minutes:.1f} minutes on {arguments.jobs} workers.", "",
+             f"Command: ``{command}``, on {kit.revision()}, {minutes:.1f} minutes on {arguments.jobs} workers.", "",
              ".. list-table:: Held code over temperature", "   :header-rows: 1", "",
              "   * - Temperature (C)", "     - Worst after trim (dBc)", "     - Under -35 dBc", "     - Largest residual (LSB)"]
     for temp, row in table.items():

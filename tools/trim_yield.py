@@ -113,7 +113,7 @@ def write_record(path, corner, result, before, trimmed, arguments, minutes):
              "the sign-off configuration (``signoff sim signoff/fenmix.toml trimmed``), with gilbert_core and output_balun",
              "simulated from their capacitance extraction and the other blocks from their schematics. Samples are the",
              f"seeds 1 to {result['samples']}.", "",
-             f"Command: ``{command}``, {minutes:.1f} minutes.", "",
+             f"Command: ``{command}``, on {kit.revision()}, {minutes:.1f} minutes.", "",
              ".. list-table:: LO feedthrough after trim against -35 dBc", "   :header-rows: 1", "",
              "   * - Corner", "     - Samples", "     - Under -35 dBc", "     - Fraction", "     - Worst after trim (dBc)",
              "     - Worst before trim (dBc)",

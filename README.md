@@ -78,7 +78,18 @@ The test command builds everything from source (device tables, sizing, error bud
 make check
 ```
 
-`.ci/run` installs what the project needs and calls `make check`. While you design, run one bench at one corner, for example `signoff sim signoff/fenmix.toml conversion --corner tt`. The block benches under `benches/blocks/` run the same way from `benches/blocks/blocks.toml`, which CI does not run. `make offset-mc` runs the 200-sample offset Monte Carlo at slow_cold and fast_hot and rewrites `doc/offset_mc.rst`.
+`.ci/run` installs what the project needs and calls `make check`. While you design, run one bench at one corner, for example `signoff sim signoff/fenmix.toml conversion --corner tt`. The block benches under `benches/blocks/` run the same way from `benches/blocks/blocks.toml`, which CI does not run.
+
+The long runs stay outside CI and rewrite their records in doc/:
+
+| Target | Record | Run |
+|---|---|---|
+| `make offset-mc` | doc/offset_mc.rst | 200-sample offset Monte Carlo at slow_cold and fast_hot |
+| `make crossings` | doc/crossings.rst | block and whole-mixer benches at the crossings of supply, temperature and process |
+| `make trim-yield CORNER=fast_hot` | doc/trim_yield.rst | 100 trimmed samples at one corner, the fraction under -35 dBc |
+| `make trim-drift` | doc/trim_drift.rst | ten samples trimmed at 27 C, read at -20 C and 85 C with the code held |
+
+`JOBS=N` sets the number of ngspice runs at once for the last two.
 
 ## Ports
 
@@ -97,23 +108,25 @@ Every npn13G2 stays between 0.4 V and 1.5 V of VCE at both supply ends and every
 
 | Path | Contents |
 |---|---|
-| ip/ | One subcircuit a block: bias, if_balun, lo_balun, trim_dac, gilbert_core, output_balun, rf_match, and the top level fenmix with its estimated wire loads |
-| benches/ | Whole-mixer benches (conversion, two_tone, s22, noise) and the shared fixture; block benches under benches/blocks/ |
-| fenmix/ | Spectrum extraction, the production trim search, the headroom and trimmed benches, sizing and the error budget |
-| tools/ | The device-table generator (data/npn13g2_tables.csv) and the offset Monte Carlo |
-| signoff/ | The sign-off configuration, the locked limits copied from the lock, and the pending list |
-| tests/ | Tests of the spectrum extraction and the trim search; test inputs in tests/cases/, planted faults in tests/faults/ |
-| doc/ | The design review table, design notes and the offset Monte Carlo record |
+| ip/ | One subcircuit a block: bias, if_balun, lo_balun, trim_dac, gilbert_core, output_balun, rf_match, and the top level fenmix |
+| layout/ | The gdstk script that draws gilbert_core and output_balun (core.py), the kit PCell maker, and the one-device kit probe |
+| benches/ | Whole-mixer benches (conversion, two_tone, s22, noise) and the shared fixture; block benches under benches/blocks/; the crossing corners in benches/crossings.toml |
+| fenmix/ | Spectrum extraction, the production trim search, the headroom, trimmed, offset and stability benches, loop-gain analysis, the extracted-netlist readers, sizing and the error budget |
+| tools/ | The device-table generator (data/npn13g2_tables.csv), the layout PNG maker and the long runs (offset Monte Carlo, crossings, trim yield, trim drift) |
+| signoff/ | The sign-off configurations (fenmix, gilbert_core, output_balun), the locked limits, and the pending list |
+| tests/ | Tests of the spectrum extraction, the trim search, the loop gain, the asymmetry reader and the extracted netlist; test inputs in tests/cases/, planted faults in tests/faults/ |
+| doc/ | The design review table, design notes, layout description with its PNGs, and the records of the long runs |
 
 ## Tools
 
 | Tool | Use |
 |---|---|
-| signoff | The project's sign-off command. It runs every bench at every corner and holds each figure to the specification |
+| signoff | The project's sign-off command. It runs every bench at every corner, runs DRC, LVS and extraction on the drawn cells, and holds each figure to the specification |
 | ngspice 45 | Every simulation, through signoff or through the project's Python scripts |
-| IHP SG13G2 kit | Under `$PDK_ROOT/ihp-sg13g2`, with its ngspice models and OSDI files |
-| Python 3.11 | numpy, pytest and matplotlib, installed from `requirements.txt` |
-| make | The build and test targets |
+| KLayout | The kit's DRC and LVS decks and PCells, through signoff and `$PYTHON_EXE` (layout/pcells.py) |
+| IHP SG13G2 kit | Under `$PDK_ROOT/ihp-sg13g2`, with its ngspice models, OSDI files, the npn13G2 cell and the PCells |
+| Python 3.11 | numpy, pytest, matplotlib and gdstk, installed from `requirements.txt` |
+| make | The build, test and long-run targets |
 
 ## Sign-off time
 

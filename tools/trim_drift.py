@@ -77,7 +77,7 @@ def main(argv=None):
     environment = kit.spiceinit(folder / "spice")
     netlist_path = netlist_file(folder)
     corner = kit.corners()[arguments.corner]
-    started = time.time()
+    started, revision = time.time(), kit.revision()
     try:
         sides = trim.probes(netlist_path.read_text())
         print(f"trim_drift: {arguments.samples} samples at {arguments.corner}, trimmed at {TRIM_TEMP} C", flush=True)
@@ -94,7 +94,7 @@ def main(argv=None):
         print(f"trim_drift: {temp:+d} C: worst {row['worst_dbc']:.2f} dBc (seed {row['worst']}), "
               f"{row['passing']} of {row['samples']} under {LIMIT_DBC:.0f} dBc, largest residual {row['residual_lsb']:.2f} LSB")
     if arguments.record:
-        write_record(Path(arguments.record), results, table, arguments, minutes)
+        write_record(Path(arguments.record), results, table, arguments, minutes, revision)
     return 0
 
 
@@ -110,7 +110,7 @@ def summary(results):
     return table
 
 
-def write_record(path, results, table, arguments, minutes):
+def write_record(path, results, table, arguments, minutes, revision):
     command = (f"python3 tools/trim_drift.py --samples {arguments.samples} --corner {arguments.corner} "
                f"--jobs {arguments.jobs} --record {arguments.record}")
     lines = ["Trim drift over temperature", "===========================", "",
@@ -119,7 +119,7 @@ def write_record(path, results, table, arguments, minutes):
              "from the trimmed transient of the whole mixer on the schematic. The residual is the Gilbert IF-pair imbalance",
              "left at the held code, in steps of the DAC at that temperature, and the best code is what a new search there",
              f"would pick. Samples are the seeds 1 to {arguments.samples}.", "",
-             f"Command: ``{command}``, on {kit.revision()}, {minutes:.1f} minutes on {arguments.jobs} workers.", "",
+             f"Command: ``{command}``, on {revision}, {minutes:.1f} minutes on {arguments.jobs} workers.", "",
              ".. list-table:: Held code over temperature", "   :header-rows: 1", "",
              "   * - Temperature (C)", "     - Worst after trim (dBc)", "     - Under -35 dBc", "     - Largest residual (LSB)"]
     for temp, row in table.items():

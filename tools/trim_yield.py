@@ -86,7 +86,7 @@ def main(argv=None):
         if corner not in kit.corners():
             raise YieldError(f"no corner {corner} in the limits")
         print(f"trim_yield: {arguments.samples} samples at {corner}", flush=True)
-        started = time.time()
+        started, revision = time.time(), kit.revision()
         values_path = simulate(corner, arguments.samples, arguments.jobs, Path(arguments.folder).resolve())
         trimmed = {sample: value for (name, sample), value in read_values(values_path, ROW).items() if name == corner}
         untrimmed = {sample: value for (name, sample), value in read_values(values_path, UNTRIMMED_ROW).items() if name == corner}
@@ -99,11 +99,11 @@ def main(argv=None):
     print(f"trim_yield: {result['passing']} of {result['samples']} under {LIMIT_DBC:.0f} dBc ({result['fraction'] * 100:.1f}%), "
           f"worst {result['worst_dbc']:.2f} dBc (sample {result['worst']}), untrimmed worst {before['worst_dbc']:.2f} dBc")
     if arguments.record:
-        write_record(Path(arguments.record), corner, result, before, trimmed, arguments, minutes)
+        write_record(Path(arguments.record), corner, result, before, trimmed, arguments, minutes, revision)
     return 0
 
 
-def write_record(path, corner, result, before, trimmed, arguments, minutes):
+def write_record(path, corner, result, before, trimmed, arguments, minutes, revision):
     command = (f"python3 tools/trim_yield.py --corner {corner} --samples {arguments.samples} "
                f"--jobs {arguments.jobs} --record {arguments.record}")
     ordered = sorted(trimmed.items(), key=lambda item: item[1], reverse=True)[:5]
@@ -113,7 +113,7 @@ def write_record(path, corner, result, before, trimmed, arguments, minutes):
              "the sign-off configuration (``signoff sim signoff/fenmix.toml trimmed``), with gilbert_core and output_balun",
              "simulated from their capacitance extraction and the other blocks from their schematics. Samples are the",
              f"seeds 1 to {result['samples']}.", "",
-             f"Command: ``{command}``, on {kit.revision()}, {minutes:.1f} minutes.", "",
+             f"Command: ``{command}``, on {revision}, {minutes:.1f} minutes.", "",
              ".. list-table:: LO feedthrough after trim against -35 dBc", "   :header-rows: 1", "",
              "   * - Corner", "     - Samples", "     - Under -35 dBc", "     - Fraction", "     - Worst after trim (dBc)",
              "     - Worst before trim (dBc)",

@@ -53,7 +53,7 @@ offset-mc:
 	$(PYTHON) tools/offset_mc.py --samples 200 --corners slow_cold fast_hot --record doc/offset_mc.rst
 
 crossings:
-	$(PYTHON) tools/crossings.py --record doc/crossings.rst
+	$(PYTHON) tools/crossings.py $(if $(JOBS),--cores $(JOBS)) --record doc/crossings.rst
 
 .PHONY: trim-yield trim-drift
 trim-yield:

@@ -122,8 +122,12 @@ Runs marked 6e255a9 were ``signoff sim`` runs on the extracted gilbert_core and 
    * - C4
      - A code found at 27 C leaves -31.1 dBc at 85 C.
      - serious
-     - The PTAT tail makes the IF balun's resistor share of the offset PTAT, as the DAC step is.
-     - ``make trim-drift``, written and smoke-tested on 2 samples, not yet recorded.
+     - The PTAT tail makes the IF balun's resistor share of the offset PTAT, as the DAC step is. Ten tt samples trimmed at
+       27 C stay within 0.72 LSB of balance at -20 C and 85 C with the code held, and read -35.87 dBc worst at -20 C and
+       -33.02 dBc worst at 85 C (8 of 10 under -35 dBc). The rest is the half step and an LO path that the trim at rest
+       can't see (design notes).
+     - ``make trim-drift`` (doc/trim_drift.rst, commit e93f546, schematic). Its -35 dBc target is missed at 85 C and the
+       figure is listed in signoff/pending.
    * - C5
      - Probes that take the IF-pair units by the base port name drop units of an extracted core that splits the net.
      - moderate

@@ -333,3 +333,15 @@ sign-magnitude DAC over 6.3 mV, and the step is already 0.14 mV at tt because th
 the passive corners (7.49 mV worst at slow_cold). Together with the attempts under "LO feedthrough after trim" above (R_e
 at 18 and 11 ohm, LO drive and the termination tap), the target stays open with -36.09 dBc on the schematic and -35.43 dBc
 extracted. Fewer IF-pair and quad units on the emitter nodes is the remaining lever, and it needs the core drawn again.
+
+Quad VCE under 0.4 V at a passive crossing
+------------------------------------------
+
+``make crossings`` at commit 9cbdf77 (doc/crossings.rst) met every row at every crossing but one. With the passives at wcs,
+the transistors at bcs, 85 C and 2.5 V, the whole mixer's headroom bench on the schematic reads 0.397 V as the lowest VCE
+of a conducting unit, at quad unit xq_quad_a1, against the 0.4 V row
+(``signoff sim benches/crossings.toml headroom --corner passives_slow_hbt_fast --at temp=85``). The high rppd corner
+raises R_L, the PTAT tail is at its hot end, and the fast transistors' lower VBE lifts the quad emitters, so D_L plus the
+swing comes 3.4 mV short. The fix is a lower R_L (about 120 instead of 126 ohm, which costs about 0.4 dB of gain against
+the 12 dB of margin). It needs the core drawn and every extracted row and long run repeated, so it is listed in
+signoff/pending with this figure and is not built yet.

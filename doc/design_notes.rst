@@ -342,6 +342,8 @@ the transistors at bcs, 85 C and 2.5 V, the whole mixer's headroom bench on the 
 of a conducting unit, at quad unit xq_quad_a1, against the 0.4 V row
 (``signoff sim benches/crossings.toml headroom --corner passives_slow_hbt_fast --at temp=85``). The high rppd corner
 raises R_L, the PTAT tail is at its hot end, and the fast transistors' lower VBE lifts the quad emitters, so D_L plus the
-swing comes 3.4 mV short. The fix is a lower R_L (about 120 instead of 126 ohm, which costs about 0.4 dB of gain against
-the 12 dB of margin). It needs the core drawn and every extracted row and long run repeated, so it is listed in
+swing comes 3.4 mV short. The conducting quad unit's base sits at the high LO level, about vcc, so its VCE is VBE less D_L and
+the swing, whatever the LO balun does. A scratch copy with the LO balun loads at 105 instead of 97 ohm read 0.396 V at the
+same place. The fix is a lower R_L (about 120 instead of 126 ohm, which costs about 0.4 dB of gain against the 12 dB of
+margin). It needs the core drawn and every extracted row and long run repeated, so it is listed in
 signoff/pending with this figure and is not built yet.

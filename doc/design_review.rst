@@ -87,7 +87,8 @@ Review of the first cut and of the plan for the drawn core
 
 Findings C1 to C8 come from a reading of the first cut (every block as transistors, met on the schematic at three corners).
 Findings P1 to P5 come from a reading of the plan for the drawn core. Figures below name the bench and the commit of the run.
-Runs marked 6e255a9 were ``signoff sim`` runs on the extracted gilbert_core and output_balun, not a full sign-off run.
+Runs marked 6e255a9 and 44e1c72 were ``signoff sim`` runs on the extracted gilbert_core and output_balun, not a full
+sign-off run.
 
 .. list-table::
    :header-rows: 1
@@ -109,15 +110,17 @@ Runs marked 6e255a9 were ``signoff sim`` runs on the extracted gilbert_core and 
    * - C2
      - Four of 30 trimmed samples lie within 1.7 dB of -35 dBc, and the budget's 3-sigma sum is -34.6 dBc.
      - serious
-     - More IF signal current at the quad (R_e 18 ohm) with the same quad. The trimmed bench read -40.9 dBc worst of 30 on
-       the schematic with the earlier DAC (branch commit 3789a41), and -39.6 dBc worst of 2 slow_cold samples on the
-       extracted core with the new DAC (6e255a9). The full 30-sample run on the merged design is the sign-off run.
-     - lo_feedthrough row. ``make trim-yield`` is written but not yet recorded.
+     - More IF signal current at the quad (R_e 18 ohm) with the same quad. The trimmed bench reads -36.09 dBc worst of
+       30 on the schematic (tt sample 7, commit 835ff29) and -35.43 dBc worst of 30 on the extracted core (fast_hot sample
+       2, commit 44e1c72). The row is met, the -38 dBc target of the drawn-core issue is not, and the design notes take
+       the worst sample apart.
+     - lo_feedthrough row, and ``make trim-yield`` at fast_hot (doc/trim_yield.rst).
    * - C3
      - The DAC reaches 5.2 mV at the IF input at slow_cold and steps the wrong way at codes 15 to 16 and 47 to 48.
      - serious
      - The DAC is built from one 4 LSB cell with its own switch, bits 2 to 5 are 1 to 8 cells, and bits 0 and 1 split a
-       cell by area. It reads 7.67 mV of reach and 0.39 LSB as its smallest step in two slow_cold samples (6e255a9).
+       cell by area. Over 30 trimmed samples on the extracted core it reads 7.50 mV of reach worst (slow_cold sample 6)
+       and 0.36 LSB as its smallest step (fast_hot sample 1), commit 44e1c72.
      - dac_reach and dac_monotonic rows, every trimmed sample at every corner.
    * - C4
      - A code found at 27 C leaves -31.1 dBc at 85 C.

@@ -100,7 +100,7 @@ The long runs stay outside CI and rewrite their records in doc/:
 | lo_in | input | 5.510 GHz, 0 dBm, 50 ohm on chip (two 25 ohm halves) to vb_lo. Drive it AC-coupled |
 | rf_out | output | 5.800 GHz into 50 ohm, AC-coupled by rf_match |
 | iref | input | 100 uA into the pin. The pin sits at 1.5 to 1.8 V over the corners, so a source from vcc needs about 0.6 V of compliance |
-| trim_sign, trim_mag0 to trim_mag5 | input | Static CMOS levels, 0 or vcc. Code = (-1)^sign x magnitude. trim_sign low pulls the DAC current from if_p, high from if_n. About 0.14 mV a step referred to if_in at tt and PTAT, so the full scale reaches 7.3 mV or more at slow_cold in the whole mixer (dac_reach row, every trimmed sample) |
+| trim_sign, trim_mag0 to trim_mag5 | input | Static CMOS levels, 0 or vcc. Code = (-1)^sign x magnitude. trim_sign low pulls the DAC current from if_p, high from if_n. About 0.14 mV a step referred to if_in at tt and PTAT. In the whole mixer the full scale reaches 7.50 mV or more at slow_cold, 8.58 mV at tt and 9.89 mV at fast_hot (dac_reach row, 30 trimmed samples on the extracted core, commit 44e1c72) |
 
 Every npn13G2 stays between 0.4 V and 1.5 V of VCE at both supply ends and every corner under full drive. The headroom bench reports both extremes over all 257 units, the extracted core's shorted dummies included.
 

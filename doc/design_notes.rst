@@ -290,6 +290,15 @@ appears with the LO on, so it follows the IF current and does not fall in dBc. M
 -42.1 dBc worst at fast_hot. One quad unit at its 1-sigma area draw moves the LO by -52 to -64 dBc (conversion deck without
 mismatch, each corner), and fenmix/budget.py sums these per unit.
 
+On the current design (commit 835ff29) the trimmed bench reads -36.1 dBc worst (tt sample 7), and the budget with only the
+half step, the quad units and the emitter nodes predicted -40.6 dBc there. The samples with a positive trimmed imbalance are
+the loud ones at tt, so the missing term is in phase with the trim residual. Without mismatch the IF pair sits at -4.4 uA of
+imbalance at rest, and the conversion deck reads -69.6 dBc at code 0 because the -25 dBm IF tone moves that imbalance by
+about +3.7 uA (with the tone off, it stays at its rest value). An ideal current into if_p that nulls the rest imbalance, as the search does, raises the LO to -48.6 dBc. Sample 7
+nulled the same way reads -42.9 dBc, and -48.5 dBc with the IF-pair area draw removed, so the rest is the emitter-node term.
+The budget adds the nulled reading to the half step in amplitude, and ``tools/quad_terms.py`` measures it with the quad and
+node terms.
+
 LO balun tail 5% high after the PTAT split
 ------------------------------------------
 

@@ -3,7 +3,7 @@
 import math
 import sys
 
-from fenmix import devices, sizing
+from fenmix import devices, quad_figures, sizing
 
 AREA_SIGMA = 0.10          # the kit's npn13G2 area draw, every instance
 RPPD_SIGMA_UM = 1.5e-2     # rppd sheet mismatch for 1 um2, scaled by 1/sqrt(area)
@@ -38,30 +38,34 @@ LO_SWING_V = {"tt": 0.294, "slow_cold": 0.320, "fast_hot": 0.266}
 # The quad's transit and the emitter-node charge take a loss that the switching and
 # load-pole terms leave out. It is set once from the tt conversion run, so the other
 # two corners test the budget.
-TRANSIT_LOSS_DB = -0.49
+TRANSIT_LOSS_DB = -0.45
 
-# measured figures, schematic at commit 3789a41
-MEASURED_GAIN_RUN = "signoff sim signoff/fenmix.toml conversion --corner tt,slow_cold,fast_hot"
-MEASURED_GAIN_DB = {"tt": 12.992, "slow_cold": 12.803, "fast_hot": 12.852}
-MEASURED_LO_RUN = "signoff sim signoff/fenmix.toml trimmed --corner tt,slow_cold,fast_hot --samples 10"
-MEASURED_LO_WORST = (-40.884, "slow_cold sample 2")
+# measured figures, schematic at commit 835ff29
+MEASURED_GAIN_RUN = "signoff sim signoff/fenmix.toml conversion --schematic --corner tt,slow_cold,fast_hot"
+MEASURED_GAIN_DB = {"tt": 13.032, "slow_cold": 12.870, "fast_hot": 12.891}
+MEASURED_LO_RUN = "signoff sim signoff/fenmix.toml trimmed --schematic --samples 10 --corner tt,slow_cold,fast_hot -j 8"
+MEASURED_LO_WORST = (-36.093, "tt sample 7")
+MEASURED_LO_BY_CORNER = {"tt": (-36.093, "sample 7"), "slow_cold": (-40.973, "sample 6"), "fast_hot": (-38.654, "sample 7")}
 
 # LO left after a trim at rest by one quad unit at 1.1 and at 0.9 times its area (its
 # 1-sigma draw either way), read as lo_ft_dbc of the conversion deck without mismatch at
 # code 0. The two readings and the deck's own residual give the unit's share by the
-# parallelogram rule. Units a, b, c and d stand for both units of their device.
-QUAD_UNIT_RUN = "conversion deck at each corner, one quad unit at m=1.1 and m=0.9, schematic at commit 3789a41"
-QUAD_UNIT_DBC = {
-    "tt": {"base": -67.19, "a": (-61.64, -58.24), "b": (-63.67, -55.80), "c": (-56.44, -60.20), "d": (-60.64, -61.64)},
-    "slow_cold": {"base": -62.75, "a": (-63.76, -57.82), "b": (-67.80, -54.83), "c": (-55.36, -63.80), "d": (-58.82, -64.93)},
-    "fast_hot": {"base": -66.75, "a": (-58.74, -52.36), "b": (-57.04, -52.70), "c": (-53.62, -54.20), "d": (-54.52, -57.37)},
-}
-
-# LO left by 2 fF added at one quad emitter node, the same deck
-NODE_2FF_DBC = {"tt": -47.6, "slow_cold": -45.7, "fast_hot": -50.0}
+# parallelogram rule. Units a, b, c and d stand for both units of their device. The node
+# term is read the same way from 2 fF added at pair_p and at pair_n.
+QUAD_UNIT_RUN = "python3 tools/quad_terms.py, written to fenmix/quad_figures.py"
+QUAD_UNIT_DBC = quad_figures.QUAD_UNIT_DBC
+NODE_2FF_DBC = quad_figures.NODE_2FF_DBC
 PAIR_NODE_UNIT_F = 2.45e-15  # IF-pair Cbc, Cbep and Ccs of one unit at its operating point
 
-STEP_AT_INPUT_V = {"tt": 0.114e-3, "slow_cold": 0.100e-3, "fast_hot": 0.130e-3}
+# The search nulls the IF-pair imbalance at rest, with no IF tone. The -25 dBm tone moves
+# the DC imbalance by +3.7 uA at tt through the IF path's even-order response (with the tone
+# off it stays at its rest value), so a part trimmed to zero at rest keeps that LO term. It
+# is in phase with the trim residual and adds to the half step in amplitude. It is read as
+# the LO of the conversion deck without mismatch, its rest imbalance nulled by an ideal source.
+REST_NULL_DBC = quad_figures.REST_NULL_DBC
+
+# DAC reach at if_in over 63 LSB, the mean of the ten samples of the measured trimmed run
+STEP_AT_INPUT_V = {"tt": 8.768e-3 / 63, "slow_cold": 7.627e-3 / 63, "fast_hot": 10.165e-3 / 63}
 WORST_OF_10 = 1.83         # median of the largest |x| of ten normal draws, in sigma
 
 
@@ -176,23 +180,27 @@ def offsets(tables, corner):
              core_side * CORE_R_E * resistor_pair_sigma(core_unit_area * sizing.CORE_PAIR_UNITS) / gain)]
 
 
+def parallelogram_share(base, larger, smaller):
+    """Amplitude of one change from the readings with it made either way and the reading without it."""
+    base, larger, smaller = (amplitude(value) for value in (base, larger, smaller))
+    return math.sqrt(max((larger ** 2 + smaller ** 2) / 2 - base ** 2, 0.0))
+
+
 def quad_unit_sigma(corner):
     """LO amplitude against the wanted sideband of the eight quad units' draws together, one sigma."""
     figures = QUAD_UNIT_DBC[corner]
     if figures["base"] is None or any(None in figures[device] for device in "abcd"):
         return None
-    base = amplitude(figures["base"])
-    shares = []
-    for device in "abcd":
-        larger, smaller = (amplitude(value) for value in figures[device])
-        shares.append(math.sqrt(max((larger ** 2 + smaller ** 2) / 2 - base ** 2, 0.0)))
+    shares = [parallelogram_share(figures["base"], *figures[device]) for device in "abcd"]
     return math.sqrt(sum(2 * share ** 2 for share in shares))
 
 
 def feedthrough(corner):
     """LO terms after trim at one corner against the wanted sideband, in dBc, for the median worst of ten samples."""
     input_amplitude = peak(IF_DBM)
-    rows = [("Trim residual, half a step", db(STEP_AT_INPUT_V[corner] / input_amplitude)),
+    half_step = STEP_AT_INPUT_V[corner] / input_amplitude
+    rows = [(f"Trim residual, half a step and the {REST_NULL_DBC[corner]:.1f} dBc IF-tone shift in phase",
+             db(half_step + amplitude(REST_NULL_DBC[corner]))),
             (f"Common-mode LO through the output balun, {OUTPUT_CMRR_DB:.0f} dB rejection", CM_LO_AT_CORE_DBC - OUTPUT_CMRR_DB)]
 
     # quad units, counted one at a time
@@ -203,8 +211,9 @@ def feedthrough(corner):
     # IF-pair units hang their collector capacitance on the emitter nodes
     if corner in NODE_2FF_DBC:
         node_sigma = AREA_SIGMA * PAIR_NODE_UNIT_F * math.sqrt(2 * sizing.CORE_PAIR_UNITS)
+        share = parallelogram_share(QUAD_UNIT_DBC[corner]["base"], *NODE_2FF_DBC[corner])
         rows.append((f"IF-pair units at the emitter nodes, {2 * sizing.CORE_PAIR_UNITS} units, worst of 10",
-                     NODE_2FF_DBC[corner] + db(WORST_OF_10 * node_sigma / 2e-15)))
+                     db(share * WORST_OF_10 * node_sigma / 2e-15)))
     return rows
 
 
@@ -286,6 +295,10 @@ def main():
         print("\nerror: budget: no corner has its quad unit figures", file=sys.stderr)
         return 1
     model, corner = max(worst)
+    print("\nLO feedthrough after trim, worst of 10 samples a corner, budget against the trimmed bench")
+    for total, corner in worst:
+        figure, sample = MEASURED_LO_BY_CORNER[corner]
+        print(f"{corner:<10} budget {total:6.1f} dBc  measured {figure:6.1f} dBc at {sample}  difference {total - figure:+.1f} dB")
     print("\nLO feedthrough after trim, worst of 30 samples, budget against the trimmed bench")
     if value is None:
         print(f"budget {model:.1f} dBc at {corner}; no measured figure is recorded")

@@ -290,6 +290,15 @@ appears with the LO on, so it follows the IF current and does not fall in dBc. M
 -42.1 dBc worst at fast_hot. One quad unit at its 1-sigma area draw moves the LO by -52 to -64 dBc (conversion deck without
 mismatch, each corner), and fenmix/budget.py sums these per unit.
 
+On the current design (commit 835ff29) the trimmed bench reads -36.1 dBc worst (tt sample 7), and the budget with only the
+half step, the quad units and the emitter nodes predicted -40.6 dBc there. The samples with a positive trimmed imbalance are
+the loud ones at tt, so the missing term is in phase with the trim residual. Without mismatch the IF pair sits at -4.4 uA of
+imbalance at rest, and the conversion deck reads -69.6 dBc at code 0 because the -25 dBm IF tone moves that imbalance by
+about +3.7 uA (with the tone off, it stays at its rest value). An ideal current into if_p that nulls the rest imbalance, as the search does, raises the LO to -48.6 dBc. Sample 7
+nulled the same way reads -42.9 dBc, and -48.5 dBc with the IF-pair area draw removed, so the rest is the emitter-node term.
+The budget adds the nulled reading to the half step in amplitude, and ``tools/quad_terms.py`` measures it with the quad and
+node terms.
+
 LO balun tail 5% high after the PTAT split
 ------------------------------------------
 
@@ -321,10 +330,12 @@ extracted core read -35.43 dBc worst at fast_hot. The row's -35 dBc is met in bo
 Tt sample 7 was taken apart with its own mismatch header and the trimmed transient at the codes around the one chosen. Its
 imbalance at rest is +9.81 uA at code -14 and -9.85 uA at code -13 (the step is 19.6 uA), so the search stood exactly half a
 step from balance. With the LO on, code -14 reads -36.1 dBc and code -13 reads -49.8 dBc, and codes -12, -15 and -16 read
--34.3, -29.7 and -26.7 dBc. The readings fit an in-phase term that sees the rest imbalance plus about 7.6 uA, so the LO-on
-balance lies 0.39 step from the rest balance. With the IF off, code -14 still leaves -49.8 dBm of LO against -48.0 dBm with it
-on, so the extra term does not follow the IF. It behaves like a fixed LO path of the sample's own draw, such as the quad's
-capacitance mismatch coupling the LO to the outputs, which a trim at rest can't see.
+-34.3, -29.7 and -26.7 dBc. The readings fit an in-phase term that sees the rest imbalance plus about 7.6 uA, so the balance
+in operation lies 0.39 step from the balance at rest. Part of that shift is the IF tone itself, which moves the IF pair's DC
+balance by about +3.7 uA at tt even without mismatch (see "LO feedthrough after trim" above). The rest is the emitter-node
+term of the sample's own IF-pair draw. Nulling sample 7's rest imbalance exactly reads -42.9 dBc, and -48.5 dBc with the
+IF-pair area draw removed, while removing the draw of the quad, the LO balun or the output balun moves it by less than 1 dB.
+With the IF off, code -14 leaves -49.8 dBm of LO against -48.0 dBm with it on.
 
 Two levers were tried on that sample. A stronger LO (the LO balun loads at 120 instead of 97 ohm, 1.8 dB more swing) left
 code -13 at -49.6 dBc and moved code -14 to -35.7 dBc, so more complete switching does not shrink this term, unlike the
@@ -332,7 +343,8 @@ quad term at commit 3789a41. A finer step would halve the half-step residual, bu
 sign-magnitude DAC over 6.3 mV, and the step is already 0.14 mV at tt because the reach must hold 6.3 mV at slow_cold and at
 the passive corners (7.49 mV worst at slow_cold). Together with the attempts under "LO feedthrough after trim" above (R_e
 at 18 and 11 ohm, LO drive and the termination tap), the target stays open with -36.09 dBc on the schematic and -35.43 dBc
-extracted. Fewer IF-pair and quad units on the emitter nodes is the remaining lever, and it needs the core drawn again.
+extracted. Two levers remain. Fewer IF-pair units on the emitter nodes needs the core drawn again, and a trim target that
+allows for the IF tone's shift changes the production trim, which nulls the imbalance at rest.
 
 Quad VCE under 0.4 V at a passive crossing
 ------------------------------------------

@@ -104,8 +104,8 @@ sign-off run.
        spread limit, while the locked corners show only 2.63 dB.
      - serious
      - The IF balun and core tails are fed from a mostly PTAT line (vbp), the core's R_L and R_e fell to 126 and 18 ohm,
-       and R3, R5 and R4 are rppd. The conversion bench at tt reads 12.56 dB at -20 C and 11.18 dB at 85 C (1.39 dB,
-       6e255a9, extracted core).
+       and R3, R5 and R4 are rppd. The conversion bench at tt reads 12.56 dB at -20 C and 11.14 dB at 85 C (1.42 dB,
+       the sign-off run of ef5b1d3 in CI, extracted core).
      - conv_gain_temp row and the conv_gain_temp_spread_db goal (3 dB) beside the locked spread.
    * - C2
      - Four of 30 trimmed samples lie within 1.7 dB of -35 dBc, and the budget's 3-sigma sum is -34.6 dBc.

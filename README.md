@@ -12,55 +12,66 @@ Fenmix is a trimmed 5.8 GHz up-conversion mixer IP for the ISM transmit path of 
 
 ## Results
 
-The gilbert_core and output_balun cells are now drawn (doc/layout.rst), and every row of `signoff/fenmix.toml` runs on
-their capacitance extraction. No whole sign-off run of the drawn design is recorded here yet. These figures come from
-`signoff sim` runs on commit 6e255a9, with the core extracted and every other block a schematic:
+These figures come from the sign-off run of the drawn design, `signoff run signoff/fenmix.toml` inside `.ci/run` in a
+fresh clone of commit ef5b1d3 with an empty HOME. Its verdict is SIGNOFF OPEN: every row that is built is met, and the
+two model rows are listed in `signoff/pending`. gilbert_core and output_balun are simulated from their capacitance
+extraction, and bias, if_balun, lo_balun, trim_dac and rf_match from their schematics, so "extracted core" below means
+that netlist. Worst is the worst over tt, slow_cold and fast_hot, and over both supply ends or the ten mismatch samples
+a corner where the row says so.
 
-| Figure | Limit | Figure on 6e255a9 | Run |
-|---|---|---|---|
-| Conversion gain at tt | 0 dB or more | 12.02 dB | conversion, tt |
-| Gain at -20 C and 85 C, tt | spread 3 dB or less (project goal) | 12.56 and 11.18 dB, 1.39 dB apart | conversion, tt, --at temp |
-| LO feedthrough after trim | -35 dBc or less | -35.4 dBc worst (fast_hot sample 2), -37.9 dBc worst at tt | trimmed, 10 samples a corner, taken from the CI run of 6e255a9 |
-| DAC reach at the IF input | 6.3 mV or more | 7.50 mV (slow_cold) | same run |
-| DAC smallest step | above 0 LSB | 0.36 LSB | same run |
-| S22, 5.7 to 5.9 GHz | -8 dB or less | -22.9 dB | s22, tt |
-| Supply current | 16 mA or less | 12.8 mA | conversion, tt |
-| VCE over every unit | 0.4 to 1.5 V | 0.52 to 1.44 V | headroom, tt, both supply ends |
-| Bias loop phase margin | 45 degrees or more | 75.2 degrees | stability, tt |
-| Output noise at 5.80 GHz (stretch) | -155 dBm/Hz or less | -156.0 dBm/Hz (fast_hot) | noise, three corners |
-
-The table below is the first cut's, from one sign-off run, `signoff run signoff/fenmix.toml` on commit 88787d6. It is a
-schematic simulation with estimated wire loads, from before the core was drawn. Worst means the worst over the
-corners tt, slow_cold and fast_hot (and both supply ends where the row says so).
-
-| Figure | Limit | Worst | Range | Status |
+| Figure | Limit | Worst | Where | Netlist |
 |---|---|---|---|---|
-| Wanted sideband at 5.800 GHz from -25 dBm IF, tt | -25 dBm or more | -12.4 dBm | | met |
-| Conversion gain into 50 ohm | 0 dB or more | 11.0 dB (fast_hot) | 11.0 to 13.6 dB | met on the schematic |
-| Conversion-gain spread over the corners | 3 dB or less | 2.63 dB | | met on the schematic |
-| LO feedthrough after trim, 10 samples a corner | -35 dBc or less | -35.8 dBc (fast_hot sample 4) | -62.3 to -35.8 dBc | met on the schematic |
-| LO feedthrough before trim, same samples | reported | -9.3 dBc | -41.0 to -9.3 dBc | reported |
-| OIP3, two -31 dBm tones | -10 dBm or more | 3.4 dBm (fast_hot) | 3.4 to 5.4 dBm | met |
-| S22, 5.7 to 5.9 GHz | -8 dB or less | -26.8 dB (slow_cold) | | met on the schematic |
-| RF port reflection, 0.1 to 30 GHz | below 0 dB | -0.40 dB (at 0.1 GHz) | | met |
-| Supply current, tt | 16 mA or less | 12.5 mA | | met |
-| Highest VCE, full drive, both supply ends | 1.5 V or less | 1.41 V (fast_hot, 2.625 V) | | met |
-| Lowest VCE of a conducting npn13G2 | 0.4 V or more | 0.446 V (quad, fast_hot) | | met (design review row) |
-| Output balun common-mode rejection at 5.51 GHz | 20 dB or more | 34.9 dB (slow_cold) | 34.9 to 45.0 dB | met (design review row) |
-| LO feedthrough at code 0 without mismatch | -40 dBc or less | -57.4 dBc | | met (design review row) |
-| Bias tail-unit current after start-up | 237.5 to 262.5 uA | 247.9 uA | | met (start-up row) |
-| IF-referred offset, mean +-3 sigma of 30 samples, slow_cold and fast_hot | inside +-6.3 mV | 6.10 mV (fast_hot) | | met (design review row, see below) |
-| Output noise density at 5.80 GHz, .noise estimate | -155 dBm/Hz or less (stretch) | -153.5 dBm/Hz (slow_cold) | -154.9 to -153.5 | missed, stretch |
+| Wanted sideband at 5.800 GHz from -25 dBm IF | -25 dBm or more | -13.32 dBm | slow_cold | extracted core |
+| Conversion gain into 50 ohm | 0 dB or more | 11.68 dB (11.68 to 12.01) | slow_cold | extracted core |
+| Conversion-gain spread over the corners (goal) | 3 dB or less | 0.33 dB | | extracted core |
+| Conversion gain at -20 C and 85 C, tt | spread 3 dB or less (project goal) | 11.14 and 12.56 dB, 1.42 dB apart | tt, 85 C | extracted core |
+| LO feedthrough after trim, 10 samples a corner | -35 dBc or less | -35.43 dBc (-59.30 to -35.43) | fast_hot sample 2 | extracted core |
+| LO feedthrough before trim, same samples | reported | -9.05 dBc | tt sample 1 | extracted core |
+| Trim DAC reach at the IF input, every sample | 6.3 mV or more | 7.50 mV | slow_cold sample 6 | extracted core |
+| Trim DAC smallest step, every sample | above 0 LSB | 0.36 LSB | fast_hot sample 1 | extracted core |
+| OIP3, two -31 dBm tones | -10 dBm or more | 0.49 dBm | slow_cold | extracted core |
+| S22, 5.7 to 5.9 GHz | -8 dB or less | -20.36 dB | slow_cold | extracted core |
+| RF port reflection, 0.1 to 30 GHz | below 0 dB | -0.36 dB | fast_hot | extracted core |
+| Supply current, tt | 16 mA or less | 12.71 mA | tt | extracted core |
+| Highest VCE, full drive, both supply ends | 1.5 V or less | 1.447 V | fast_hot, 2.625 V | extracted core |
+| Lowest VCE of a conducting npn13G2 (design review row) | 0.4 V or more | 0.426 V | fast_hot, 2.625 V | extracted core |
+| Output balun common-mode rejection at 5.51 GHz (design review row) | 20 dB or more | 29.4 dB | slow_cold | extracted core |
+| LO feedthrough at code 0 without mismatch (design review row) | -40 dBc or less | -69.1 dBc | slow_cold | extracted core |
+| Bias tail-unit current after start-up | 237.5 to 262.5 uA | 253.5 uA | tt, 2.375 V | extracted core |
+| IF-referred offset, mean +-3 sigma of 30 samples | inside +-6.3 mV | 4.98 mV | fast_hot | extracted core |
+| Bias loop phase margin | 45 degrees or more | 73.2 degrees | slow_cold | extracted core |
+| Loop gain through a decoupled follower | -6 dB or less | -36.2 dB | tt | extracted core |
+| Output noise at 5.80 GHz, .noise estimate (stretch) | -155 dBm/Hz or less | -156.0 dBm/Hz | fast_hot | extracted core |
 | Model agreement, model LO feedthrough | | | | not built yet, pending |
 
-The LO feedthrough margin is under 1 dB on the schematic. What remains after trim is capacitance mismatch at the quad's
-emitter nodes, which the trim can't reach (doc/design_notes.rst).
+The LO feedthrough row is met with 0.4 dB to spare on the extracted core, and the schematic reads -36.09 dBc worst
+(`signoff sim signoff/fenmix.toml trimmed --schematic --samples 10`, commit 835ff29). Its yield is
+lower than the ten samples show. `make trim-yield` trims 100 samples at fast_hot on the extracted core and finds 95 of
+them under -35 dBc, the worst at -33.02 dBc (doc/trim_yield.rst). What is left after the trim is the half step of the
+DAC, a shift of the IF pair's balance by the IF tone itself, and the capacitance draw of the IF-pair units on the quad
+emitter nodes, none of which a trim at rest can see (doc/design_notes.rst). These are open items in `signoff/pending`.
 
-The offset Monte Carlo (`make offset-mc` on commit 88787d6, 200 samples a corner, recorded in doc/offset_mc.rst) gives 1.41 mV of
-sigma at slow_cold and 1.86 mV at fast_hot at the IF input, so 3 sigma is 5.6 mV or less against the +-6.3 mV trim range,
-and no sample of the 400 falls outside it. The offset row in the table is a short form of the same run. Its figure comes
-from `signoff sim signoff/fenmix.toml offset --corner fast_hot --samples 30`, run after the sign-off run of the table, and CI
-repeats it at every landing. Its margin is 0.2 mV.
+The drawn cells pass the kit's DRC with zero errors and match LVS in their own configurations (`signoff run
+signoff/gilbert_core.toml`, SIGNOFF PASS, and `signoff run signoff/output_balun.toml`, SIGNOFF OPEN on a tool item
+described in `signoff/pending`). doc/layout.rst describes the floorplan and the matching.
+
+| Cell | Size | Own row | Layout |
+|---|---|---|---|
+| gilbert_core | 124.8 x 77.9 um (9723 um2) | wiring asymmetry 0.146 fF against 0.3 fF | doc/gilbert_core.png |
+| output_balun | 218.7 x 40.8 um (8923 um2) | common-mode rejection, 30.5 dB at tt and 29.4 dB worst (whole-mixer configuration) | doc/output_balun.png |
+
+![gilbert_core](doc/gilbert_core.png)
+
+![output_balun](doc/output_balun.png)
+
+The long runs outside CI are recorded in doc/ with their commands and commits. `make crossings` met every row at every
+crossing except the lowest VCE, 0.397 V at a quad unit with the passives at wcs, the transistors at bcs and 85 C
+(doc/crossings.rst). `make trim-drift` holds ten tt samples, trimmed at 27 C, at -35.87 dBc worst at -20 C and
+-33.02 dBc worst at 85 C (doc/trim_drift.rst). Both are open items in `signoff/pending`.
+
+The offset Monte Carlo (`make offset-mc`, recorded in doc/offset_mc.rst) was run on the first cut, commit 88787d6, before
+the PTAT tails and the drawn core. It gave 3 sigma of 5.6 mV or less at the IF input against the +-6.3 mV trim range. The
+if_offset_range row repeats a 30-sample form of it on the current design at every landing.
 
 ## Running it
 
@@ -130,16 +141,18 @@ Every npn13G2 stays between 0.4 V and 1.5 V of VCE at both supply ends and every
 
 ## Sign-off time
 
-The same run took 8.2 minutes on 8 cores. The time of each bench, summed over its runs, was:
+The whole of `.ci/run` on commit ef5b1d3 took 11.7 minutes on 8 cores (68.4 CPU minutes), of which the tests took 2.1
+minutes and `signoff run signoff/fenmix.toml` 9.0 minutes. The time of each bench in that run, summed over its runs, was:
 
 | Bench | Runs | CPU minutes |
 |---|---|---|
-| trimmed | 30 | 54.1 |
-| two_tone | 3 | 2.6 |
-| conversion | 3 | 1.4 |
-| headroom | 6 | 0.6 |
-| s22, noise, output_balun_cmrr, bias_startup | 15 | 0.2 |
-| offset (added after this run) | 60 | about 1.5 |
-| Total | 57 | 58.9 |
+| trimmed | 30 | 48.8 |
+| two_tone | 3 | 7.1 |
+| conversion | 5 | 5.6 |
+| headroom | 6 | 2.0 |
+| offset | 60 | 1.5 |
+| stability | 3 | 0.6 |
+| bias_startup, s22, noise, output_balun_cmrr | 15 | 0.4 |
+| Total | 122 | 66.0 |
 
-On a 2-core machine the whole check takes about half an hour, within CI's two hours.
+The drawn cells' own configurations take under a minute each.

@@ -340,8 +340,9 @@ With the IF off, code -14 leaves -49.8 dBm of LO against -48.0 dBm with it on.
 Two levers were tried on that sample. A stronger LO (the LO balun loads at 120 instead of 97 ohm, 1.8 dB more swing) left
 code -13 at -49.6 dBc and moved code -14 to -35.7 dBc, so more complete switching does not shrink this term, unlike the
 quad term at commit 3789a41. A finer step would halve the half-step residual, but the specification fixes a 7-bit
-sign-magnitude DAC over 6.3 mV, and the step is already 0.14 mV at tt because the reach must hold 6.3 mV at slow_cold and at
-the passive corners (7.49 mV worst at slow_cold). Together with the attempts under "LO feedthrough after trim" above (R_e
+sign-magnitude DAC over 6.3 mV, and the step is already 0.14 mV at tt because the reach must hold 6.3 mV at slow_cold,
+where it reads 7.49 mV worst. The passive crossings at 27 C read 8.76 mV or more (doc/crossings.rst); their reach at -20 C
+was not run, so how far the step could fall is not known. Together with the attempts under "LO feedthrough after trim" above (R_e
 at 18 and 11 ohm, LO drive and the termination tap), the target stays open with -36.09 dBc on the schematic and -35.43 dBc
 extracted. Two levers remain. Fewer IF-pair units on the emitter nodes needs the core drawn again, and a trim target that
 allows for the IF tone's shift changes the production trim, which nulls the imbalance at rest.

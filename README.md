@@ -47,9 +47,10 @@ a corner where the row says so.
 The LO feedthrough row is met with 0.4 dB to spare on the extracted core, and the schematic reads -36.09 dBc worst
 (`signoff sim signoff/fenmix.toml trimmed --schematic --samples 10`, commit 835ff29). Its yield is
 lower than the ten samples show. `make trim-yield` trims 100 samples at fast_hot on the extracted core and finds 95 of
-them under -35 dBc, the worst at -33.02 dBc (doc/trim_yield.rst). What is left after the trim is the half step of the
-DAC, a shift of the IF pair's balance by the IF tone itself, and the capacitance draw of the IF-pair units on the quad
-emitter nodes, none of which a trim at rest can see (doc/design_notes.rst). These are open items in `signoff/pending`.
+them under -35 dBc, the worst at -33.02 dBc (doc/trim_yield.rst). In the worst schematic sample, taken apart in
+doc/design_notes.rst, what is left after the trim is the half step of the DAC, a shift of the IF pair's balance by the IF
+tone itself, and the capacitance draw of the IF-pair units on the quad emitter nodes, which a trim at rest can't see. The
+yield's worst samples were not taken apart. These are open items in `signoff/pending`.
 
 The drawn cells pass the kit's DRC with zero errors and match LVS in their own configurations (`signoff run
 signoff/gilbert_core.toml`, SIGNOFF PASS, and `signoff run signoff/output_balun.toml`, SIGNOFF OPEN on a tool item
@@ -142,7 +143,9 @@ Every npn13G2 stays between 0.4 V and 1.5 V of VCE at both supply ends and every
 ## Sign-off time
 
 The whole of `.ci/run` on commit ef5b1d3 took 11.7 minutes on 8 cores (68.4 CPU minutes), of which the tests took 2.1
-minutes and `signoff run signoff/fenmix.toml` 9.0 minutes. The time of each bench in that run, summed over its runs, was:
+minutes and `signoff run signoff/fenmix.toml` 9.0 minutes. The time of each bench in that run, summed over its runs, was
+read from each run folder's first and last file times. Every run is one single-threaded ngspice job and at most eight ran
+at once on the 8 cores, so these wall times stand for CPU time:
 
 | Bench | Runs | CPU minutes |
 |---|---|---|

@@ -23,6 +23,15 @@ def run_folder():
     return Path(folder)
 
 
+def command_environment():
+    """Run folder, netlist, header, supply and temperature that signoff gives a command bench."""
+    try:
+        return (Path(os.environ["SIGNOFF_DIR"]), Path(os.environ["SIGNOFF_NETLIST"]), Path(os.environ["SIGNOFF_HEADER"]),
+                float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"]))
+    except KeyError as missing:
+        raise SystemExit(f"{missing} is not set; this command runs as a sign-off bench") from None
+
+
 def conversion(folder):
     """Wanted sideband, gain and LO feedthrough of the single-tone record."""
     time, value = spectrum.read_wrdata(folder / "conversion.txt")

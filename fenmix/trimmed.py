@@ -4,7 +4,7 @@ import os
 import sys
 from pathlib import Path
 
-from fenmix import benches, kit, netlist, spectrum, trim
+from fenmix import benches, kit, model, model_trim, netlist, parameters, spectrum, trim
 
 
 def transient_deck(header_path, netlist_path, sides, code, vdd, untrimmed=True):
@@ -44,7 +44,12 @@ def main():
             raise trim.TrimError(f"the imbalance at the trimmed code reads {(again[0] - again[1]) * 1e6:.4f} uA in the second "
                                  f"session against {imbalance * 1e6:.4f} uA in the search, so the mismatch draw was not kept")
         before, after = feedthrough(folder / "untrimmed.txt"), feedthrough(folder / "trimmed.txt")
-    except (trim.TrimError, kit.SimulationError, netlist.NetlistError, spectrum.RecordError) as error:
+
+        # the model's figure for the same sample and code
+        found, terms = model_trim.trimmed_figures(netlist_path, header_path, folder, vdd, float(os.environ["SIGNOFF_TEMP"]),
+                                                  code, imbalance, step)
+    except (trim.TrimError, kit.SimulationError, netlist.NetlistError, spectrum.RecordError, parameters.MeasureError,
+            model.ParameterError) as error:
         print(f"error: trimmed: {error}", file=sys.stderr)
         return 1
     print(f"lo_ft_untrimmed_dbc = {before['lo_ft_dbc']:.3f}")
@@ -55,6 +60,8 @@ def main():
     print(f"trim_step_ua = {step * 1e6:.5f}")
     print(f"dac_reach_mv = {reach:.4f}")
     print(f"dac_worst_step_lsb = {worst:.4f}")
+    print(f"model_lo_ft_dbc = {terms['lo_ft_dbc']:.3f}")
+    print(f"model_lo_ft_error_db = {terms['lo_ft_dbc'] - after['lo_ft_dbc']:.3f}")
     return 0
 
 

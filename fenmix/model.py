@@ -98,6 +98,8 @@ class Parameters:
     if_dbm: float                 # the IF tone of tone_shift_a
     emitter_cap_diff_f: float     # C(pair_p) - C(pair_n) at rest, at 2 lo_hz
     quad_cbc_diff_f: float        # C(lo_p, mix_p) + C(lo_n, mix_n) - C(lo_n, mix_p) - C(lo_p, mix_n)
+    ripple_coupling_re: float     # v(if_p) - v(if_n) per volt of ripple on both emitter nodes, at 2 lo_hz
+    ripple_coupling_im: float
     cm_lo_per_emf: float          # |common-mode LO at mix| per volt of LO EMF, at rest
     output_cm_gain: float         # |v(rf_out)| per common-mode volt at mix, at lo_hz
     # noise densities, V/sqrt(Hz)
@@ -121,7 +123,8 @@ class Parameters:
             if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
                 raise ParameterError(f"{field.name} = {value!r} is not a finite number")
         positive = [field.name for field in dataclasses.fields(self) if field.type is not Table
-                    and field.name not in ("temp_c", "if_dbm", "imbalance_a", "tone_shift_a", "emitter_cap_diff_f", "quad_cbc_diff_f")]
+                    and field.name not in ("temp_c", "if_dbm", "imbalance_a", "tone_shift_a", "emitter_cap_diff_f", "quad_cbc_diff_f",
+                                       "ripple_coupling_re", "ripple_coupling_im")]
         if bad := [name for name in positive if getattr(self, name) <= 0]:
             raise ParameterError(f"{', '.join(bad)} must be positive")
         if not -60 <= self.temp_c <= 150:
@@ -275,10 +278,17 @@ def lo_current(parameters, lo_dbm=0.0):
     def rate(samples):
         return numpy.fft.irfft(numpy.fft.rfft(samples) * 1j * order * omega, len(angle))
 
+    # The ripple reaches the IF-pair bases through their collector-base capacitance, unequally on
+    # the two sides, and the pair turns it into a current in phase with the ripple itself.
+    coupling = complex(parameters.ripple_coupling_re, parameters.ripple_coupling_im)
+    ripple = numpy.fft.rfft(emitter - numpy.mean(emitter))
+    at_bases = numpy.fft.irfft(ripple * coupling, len(angle))
+    node = parameters.emitter_cap_diff_f * rate(emitter) + parameters.core_gm_s * at_bases
+
     imbalance = parameters.imbalance_a + parameters.tone_shift_a
     return {
         "in_phase": fundamental(imbalance * steer) / reference,
-        "emitter_node": fundamental(parameters.emitter_cap_diff_f * rate(emitter) * steer) / reference,
+        "emitter_node": fundamental(node * steer) / reference,
         "quad_cbc": fundamental(-parameters.quad_cbc_diff_f / 2 * rate(lo)) / reference,
     }
 

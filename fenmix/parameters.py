@@ -29,6 +29,8 @@ PROBES = [
     "imix xdut.mix_n xdut.mix_p dc 0 ac 0",
     "icm_p 0 xdut.mix_p dc 0 ac 0",
     "icm_n 0 xdut.mix_n dc 0 ac 0",
+    "iripple_p 0 xdut.xcore.pair_p dc 0 ac 0",
+    "iripple_n 0 xdut.xcore.pair_n dc 0 ac 0",
     "rob_load xdut.ob_out ob_level 1e12",
     "vob_level ob_level 0 dc 0",
 ]
@@ -120,6 +122,13 @@ def deck(header_path, netlist_path, sides, quad, code, vdd, if_hz=benches.IF_HZ,
               *echo("lo_gain_high", "mag((v(xdut.lo_p) - v(xdut.lo_n)) / (v(lo_in) - v(xdut.vb_lo)))"),
               *echo("cm_lo_per_emf", "mag((v(xdut.mix_p) + v(xdut.mix_n)) / 2)"), "destroy all",
               "alter ilo_source acmag = 0"]
+
+    # ripple at the emitter nodes coupled back to the IF-pair bases
+    coupling = "(v(xdut.if_p) - v(xdut.if_n))"
+    for side in ("p", "n"):
+        lines += [f"alter iripple_{side} acmag = 1", ac_at(2 * lo_hz), f"let ratio = {coupling} / v(xdut.xcore.pair_{side})",
+                  *echo(f"ripple_{side}_re", "real(ratio)"), *echo(f"ripple_{side}_im", "imag(ratio)"), "destroy all",
+                  f"alter iripple_{side} acmag = 0"]
 
     # core g_m and R_L with the quad steered
     lines += [f"alter ilo dc = {STEER_A}", "alter vif1 acmag = 1", ac_at(if_hz),
@@ -223,7 +232,7 @@ def collect(folder, figures, wires, temp_c, if_hz, lo_hz):
     """Parameters from the figures printed and the sweep files written."""
     needed = ["side_p", "side_n", "quad_cbc", "input_per_emf", "if_half", "load_rf", "output_rf", "match_rf", "load_lo",
               "output_lo", "match_lo", "output_cm_gain", "lo_input_per_emf", "lo_gain_high", "cm_lo_per_emf",
-              "emitter_cap_p", "emitter_cap_n", "core_voltage_gain", "load_if", "core_noise_if",
+              "emitter_cap_p", "emitter_cap_n", "core_voltage_gain", "load_if", "core_noise_if", "ripple_p_re", "ripple_p_im", "ripple_n_re", "ripple_n_im",
               "output_noise_rf", "tone_balance"]
     if missing := [name for name in needed if name not in figures]:
         raise MeasureError(f"the fixture runs printed no {', '.join(missing)}")
@@ -254,6 +263,8 @@ def collect(folder, figures, wires, temp_c, if_hz, lo_hz):
         "tone_shift_a": figures["tone_balance"] - (figures["tone_side_p"] - figures["tone_side_n"]),
         "emitter_cap_diff_f": figures["emitter_cap_p"] - figures["emitter_cap_n"] + wires[0],
         "quad_cbc_diff_f": figures["quad_cbc"] + wires[1],
+        "ripple_coupling_re": figures["ripple_p_re"] + figures["ripple_n_re"],
+        "ripple_coupling_im": figures["ripple_p_im"] + figures["ripple_n_im"],
         "cm_lo_per_emf": figures["cm_lo_per_emf"], "output_cm_gain": figures["output_cm_gain"],
         "core_noise_if": figures["core_noise_if"], "output_noise_rf": figures["output_noise_rf"],
         "if_table": table(drive, core_in, "IF balun sweep"),

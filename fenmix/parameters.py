@@ -41,19 +41,25 @@ class MeasureError(RuntimeError):
 
 
 def devices(netlist_text):
-    """The IF-pair units by side and the quad units by the sign of their Cbc term."""
+    """The IF-pair units by side, and the quad units by the sign of their Cbc term and by emitter node (p, n)."""
     found = netlist.npn_devices(netlist_text + "\n" + (kit.ROOT / "ip/fenmix.spice").read_text(), "fenmix", "xdut", NETS)
     sides = {side: [device.current for device in units] for side, units in netlist.if_pair_sides(found).items()}
-    quad = {+1: [], -1: []}
+    quad = {+1: [], -1: [], "p": [], "n": []}
     for device in found:
         if device.cell != "gilbert_core" or device.local_base not in ("lo_p", "lo_n"):
             continue
         output = device.collector.rsplit(".", 1)[-1]
         if output not in ("mix_p", "mix_n"):
             raise MeasureError(f"quad unit {device.path} has its collector on {device.collector}")
-        quad[+1 if (device.local_base == "lo_p") == (output == "mix_p") else -1].append(device.current.rsplit("[", 1)[0])
-    if len(quad[+1]) != len(quad[-1]) or not quad[+1]:
-        raise MeasureError(f"the quad has {len(quad[+1])} units on lo_p-mix_p or lo_n-mix_n and {len(quad[-1])} crossed")
+        unit = device.current.rsplit("[", 1)[0]
+        quad[+1 if (device.local_base == "lo_p") == (output == "mix_p") else -1].append(unit)
+        node = device.emitter.rsplit(".", 1)[-1]
+        if node not in ("pair_p", "pair_n"):
+            raise MeasureError(f"quad unit {device.path} has its emitter on {device.emitter}")
+        quad[node[-1]].append(unit)
+    if len(quad[+1]) != len(quad[-1]) or not quad[+1] or len(quad["p"]) != len(quad["n"]):
+        raise MeasureError(f"the quad has {len(quad[+1])} units on lo_p-mix_p or lo_n-mix_n and {len(quad[-1])} crossed, "
+                           f"{len(quad['p'])} on pair_p and {len(quad['n'])} on pair_n")
     return sides, quad
 
 
@@ -91,8 +97,11 @@ def deck(header_path, netlist_path, sides, quad, code, vdd, if_hz=benches.IF_HZ,
     side_p, side_n = " + ".join(sides["p"]), " + ".join(sides["n"])
     cbc = " + ".join(f"{sign}*({unit}[cbc] + {unit}[cbcx] + {unit}[cbep])" for sign in (+1, -1) for unit in quad[sign])
     units = {side: [current.rsplit("[", 1)[0] for current in sides[side]] for side in "pn"}
-    collector = {side: " + ".join(f"{unit}[cbc] + {unit}[cbcx] + {unit}[cbep] + {unit}[cbcp]" for unit in units[side])
-                 for side in "pn"}
+    # The quad's diffusion charge on a node sums to tau_F times the side current whatever the steering,
+    # so only its junction part moves with the ripple. Its share of cbe differs between the nodes by
+    # tau_F times the trimmed imbalance, which is negligible, so the whole cbe is counted.
+    node = {side: " + ".join([f"{unit}[cbc] + {unit}[cbcx] + {unit}[cbep] + {unit}[cbcp]" for unit in units[side]]
+                             + [f"{unit}[cbe] + {unit}[cbex]" for unit in quad[side]]) for side in "pn"}
     mix = "(v(xdut.mix_p) - v(xdut.mix_n))"
     lines = trim.deck_head("Fenmix model parameters", header_path, netlist_path, PROBES)
     lines += ["save all " + " ".join(sides["p"] + sides["n"])]
@@ -100,7 +109,7 @@ def deck(header_path, netlist_path, sides, quad, code, vdd, if_hz=benches.IF_HZ,
 
     # operating point at the code
     lines += ["op", *echo("side_p", side_p), *echo("side_n", side_n), *echo("quad_cbc", cbc),
-              *echo("emitter_cap_p", collector["p"]), *echo("emitter_cap_n", collector["n"]), "destroy all"]
+              *echo("emitter_cap_p", node["p"]), *echo("emitter_cap_n", node["n"]), "destroy all"]
 
     # IF path
     lines += [ac_at(if_hz), *echo("input_per_emf", "mag(v(if_in))"),

@@ -9,7 +9,7 @@ BOLTZMANN_OVER_Q = 8.617333e-5
 LOAD_OHM = 50.0
 WAVEFORM_POINTS = 4096
 SOLVE_STEPS = 80
-FIT_FRACTION = 0.5  # cubic terms are fitted over the inner half of each table
+FIT_FRACTION = 0.25  # cubic terms are fitted over the inner quarter of each table
 
 
 class ParameterError(ValueError):
@@ -111,6 +111,8 @@ class Parameters:
     lo_table: Table               # x: v(lo_in) - v(vb_lo); y: v(lo_p) - v(lo_n)
     steering_table: Table         # x: v(lo_p) - v(lo_n); y: quad steering, -1 to 1
     emitter_table: Table          # x: v(lo_p) - v(lo_n); y: mean of v(pair_p) and v(pair_n)
+    quad_offset_table: Table      # x: v(lo_p) - v(lo_n); y: mean of the two quad pairs' steering toward mix_p,
+                                  # pair_n's counted toward mix_p too, so zero for a matched quad
     output_table: Table           # x: mix differential volts; y: v(ob_out) change, into 50 ohm
 
     def __post_init__(self):
@@ -225,11 +227,18 @@ def signal_current(parameters, if_dbm):
 
 
 def output_stage(parameters, amplitude):
-    """Fundamental gain of the output balun for a sine of that differential amplitude, against small signal."""
+    """Upper-sideband gain of the output balun against small signal, for sidebands of that amplitude at the mix outputs.
+
+    The commutated current puts an equal lower sideband beside the wanted one, so the balun sees
+    2 A cos(IF) cos(LO) and compresses on that envelope."""
     if amplitude == 0:
         return 1.0
-    angle = phase_grid()
-    return abs(fundamental(parameters.output_table.shape(amplitude * numpy.cos(angle)))) / amplitude
+    points = 128
+    envelope, carrier = numpy.meshgrid(phase_grid(points), phase_grid(points), indexing="ij")
+    drive = 2 * amplitude * numpy.cos(envelope) * numpy.cos(carrier)
+    output = parameters.output_table.shape(drive)
+    upper = 2 * numpy.mean(output * numpy.exp(-1j * (carrier + envelope)))
+    return abs(upper) / amplitude
 
 
 def conversion_gain(parameters, if_dbm=-25.0, lo_dbm=0.0):
@@ -285,9 +294,15 @@ def lo_current(parameters, lo_dbm=0.0):
     at_bases = numpy.fft.irfft(ripple * coupling, len(angle))
     node = parameters.emitter_cap_diff_f * rate(emitter) + parameters.core_gm_s * at_bases
 
+    # Unequal quad pairs steer the two side currents at different LO levels, which only an
+    # uneven LO waveform turns into an LO-frequency current.
+    lo_range = (parameters.quad_offset_table.x[0], parameters.quad_offset_table.x[-1])
+    unequal = parameters.quad_offset_table(numpy.clip(lo, *lo_range))
+
     imbalance = parameters.imbalance_a + parameters.tone_shift_a
     return {
         "in_phase": fundamental(imbalance * steer) / reference,
+        "quad_offset": fundamental(2 * parameters.core_side_a * unequal) / reference,
         "emitter_node": fundamental(node * steer) / reference,
         "quad_cbc": fundamental(-parameters.quad_cbc_diff_f / 2 * rate(lo)) / reference,
     }
@@ -333,7 +348,10 @@ def oip3_dbm(parameters, lo_dbm=0.0):
     """Output IP3 from the three stages' cubic terms added in amplitude, referred through the gains before each."""
     gains = stage_gains(parameters, lo_dbm)
     cubics = cubic_terms(parameters)
-    spread = sum(0.75 * abs(cubics[stage]) * gains[stage] ** 2 for stage in gains)
+    # Two IF tones reach the output balun as four, both sidebands of each, and the lower pair
+    # triples its IM3 at the upper sideband.
+    weights = {"if_balun": 1.0, "gilbert": 1.0, "output_balun": 3.0}
+    spread = sum(0.75 * weights[stage] * abs(cubics[stage]) * gains[stage] ** 2 for stage in gains)
     if spread == 0:
         raise ParameterError("no stage has a cubic term")
     intercept = 1 / math.sqrt(spread)

@@ -57,6 +57,7 @@ def devices(netlist_text):
         if node not in ("pair_p", "pair_n"):
             raise MeasureError(f"quad unit {device.path} has its emitter on {device.emitter}")
         quad[node[-1]].append(unit)
+        quad.setdefault(f"{node[-1]}_{output}", []).append(unit)
     if len(quad[+1]) != len(quad[-1]) or not quad[+1] or len(quad["p"]) != len(quad["n"]):
         raise MeasureError(f"the quad has {len(quad[+1])} units on lo_p-mix_p or lo_n-mix_n and {len(quad[-1])} crossed, "
                            f"{len(quad['p'])} on pair_p and {len(quad['n'])} on pair_n")
@@ -104,7 +105,7 @@ def deck(header_path, netlist_path, sides, quad, code, vdd, if_hz=benches.IF_HZ,
                              + [f"{unit}[cbe] + {unit}[cbex]" for unit in quad[side]]) for side in "pn"}
     mix = "(v(xdut.mix_p) - v(xdut.mix_n))"
     lines = trim.deck_head("Fenmix model parameters", header_path, netlist_path, PROBES)
-    lines += ["save all " + " ".join(sides["p"] + sides["n"])]
+    lines += ["save all " + " ".join(sides["p"] + sides["n"] + [f"{unit}[ic]" for unit in quad["p"] + quad["n"]])]
     lines += trim.apply_code(code, vdd)
 
     # operating point at the code
@@ -151,11 +152,16 @@ def deck(header_path, netlist_path, sides, quad, code, vdd, if_hz=benches.IF_HZ,
                                                      "balance": f"{side_p} - ({side_n})"}, "if_sweep")
 
     # static LO curves, with a small IF imbalance either way for the steering
+    pair_steering = {}
+    for node in "pn":
+        to_p, to_n = (" + ".join(f"{unit}[ic]" for unit in quad[f"{node}_{output}"]) for output in ("mix_p", "mix_n"))
+        pair_steering[f"steer_{node}"] = f"({to_p} - ({to_n})) / ({to_p} + {to_n})"
     for label, amps in (("minus", -IMBALANCE_A), ("plus", IMBALANCE_A)):
         lines += [f"alter iif dc = {amps}"]
         lines += sweep("ilo", LO_SWEEP_A, SWEEP_POINTS, {"drive": "v(lo_in) - v(xdut.vb_lo)",
                                                          "lo": "v(xdut.lo_p) - v(xdut.lo_n)", "mix": mix,
-                                                         "emitter": "(v(xdut.xcore.pair_p) + v(xdut.xcore.pair_n)) / 2"},
+                                                         "emitter": "(v(xdut.xcore.pair_p) + v(xdut.xcore.pair_n)) / 2",
+                                                         **pair_steering},
                        f"lo_sweep_{label}")
     lines += ["alter iif dc = 0"]
 
@@ -242,14 +248,15 @@ def collect(folder, figures, wires, temp_c, if_hz, lo_hz):
     needed = ["side_p", "side_n", "quad_cbc", "input_per_emf", "if_half", "load_rf", "output_rf", "match_rf", "load_lo",
               "output_lo", "match_lo", "output_cm_gain", "lo_input_per_emf", "lo_gain_high", "cm_lo_per_emf",
               "emitter_cap_p", "emitter_cap_n", "core_voltage_gain", "load_if", "core_noise_if", "ripple_p_re", "ripple_p_im", "ripple_n_re", "ripple_n_im",
-              "output_noise_rf", "tone_balance"]
+              "output_noise_rf", "tone_balance", "tone_side_p", "tone_side_n"]
     if missing := [name for name in needed if name not in figures]:
         raise MeasureError(f"the fixture runs printed no {', '.join(missing)}")
     drive, core_in, balance = joined(folder, "if_sweep", 3)
-    lo = {label: joined(folder, f"lo_sweep_{label}", 4) for label in ("minus", "plus")}
+    lo = {label: joined(folder, f"lo_sweep_{label}", 6) for label in ("minus", "plus")}
     lo_drive = (lo["minus"][0] + lo["plus"][0]) / 2
     lo_out = (lo["minus"][1] + lo["plus"][1]) / 2
     emitter = (lo["minus"][3] + lo["plus"][3]) / 2
+    unequal = (lo["minus"][4] + lo["plus"][4] + lo["minus"][5] + lo["plus"][5]) / 4
     split = lo["plus"][2] - lo["minus"][2]
     full = (split[-1] - split[0]) / 2
     if full == 0:
@@ -281,6 +288,7 @@ def collect(folder, figures, wires, temp_c, if_hz, lo_hz):
         "lo_table": lo_table,
         "steering_table": table(lo_out, split / full, "quad steering sweep"),
         "emitter_table": table(lo_out, emitter, "emitter-node sweep"),
+        "quad_offset_table": table(lo_out, unequal, "quad steering difference sweep"),
         "output_table": table(mix, output, "output balun sweep"),
     }
     try:

@@ -57,6 +57,7 @@ def values(**changes):
         "lo_table": table(GRID, GRID),
         "steering_table": table(SIGN_X, SIGN_Y),
         "emitter_table": table(GRID, 0.8 - 0.1 * GRID ** 2),
+        "quad_offset_table": table(GRID, 0 * GRID),
         "output_table": table(2.0 * GRID, 1.5 * GRID),
     }
     found.update(changes)
@@ -141,11 +142,7 @@ def test_polynomial_table_gives_its_own_terms():
     assert curve.shape(0.2) == pytest.approx((2.0 * 0.2 - 0.5 * 0.2 ** 3) / 2.0, rel=1e-6)
 
 
-BENT_TABLE = ("Table.fit fits x to x^5 over the inner half of a tanh table drawn out to 3 scales, which reads its "
-              "slope 1.5% low and its a3 / a1 as -0.267 against -1/3")
-
-
-@pytest.mark.parametrize("span", [1.0, pytest.param(3.0, marks=pytest.mark.xfail(strict=True, reason=BENT_TABLE))])
+@pytest.mark.parametrize("span", [1.0, 3.0])
 def test_tanh_table_passes_a_small_drive_with_unit_gain(span):
     curve = tanh_table(span)
     gain = curve.shape(1e-4) / 1e-4
@@ -153,13 +150,11 @@ def test_tanh_table_passes_a_small_drive_with_unit_gain(span):
     assert gain == pytest.approx(1.0, rel=2e-3)
 
 
-@pytest.mark.parametrize("span", [1.0, pytest.param(3.0, marks=pytest.mark.xfail(strict=True, reason=BENT_TABLE))])
+@pytest.mark.parametrize("span", [1.0, 3.0])
 def test_tanh_table_has_a_cubic_of_minus_a_third(span):
     assert tanh_table(span).cubic() == pytest.approx(-1 / 3, rel=0.05)
 
 
-@pytest.mark.xfail(strict=True, reason="an output balun drawn as 0.3 V tanh(v / 0.3 V) over the +-0.9 V of its sweep "
-                                       "adds +0.124 dB to the small-signal gain through its misread slope")
 def test_compressive_output_balun_leaves_the_small_signal_gain():
     terms = model.conversion_gain(synthetic(output_table=tanh_table(3.0, scale=0.3)), if_dbm=-80.0)
     print(f"compression term {terms['compression_db']:+.4f} dB at -80 dBm")
@@ -241,19 +236,6 @@ def test_pair_with_gm_above_i_over_vt_is_refused():
 
 # output balun
 
-def test_output_stage_of_a_cubic_balun_for_one_sine():
-    # y = x + c x^3 gives a fundamental of A (1 + 3/4 c A^2) for one sine of amplitude A
-    cubic = -1.25
-    x = 0.4 * GRID
-    found = synthetic(output_table=table(x, x + cubic * x ** 3))
-    for amplitude in (0.1, 0.2):
-        assert model.output_stage(found, amplitude) == pytest.approx(1 + 0.75 * cubic * amplitude ** 2, rel=1e-5)
-
-
-@pytest.mark.xfail(strict=True, raises=AssertionError,
-                   reason="conversion_gain compresses the output balun with the upper sideband alone, while the "
-                          "commutated current puts an equal lower sideband at its input, which triples the cubic "
-                          "compression (y = x - 1.25 x^3 at 0.193 V a sideband: model -0.31 dB, two sidebands -0.96 dB)")
 def test_output_balun_compression_counts_both_sidebands():
     # With the load equal at lo_hz - if_hz and lo_hz + if_hz, the output balun sees two tones of amplitude A, and
     # y = x + c x^3 gives each of them A (1 + 9/4 c A^2).
@@ -468,10 +450,6 @@ def test_equal_if_balun_cubic_lowers_oip3_by_3_db():
     assert drop == pytest.approx(10 * math.log10(2), abs=0.005)
 
 
-@pytest.mark.xfail(strict=True, raises=AssertionError,
-                   reason="oip3_dbm takes the output balun's IM3 for the upper sideband alone; with the lower sideband "
-                          "also at its input the balun's IM3 is three times larger, so a balun cubic equal to the "
-                          "pair's on one sideband lowers OIP3 by 6.02 dB, and the model gives 3.01 dB")
 def test_output_balun_cubic_counts_both_sidebands():
     # Four tones at the balun (both sidebands of both IF tones, load equal at each) give an IM3 of 9/4 a3 A^3 at
     # lo_hz + 2 f1 - f2, three times the 3/4 a3 A^3 of the upper pair alone.

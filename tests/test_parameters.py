@@ -52,9 +52,11 @@ def write_fixture_sweeps(folder, mix_plus=None):
     lo = [lambda amps: 50 * amps, lambda amps: 0.8 * 50 * amps]
     emitter = lambda amps: 0.8 + 0.1 * (0.8 * 50 * amps) ** 2
     plus = mix_plus or (lambda amps: 1e-3 - 0.05 * numpy.tanh(0.8 * 50 * amps / 0.05))
-    write_both(folder, "lo_sweep_plus", parameters.LO_SWEEP_A, [*lo, plus, emitter])
+    # a matched quad: pair_n steers toward mix_p exactly as pair_p steers away from it
+    pairs = [lambda amps: numpy.tanh(0.8 * 50 * amps / 0.05), lambda amps: -numpy.tanh(0.8 * 50 * amps / 0.05)]
+    write_both(folder, "lo_sweep_plus", parameters.LO_SWEEP_A, [*lo, plus, emitter, *pairs])
     write_both(folder, "lo_sweep_minus", parameters.LO_SWEEP_A,
-               [*lo, lambda amps: 1e-3 + 0.05 * numpy.tanh(0.8 * 50 * amps / 0.05), emitter])
+               [*lo, lambda amps: 1e-3 + 0.05 * numpy.tanh(0.8 * 50 * amps / 0.05), emitter, *pairs])
 
     # the output balun moves ob_out 0.6 V a volt of mix differential
     write_both(folder, "output_sweep", parameters.OUTPUT_SWEEP_A, [lambda amps: 250 * amps, lambda amps: 0.6 * 250 * amps])
@@ -177,16 +179,8 @@ def test_collected_parameters_run_the_model(tmp_path):
     assert gain["gain_db"] == pytest.approx(expected, abs=0.005)
 
 
-TONE_FIGURES = ("tone_side_p", "tone_side_n")
-
-
 @pytest.mark.parametrize("name", [
-    pytest.param(name, marks=pytest.mark.xfail(
-        strict=True, raises=KeyError,
-        reason=f"collect leaves {name} out of its list of needed figures, so a tone run that printed no {name} "
-               f"raises KeyError instead of MeasureError (measure reads it first, with the same KeyError)"))
-    if name in TONE_FIGURES else name
-    for name in FIGURES])
+    name for name in FIGURES])
 def test_missing_figure_is_refused(tmp_path, name):
     write_fixture_sweeps(tmp_path)
     figures = dict(FIGURES)

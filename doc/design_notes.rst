@@ -360,3 +360,62 @@ the swing, whatever the LO balun does. A scratch copy with the LO balun loads at
 same place. The fix is a lower R_L (about 120 instead of 126 ohm, which costs about 0.4 dB of gain against the 12 dB of
 margin). It needs the core drawn and every extracted row and long run repeated, so it is listed in
 signoff/pending with this figure and is not built yet.
+
+The IF-tone shift is the IF balun's bias node still settling
+------------------------------------------------------------
+
+The trimmed bench reads the LO feedthrough over 6.9 to 20.7 ns after the tones start, and the model has to see what the
+bench sees there. On the extracted core at tt without mismatch, code 0 and the LO at rest, the IF-pair imbalance reads
+-4.37 uA at the operating point and averages -0.18 uA over that window with the -25 dBm tone on, so the tone moves the
+balance by +4.19 uA. No operating point shows it: the mean of the static transfer over the tone moves the balance by
+-0.007 uA. Read over 186 to 200 ns of a 200 ns run instead, the same shift is +0.52 uA. So most of the shift is the vb_if
+decoupling still recovering from the tone's start (see "LO feedthrough at code 0 read -33 dBc" above), not an
+even-order response of the IF path, which the budget and the note on tt sample 7 had taken it for. The model reads the
+shift with a short transient of the IF path alone, the LO at rest and the same ramp and window as the bench
+(fenmix/parameters.py), because neither an operating point nor an AC run holds it. A trim target that allows for the shift
+would therefore buy LO margin only in the first microsecond of a burst.
+
+Model LO feedthrough against the trimmed transistors
+----------------------------------------------------
+
+The trimmed bench prints the model's figure for its own sample and code, and the model_lo_ft_optimism row holds the model
+to no more than 3 dB below the transistors. The in-phase term (the trimmed imbalance and the IF-tone shift, switched by the
+quad) was right from the first cut: the imbalance that the model takes agrees with the mean IF-pair imbalance of the
+sample's own trimmed transient within 0.3 uA (tt samples 1, 2 and 8 of
+``signoff sim signoff/fenmix.toml trimmed --samples 10``, extracted core). Three forms of the other terms were tried
+against those samples.
+
+1. The emitter-node term as the capacitance difference of pair_p and pair_n times the slope of the ripple, commit
+   fe0052f. This puts it in quadrature with the in-phase term, so it can't cancel it. Four samples (tt and fast_hot,
+   samples 1 and 2) read +4.2 to -1.6 dB against the transistors, and the two with the larger error had the imbalance and
+   the capacitance difference of opposite sign.
+2. The ripple also reaches the IF-pair bases through the pair's collector-base capacitance, unequally on the two sides,
+   and the pair turns it into a current in phase with the ripple, so in phase with the trim residual after switching.
+   fenmix/parameters.py measures that coupling with an AC source on each emitter node at twice the LO, commit 765d2e2.
+   The same four samples then read +1.2 to +0.3 dB. In a 30-sample run of the trimmed bench during this change (its
+   later samples already counted the quad's base-emitter charge of step 3), 7 samples were still more than 3 dB
+   optimistic, worst -16.1 dB (fast_hot sample 8, -37.07 dBc on transistors against -53.20 dBc).
+3. With the IF imbalance nulled and the IF off, fast_hot sample 8 leaves -50.97 dBm of LO at rf_out, and -76.14 dBm with
+   the quad's own area draw switched off (mm_ok=0 on its eight units), so the quad draw itself was the missing term. Two
+   quad pairs of unequal area steer their side currents at different LO levels. A perfectly even LO waveform turns that
+   only into even harmonics, but the LO balun's offset and its uneven crossings turn it into an LO-frequency current of
+   2 I_side times the pairs' steering difference. fenmix/parameters.py reads each pair's steering from its unit currents
+   in the LO sweep, and the model also counts the quad's base-emitter charge on the emitter nodes, commit b3e5beb. In
+   scratch runs of the model on nine of the samples, fast_hot sample 8 moved from -16.1 to -3.2 dB, tt sample 8 from -9.2 to
+   -3.2 dB and tt sample 4 from -12.5 to -3.0 dB, while tt samples 1 and 2 and fast_hot sample 2 stayed within 0.9 dB.
+   fast_hot sample 9 still reads -6.5 dB. The model takes the LO waveform from the balun's static curve and one pole, so an
+   unevenness that the balun makes only at 5.51 GHz is not in it, and this term is the one left short.
+
+The result over all 30 samples of the final design is in the datasheet and in signoff/pending.
+
+Output noise with the switching counted
+---------------------------------------
+
+The noise bench takes the switching quad at rest, because ngspice has no periodic noise analysis, and reads -156.0 dBm/Hz
+at fast_hot against the -155 dBm/Hz stretch row. That leaves out the noise of the IF balun and the IF pair around 290 MHz,
+which the switching moves to 5.80 GHz. The model adds it: the differential noise at the mix outputs at 290 MHz with the quad
+steered, times (2/pi) and the switching, the load pole and the output stage, added in power to the .noise figure at rest.
+``signoff sim signoff/fenmix.toml model --corner tt,slow_cold,fast_hot`` at commit b3e5beb reads -143.8, -144.7 and -143.0
+dBm/Hz. Only the fundamental is counted, because the IF balun's output pole (about 1.5 GHz) holds back the noise near
+the LO's third harmonic, and the load's own noise at 290 MHz is converted as well, which it should not be. The figure is
+an estimate in both directions, but it shows that the stretch row, as a .noise estimate at rest, reads about 12 dB low.

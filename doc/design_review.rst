@@ -59,13 +59,17 @@ built yet, and the item stands in the sign-off pending list (signoff/pending).
      - serious
      - A budget line for it, two units a quad device, an LO swing of 0.2 to 0.3 V, and more IF signal current at the quad.
      - lo_feedthrough row over 10 samples (covered, -35.8 dBc worst). Building it showed a larger untrimmed term than this
-       one, capacitance mismatch at the quad's emitter nodes, which the budget now counts (doc/design_notes.rst). A
-       per-sample quad term in the model and its core-alone leakage run wait for the model benches.
+       one, capacitance mismatch at the quad's emitter nodes, which the budget now counts (doc/design_notes.rst). The
+       model counts the quad per sample (its Cbc difference, its base-emitter charge on the emitter nodes and the
+       steering difference of its two pairs), read on the whole-mixer fixture rather than on the core alone (P3), and
+       the model_lo_ft_optimism row compares it with the trimmed transistors on the same samples.
    * - R7
      - The model trim bench can't read the model bench's results, and the sign-off CPU time was underestimated.
      - serious
-     - model_trim measures its own block parameters at its corner and sample with operating-point and AC runs.
-     - Waits for the model benches (lo_feedthrough_model row). The sign-off time of each bench is recorded in the README.
+     - model_trim measures its own block parameters at its corner and sample with operating-point, AC and DC-sweep
+       runs and one short transient of the IF path at LO rest, and runs its own search.
+     - lo_feedthrough_model row, whose figure varies from sample to sample. The sign-off time of each bench is recorded
+       in the README.
    * - R8
      - An IF source that starts at zero phase through 100 pF leaves a decaying DC term that reads as -30.5 dBc of LO
        feedthrough, which no trim removes.
@@ -167,8 +171,9 @@ sign-off run.
    * - P3
      - A block deck gives the core another part's mismatch draw.
      - serious
-     - Sample-dependent parameters are measured on the whole-mixer fixture.
-     - Waits for the model benches.
+     - Sample-dependent parameters are measured on the whole-mixer fixture, and each parameter session reads the
+       trimmed imbalance again and fails when it differs from the search's.
+     - model_trim and trimmed benches (fenmix/model_trim.py), model_lo_ft_optimism row.
    * - P4
      - rsil in the output stage moves its gain 1.4 dB from -20 C to 85 C.
      - serious
@@ -178,5 +183,6 @@ sign-off run.
      - The extracted sign-off with model_trim would take about 35 minutes on 8 cores.
      - moderate
      - The short search reads eight bit weights and bisects the signed code (about 5 s at slow_cold against 40 s).
-     - tests/test_trim.py shows the short search picks the full sweep's code on both planted cores. The sign-off time is
-       measured again in the README.
+     - tests/test_trim.py shows the short search picks the full sweep's code on both planted cores. The model fault is
+       aimed at model_trim_residual, a row of the model bench without samples. The sign-off time is measured again in the
+       README.

@@ -14,5 +14,8 @@ meas ac s22_band_high_db find s22 at=5.9e9
 ac dec 40 1e8 3e10
 let s22_wide = db(2*v(rf_out) - 1)
 meas ac s22_peak_db max s22_wide
+ac lin 161 5e9 6.6e9
+let s22_curve = db(2*v(rf_out) - 1)
+wrdata s22_curve.txt s22_curve
 .endc
 .end

@@ -11,7 +11,7 @@ import records  # noqa: E402
 from fenmix import benches, kit, spectrum  # noqa: E402
 
 TAG = "record_conversion"
-POWERS_DBM = [-35.0, -25.0, -15.0, -10.0, -5.0]
+POWERS_DBM = [-35.0, -30.0, -25.0, -20.0, -15.0, -10.0, -5.0]
 CORNER = "tt"
 
 

@@ -1,0 +1,3 @@
+Datasheet table test deck, the bias alone
+xdut vcc 0 iref vbn bias
+.end

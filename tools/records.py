@@ -3,6 +3,7 @@
 import csv
 import math
 import re
+import shutil
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -31,6 +32,21 @@ def invocation(script, argv):
     return " ".join(["python3", f"tools/{script}", *(sys.argv[1:] if argv is None else argv)])
 
 
+def folder_revision(folder):
+    """The commit of the git tree that holds a run folder, marked when the tree differs from it."""
+    folder = Path(folder).resolve()
+    if folder.is_relative_to(ROOT):
+        return kit.revision()
+    try:
+        commit = subprocess.run(["git", "-C", str(folder), "rev-parse", "--short", "HEAD"], capture_output=True, text=True,
+                                check=True)
+        changed = subprocess.run(["git", "-C", str(folder), "status", "--porcelain", "--untracked-files=no"],
+                                 capture_output=True, text=True, check=True)
+    except (OSError, subprocess.CalledProcessError):
+        raise RecordError(f"{folder} is in no git tree, so its commit is unknown") from None
+    return f"commit {commit.stdout.strip()}" + (" with uncommitted changes" if changed.stdout.strip() else "")
+
+
 def simulate(tag, bench, corners, folder, jobs, samples=None):
     """One signoff sim of a bench of the whole-mixer configuration; returns its command."""
     command = ["signoff", "sim", "signoff/fenmix.toml", bench, "--corner", ",".join(corners)]
@@ -39,7 +55,7 @@ def simulate(tag, bench, corners, folder, jobs, samples=None):
     print(f"{tag}: " + " ".join(command), flush=True)
     done = subprocess.run(command, cwd=ROOT)
 
-    # Accept exit 1, which a missed row gives; a failed run is caught by its missing figures.
+    # Accept exit 1, which a missed row gives. A failed run shows as missing figures.
     if done.returncode not in (0, 1):
         raise RecordError(f"signoff sim exited with {done.returncode}")
     return " ".join(command)
@@ -95,8 +111,11 @@ def sign_off_deck(run_deck, target, replacements):
     if len(include.findall(text)) != 1:
         raise RecordError(f"{run_deck}: the cells are not included once from cells.spice")
     text = include.sub(f".include {run_deck.parent.resolve() / 'cells.spice'}", text)
+
+    # Empty the deck's folder first, so a record left by an earlier run is never read
     target = Path(target)
-    target.parent.mkdir(parents=True, exist_ok=True)
+    shutil.rmtree(target.parent, ignore_errors=True)
+    target.parent.mkdir(parents=True)
     target.write_text(text)
     return target
 
@@ -138,11 +157,11 @@ def read_table(path):
     if not path.is_file():
         raise RecordError(f"{path} is missing; {maker} makes it")
     header, body = {}, []
-    for number, line in enumerate(path.read_text().splitlines(), 1):
+    for line_number, line in enumerate(path.read_text().splitlines(), 1):
         if line.startswith("#"):
             match = HEADER.match(line)
             if not match:
-                raise RecordError(f"{path}:{number}: unreadable header line {line[:60]!r}")
+                raise RecordError(f"{path}:{line_number}: unreadable header line {line[:60]!r}")
             header.setdefault(match[1], []).append(match[2])
         elif line.strip():
             body.append(line)

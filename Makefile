@@ -62,8 +62,26 @@ trim-yield:
 trim-drift:
 	$(PYTHON) tools/trim_drift.py --samples 10 --corner tt $(if $(JOBS),--jobs $(JOBS)) --record doc/trim_drift.rst
 
+# datasheet records under doc/data/, plots and figure table
+.PHONY: record-s22 record-two-tone record-conversion record-trimmed datasheet-table
+record-s22:
+	$(PYTHON) tools/record_s22.py $(if $(JOBS),--jobs $(JOBS))
+
+record-two-tone:
+	$(PYTHON) tools/record_two_tone.py $(if $(JOBS),--jobs $(JOBS))
+
+record-conversion:
+	$(PYTHON) tools/record_conversion.py $(if $(JOBS),--jobs $(JOBS))
+
+record-trimmed:
+	$(PYTHON) tools/record_trimmed.py --samples 10 $(if $(JOBS),--jobs $(JOBS))
+
 plots:
 	$(PYTHON) tools/plots.py
+
+# RUN is a sign-off run folder, build/signoff/fenmix by default
+datasheet-table:
+	$(PYTHON) tools/datasheet_table.py $(if $(RUN),--run $(RUN))
 
 clean:
 	rm -rf build

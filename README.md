@@ -12,6 +12,11 @@ Fenmix is a trimmed 5.8 GHz up-conversion mixer IP for the ISM transmit path of 
 
 ## Results
 
+The datasheet, doc/datasheet.rst, is the reference for a user of the IP. It gives the ports, the operating conditions,
+every figure with its limit, worst value, corner and netlist, the trim procedure and the plots. Its figure table is
+generated from a sign-off run folder by `make datasheet-table`, and its plots by `make plots` from the records under
+doc/data/. The table below is the short form.
+
 These figures come from the sign-off run of the drawn design, `signoff run signoff/fenmix.toml` inside `.ci/run` in a
 fresh clone of commit ef5b1d3 with an empty HOME. Its verdict is SIGNOFF OPEN: every row that is built is met, and the
 two model rows are listed in `signoff/pending`. gilbert_core and output_balun are simulated from their capacitance
@@ -26,7 +31,7 @@ a corner where the row says so.
 | Conversion-gain spread over the corners (goal) | 3 dB or less | 0.33 dB | | extracted core |
 | Conversion gain at -20 C and 85 C, tt | spread 3 dB or less (project goal) | 11.14 and 12.56 dB, 1.42 dB apart | tt, 85 C | extracted core |
 | LO feedthrough after trim, 10 samples a corner | -35 dBc or less | -35.43 dBc (-59.30 to -35.43) | fast_hot sample 2 | extracted core |
-| LO feedthrough before trim, same samples | reported | -9.05 dBc | tt sample 1 | extracted core |
+| LO feedthrough before trim, same samples | reported | -7.34 dBc (highest) | fast_hot sample 1 | extracted core |
 | Trim DAC reach at the IF input, every sample | 6.3 mV or more | 7.50 mV | slow_cold sample 6 | extracted core |
 | Trim DAC smallest step, every sample | above 0 LSB | 0.36 LSB | fast_hot sample 1 | extracted core |
 | OIP3, two -31 dBm tones | -10 dBm or more | 0.49 dBm | slow_cold | extracted core |
@@ -37,7 +42,7 @@ a corner where the row says so.
 | Lowest VCE of a conducting npn13G2 (design review row) | 0.4 V or more | 0.426 V | fast_hot, 2.625 V | extracted core |
 | Output balun common-mode rejection at 5.51 GHz (design review row) | 20 dB or more | 29.4 dB | slow_cold | extracted core |
 | LO feedthrough at code 0 without mismatch (design review row) | -40 dBc or less | -69.1 dBc | slow_cold | extracted core |
-| Bias tail-unit current after start-up | 237.5 to 262.5 uA | 253.5 uA | tt, 2.375 V | extracted core |
+| Bias tail-unit current after start-up | 237.5 to 262.5 uA | 253.5 uA | tt, 2.375 V | schematic (the bias block alone) |
 | IF-referred offset, mean +-3 sigma of 30 samples | inside +-6.3 mV | 4.98 mV | fast_hot | extracted core |
 | Bias loop phase margin | 45 degrees or more | 73.2 degrees | slow_cold | extracted core |
 | Loop gain through a decoupled follower | -6 dB or less | -36.2 dB | tt | extracted core |
@@ -100,8 +105,15 @@ The long runs stay outside CI and rewrite their records in doc/:
 | `make crossings` | doc/crossings.rst | block and whole-mixer benches at the crossings of supply, temperature and process |
 | `make trim-yield CORNER=fast_hot` | doc/trim_yield.rst | 100 trimmed samples at one corner, the fraction under -35 dBc |
 | `make trim-drift` | doc/trim_drift.rst | ten samples trimmed at 27 C, read at -20 C and 85 C with the code held |
+| `make record-s22` | doc/data/s22.csv | s22 bench at tt, slow_cold and fast_hot, 5.0 to 6.6 GHz, extracted core, a few CPU seconds |
+| `make record-conversion` | doc/data/conversion.csv | conversion bench and its deck at seven IF powers from -35 to -5 dBm at tt, extracted core, about 10 CPU minutes |
+| `make record-two-tone` | doc/data/two_tone.csv | two_tone bench and its deck at four tone powers from -37 to -19 dBm a tone at tt, extracted core, about 9 CPU minutes |
+| `make record-trimmed` | doc/data/trimmed_samples.csv | trimmed bench, 10 samples at each corner, extracted core, about 50 CPU minutes |
 
-`JOBS=N` sets the number of ngspice runs at once for the last two.
+`JOBS=N` sets the number of ngspice runs at once for trim-yield, trim-drift and the four record targets, which run 3 at
+once by default. The datasheet's plots are drawn by `make plots` from the records under doc/data/ alone, and it fails, naming
+the file and its target, when a record is missing. `make datasheet-table RUN=FOLDER` writes the datasheet's figure table
+from a sign-off run folder (build/signoff/fenmix by default).
 
 ## Ports
 
@@ -124,10 +136,10 @@ Every npn13G2 stays between 0.4 V and 1.5 V of VCE at both supply ends and every
 | layout/ | The gdstk script that draws gilbert_core and output_balun (core.py), the kit PCell maker, and the one-device kit probe |
 | benches/ | Whole-mixer benches (conversion, two_tone, s22, noise) and the shared fixture; block benches under benches/blocks/; the crossing corners in benches/crossings.toml |
 | fenmix/ | Spectrum extraction, the production trim search, the headroom, trimmed, offset and stability benches, loop-gain analysis, the extracted-netlist readers, sizing and the error budget |
-| tools/ | The device-table generator (data/npn13g2_tables.csv), the layout PNG maker and the long runs (offset Monte Carlo, crossings, trim yield, trim drift) |
+| tools/ | The device-table generator (data/npn13g2_tables.csv), the layout PNG maker, the long runs (offset Monte Carlo, crossings, trim yield, trim drift), the datasheet records (record_s22.py, record_conversion.py, record_two_tone.py, record_trimmed.py, with records.py), the plots (plots.py) and the datasheet figure table (datasheet_table.py) |
 | signoff/ | The sign-off configurations (fenmix, gilbert_core, output_balun), the locked limits, and the pending list |
-| tests/ | Tests of the spectrum extraction, the trim search, the loop gain, the asymmetry reader and the extracted netlist; test inputs in tests/cases/, planted faults in tests/faults/ |
-| doc/ | The design review table, design notes, layout description with its PNGs, and the records of the long runs |
+| tests/ | Tests of the spectrum extraction, the trim search, the loop gain, the asymmetry reader, the extracted netlist and the datasheet figure table; test inputs in tests/cases/, planted faults in tests/faults/ |
+| doc/ | The datasheet with its figure table and plots, the design review table, design notes, layout description with its PNGs, the records of the long runs, and the datasheet's records under doc/data/ |
 
 ## Tools
 

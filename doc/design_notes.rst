@@ -322,7 +322,7 @@ read -46.270 dBc under both solvers. The noise bench keeps Sparse, because KLU b
 LO feedthrough after trim short of the -38 dBc target
 -----------------------------------------------------
 
-The drawn-core issue aims at -38 dBc for the worst of the 30 trimmed samples on the schematic. After the PTAT tails, the
+The margin target set before the core was drawn is -38 dBc for the worst of the 30 trimmed samples on the schematic. After the PTAT tails, the
 lower core loads and the unit-cell DAC went in, ``signoff sim signoff/fenmix.toml trimmed --schematic --samples 10 -j 8`` at
 commit 835ff29 read -36.09 dBc worst (tt sample 7), -40.97 dBc at slow_cold and -38.65 dBc at fast_hot. The same bench on the
 extracted core read -35.43 dBc worst at fast_hot. The row's -35 dBc is met in both, the target is not.

@@ -116,7 +116,7 @@ sign-off run.
      - serious
      - More IF signal current at the quad (R_e 18 ohm) with the same quad. The trimmed bench reads -36.09 dBc worst of
        30 on the schematic (tt sample 7, commit 835ff29) and -35.43 dBc worst of 30 on the extracted core (fast_hot sample
-       2, commit 44e1c72). The row is met, the -38 dBc target of the drawn-core issue is not, and the design notes take
+       2, commit 44e1c72). The row is met, the -38 dBc target set before the core was drawn is not, and the design notes take
        the worst sample apart.
      - lo_feedthrough row, and ``make trim-yield`` at fast_hot (doc/trim_yield.rst).
    * - C3

@@ -47,15 +47,30 @@ a corner where the row says so.
 | Bias loop phase margin | 45 degrees or more | 73.2 degrees | slow_cold | extracted core |
 | Loop gain through a decoupled follower | -6 dB or less | -36.2 dB | tt | extracted core |
 | Output noise at 5.80 GHz, .noise estimate (stretch) | -155 dBm/Hz or less | -156.0 dBm/Hz | fast_hot | extracted core |
-| Model agreement, model LO feedthrough | | | | not built yet, pending |
+| Model against transistors, conversion gain | 0.5 dB or less | 0.094 dB | slow_cold | model and extracted core |
+| LO feedthrough after trim, model, 10 samples a corner | -35 dBc or less | -35.15 dBc (-60.69 to -35.15) | fast_hot sample 2 | model |
+| LO feedthrough after trim, model (stretch) | -45 dBc or less | -35.15 dBc, 15 of 30 samples above | fast_hot sample 2 | model |
+| Model LO after trim at the DAC's widest gap (project row) | -38 dBc or less | -39.27 dBc | fast_hot | model |
+| Model less transistors, trimmed LO, same samples (project row) | -3 dB or more | -6.54 dB, not met, in `signoff/pending` | fast_hot sample 9 | model and extracted core |
 
 The LO feedthrough row is met with 0.4 dB to spare on the extracted core, and the schematic reads -36.09 dBc worst
 (`signoff sim signoff/fenmix.toml trimmed --schematic --samples 10`, commit 835ff29). Its yield is
 lower than the ten samples show. `make trim-yield` trims 100 samples at fast_hot on the extracted core and finds 95 of
 them under -35 dBc, the worst at -33.02 dBc (doc/trim_yield.rst). In the worst schematic sample, taken apart in
-doc/design_notes.rst, what is left after the trim is the half step of the DAC, a shift of the IF pair's balance by the IF
-tone itself, and the capacitance draw of the IF-pair units on the quad emitter nodes, which a trim at rest can't see. The
-yield's worst samples were not taken apart. These are open items in `signoff/pending`.
+doc/design_notes.rst, what is left after the trim is the half step of the DAC, a shift of the IF pair's balance while the
+IF balun's bias node is still settling from the tone's start, and the capacitance draw of the IF-pair units on the quad
+emitter nodes, which a trim at rest can't see. The yield's worst samples were not taken apart. These are open items in
+`signoff/pending`.
+
+The model (fenmix/model.py) takes its parameters from operating points, AC runs, DC sweeps and one short transient of the
+IF path at LO rest on the whole-mixer fixture, at the corner and sample judged (fenmix/parameters.py). It reproduces the
+transistors' conversion gain within 0.1 dB at every corner. For the trimmed LO feedthrough it adds the trim residual, the
+emitter-node ripple (through the node capacitance and through the IF-pair bases), the steering difference of the two
+quad pairs, the quad's Cbc and the common-mode path. Against the trimmed transistors on the same samples it reads within
+0.8 dB on the two samples nearest the -35 dBc row (fast_hot samples 2 and 3), 3.2 dB optimistic on the next two (fast_hot
+sample 8 and tt sample 8), and -6.5 to +3.7 dB over all 30, the optimistic ones where the quad's steering difference
+dominates (design notes, "Model LO feedthrough against the trimmed transistors"). Its output noise, with the IF-band noise that the switching converts, is -143.0 dBm/Hz worst,
+about 12 dB above the .noise estimate at rest that the stretch row names.
 
 The drawn cells pass the kit's DRC with zero errors and match LVS in their own configurations (`signoff run
 signoff/gilbert_core.toml`, SIGNOFF PASS, and `signoff run signoff/output_balun.toml`, SIGNOFF OPEN on a tool item
@@ -135,10 +150,10 @@ Every npn13G2 stays between 0.4 V and 1.5 V of VCE at both supply ends and every
 | ip/ | One subcircuit a block: bias, if_balun, lo_balun, trim_dac, gilbert_core, output_balun, rf_match, and the top level fenmix |
 | layout/ | The gdstk script that draws gilbert_core and output_balun (core.py), the kit PCell maker, and the one-device kit probe |
 | benches/ | Whole-mixer benches (conversion, two_tone, s22, noise) and the shared fixture; block benches under benches/blocks/; the crossing corners in benches/crossings.toml |
-| fenmix/ | Spectrum extraction, the production trim search, the headroom, trimmed, offset and stability benches, loop-gain analysis, the extracted-netlist readers, sizing and the error budget |
+| fenmix/ | Spectrum extraction, the production trim search, the headroom, trimmed, offset and stability benches, loop-gain analysis, the extracted-netlist readers, sizing, the error budget, the behavioural model (model.py), its parameter runs on the fixture (parameters.py) and the model and model_trim benches |
 | tools/ | The device-table generator (data/npn13g2_tables.csv), the layout PNG maker, the long runs (offset Monte Carlo, crossings, trim yield, trim drift), the datasheet records (record_s22.py, record_conversion.py, record_two_tone.py, record_trimmed.py, with records.py), the plots (plots.py) and the datasheet figure table (datasheet_table.py) |
 | signoff/ | The sign-off configurations (fenmix, gilbert_core, output_balun), the locked limits, and the pending list |
-| tests/ | Tests of the spectrum extraction, the trim search, the loop gain, the asymmetry reader, the extracted netlist and the datasheet figure table; test inputs in tests/cases/, planted faults in tests/faults/ |
+| tests/ | Tests of the spectrum extraction, the trim search, the loop gain, the asymmetry reader, the extracted netlist, the model and its parameter parsing, and the datasheet figure table; test inputs in tests/cases/, planted faults in tests/faults/ |
 | doc/ | The datasheet with its figure table and plots, the design review table, design notes, layout description with its PNGs, the records of the long runs, and the datasheet's records under doc/data/ |
 
 ## Tools

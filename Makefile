@@ -62,6 +62,12 @@ trim-yield:
 trim-drift:
 	$(PYTHON) tools/trim_drift.py --samples 10 --corner tt $(if $(JOBS),--jobs $(JOBS)) --record doc/trim_drift.rst
 
+.PHONY: model-sweeps model-gain-power model-two-tone model-gain-frequency model-trim-temperature
+model-sweeps: model-gain-power model-two-tone model-gain-frequency model-trim-temperature
+
+model-gain-power model-two-tone model-gain-frequency model-trim-temperature: model-%:
+	$(PYTHON) tools/model_sweeps.py $* $(if $(JOBS),--jobs $(JOBS)) --record doc/model_$(subst -,_,$*).rst --data doc/data/model_$(subst -,_,$*).csv
+
 plots:
 	$(PYTHON) tools/plots.py
 

@@ -5,6 +5,8 @@ import math
 
 import numpy
 
+from fenmix import spectrum
+
 BOLTZMANN_OVER_Q = 8.617333e-5
 LOAD_OHM = 50.0
 WAVEFORM_POINTS = 4096
@@ -346,6 +348,57 @@ def im3_dbc(parameters, tone_dbm, lo_dbm=0.0):
     """IM3 against each tone at the output for two tones of that power, from the intercept."""
     gain = conversion_gain(parameters, -80.0, lo_dbm)["gain_db"]
     return -2 * (oip3_dbm(parameters, lo_dbm) - (tone_dbm + gain))
+
+
+TWO_TONE_HZ = (261e6, 319e6)
+TWO_TONE_GRID_HZ = 29e6
+LO_CYCLE_POINTS = 128  # a divisor of WAVEFORM_POINTS, so the steering is read on its own grid
+
+
+def two_tone(parameters, tone_dbm, lo_dbm=0.0):
+    """Output tones, IM3 products and OIP3 of two IF tones through the large-signal cascade, on one 29 MHz period."""
+    if not isinstance(parameters, Parameters):
+        raise ParameterError(f"two_tone needs Parameters, not {type(parameters).__name__}")
+    for name, value in (("tone_dbm", tone_dbm), ("lo_dbm", lo_dbm)):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise ParameterError(f"{name} = {value!r} is not a finite number")
+    cycles = parameters.lo_hz / TWO_TONE_GRID_HZ
+    if abs(cycles - round(cycles)) > 1e-9 * cycles:
+        raise ParameterError(f"an LO of {parameters.lo_hz / 1e9:.6g} GHz makes {cycles:.6g} cycles in one period of "
+                             f"the {TWO_TONE_GRID_HZ / 1e6:.0f} MHz grid, not a whole number")
+    cycles = round(cycles)
+
+    # time grid of one grid period, the steering repeated once an LO cycle
+    points = cycles * LO_CYCLE_POINTS
+    time = numpy.arange(points) / (points * TWO_TONE_GRID_HZ)
+    steer = numpy.tile(steering(parameters, lo_dbm)[::WAVEFORM_POINTS // LO_CYCLE_POINTS], cycles)
+
+    # IF balun and IF pair
+    emf = source_emf(tone_dbm) * sum(numpy.sin(2 * math.pi * hz * time) for hz in TWO_TONE_HZ)
+    at_input = parameters.input_per_emf * emf
+    core_input = parameters.if_balun_gain / (2 * parameters.input_per_emf) * parameters.if_table.shape(at_input)
+    current = degenerated_pair(core_input, parameters.core_side_a, parameters.core_gm_s, parameters.temp_c)
+
+    # Keep both sidebands of the LO's first harmonic at the mix outputs, because the lower one
+    # drives the output balun as hard as the upper one and adds to its IM3.
+    mixed = numpy.fft.rfft(current * steer)
+    band = numpy.abs(numpy.arange(len(mixed)) - cycles) < cycles / 2
+    mix = numpy.fft.irfft(numpy.where(band, mixed, 0), points) * parameters.load_rf_ohm
+
+    # output balun and match into 50 ohm
+    output = parameters.output_rf * parameters.match_rf * parameters.output_table.shape(mix)
+
+    # tones and products as spectrum.two_tone reads a record
+    low, high = parameters.lo_hz + TWO_TONE_HZ[0], parameters.lo_hz + TWO_TONE_HZ[1]
+    found = spectrum.uniform_tones(time, output, {"low": low, "high": high, "im3_low": 2 * low - high,
+                                                  "im3_high": 2 * high - low})
+    sides = {"low": found["low"] + (found["low"] - found["im3_low"]) / 2,
+             "high": found["high"] + (found["high"] - found["im3_high"]) / 2}
+    worst = min(sides, key=sides.get)
+    return {"tone_low_dbm": found["low"], "tone_high_dbm": found["high"],
+            "im3_low_dbm": found["im3_low"], "im3_high_dbm": found["im3_high"],
+            "im3_dbc": max(found["im3_low"] - found["low"], found["im3_high"] - found["high"]),
+            "oip3_dbm": sides[worst], "oip3_side": worst}
 
 
 # noise

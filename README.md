@@ -100,8 +100,14 @@ The long runs stay outside CI and rewrite their records in doc/:
 | `make crossings` | doc/crossings.rst | block and whole-mixer benches at the crossings of supply, temperature and process |
 | `make trim-yield CORNER=fast_hot` | doc/trim_yield.rst | 100 trimmed samples at one corner, the fraction under -35 dBc |
 | `make trim-drift` | doc/trim_drift.rst | ten samples trimmed at 27 C, read at -20 C and 85 C with the code held |
+| `make model-gain-power` | doc/model_gain_power.rst | model gain from -40 dBm IF to past the 1 dB compression point at the three corners, checked by transistor transients at three powers a corner |
+| `make model-two-tone` | doc/model_two_tone.rst | model two-tone OIP3 from -45 to -20 dBm a tone beside the cubic-term OIP3, checked by transistor two-tone transients at three powers a corner |
+| `make model-gain-frequency` | doc/model_gain_frequency.rst | model gain from 100 to 500 MHz IF with the parameters measured again at each IF, checked by transistor transients at three IF frequencies a corner |
+| `make model-trim-temperature` | doc/model_trim_temperature.rst | model feedthrough of ten tt samples trimmed at 27 C, from -20 to 85 C with the code held, checked by trimmed transients of three samples at three temperatures |
 
-`JOBS=N` sets the number of ngspice runs at once for the last two.
+`make model-sweeps` runs the four model sweeps, which also write their curves and check points to doc/data/ for
+`make plots`. `JOBS=N` sets the number of ngspice runs at once for the last two runs of the first table and for the
+model sweeps.
 
 ## Ports
 
@@ -124,10 +130,10 @@ Every npn13G2 stays between 0.4 V and 1.5 V of VCE at both supply ends and every
 | layout/ | The gdstk script that draws gilbert_core and output_balun (core.py), the kit PCell maker, and the one-device kit probe |
 | benches/ | Whole-mixer benches (conversion, two_tone, s22, noise) and the shared fixture; block benches under benches/blocks/; the crossing corners in benches/crossings.toml |
 | fenmix/ | Spectrum extraction, the production trim search, the headroom, trimmed, offset and stability benches, loop-gain analysis, the extracted-netlist readers, sizing and the error budget |
-| tools/ | The device-table generator (data/npn13g2_tables.csv), the layout PNG maker and the long runs (offset Monte Carlo, crossings, trim yield, trim drift) |
+| tools/ | The device-table generator (data/npn13g2_tables.csv), the layout PNG maker and the long runs (offset Monte Carlo, crossings, trim yield, trim drift, model sweeps) |
 | signoff/ | The sign-off configurations (fenmix, gilbert_core, output_balun), the locked limits, and the pending list |
-| tests/ | Tests of the spectrum extraction, the trim search, the loop gain, the asymmetry reader and the extracted netlist; test inputs in tests/cases/, planted faults in tests/faults/ |
-| doc/ | The design review table, design notes, layout description with its PNGs, and the records of the long runs |
+| tests/ | Tests of the spectrum extraction, the model's two-tone cascade, the trim search, the loop gain, the asymmetry reader and the extracted netlist; test inputs in tests/cases/, planted faults in tests/faults/ |
+| doc/ | The design review table, design notes, layout description with its PNGs, and the records of the long runs, with the model sweeps' CSV data under doc/data/ |
 
 ## Tools
 

@@ -31,7 +31,7 @@ SIMULATION_ERRORS = (parameters.MeasureError, model.ParameterError, trim.TrimErr
 POWER_START_DBM = -40.0
 POWER_STOP_DBM = -5.0
 POWER_STEP_DBM = 0.5
-PAST_P1DB_DB = 3.0
+BRACKET_DB = 3.0
 
 # OIP3 against tone power
 TONE_DBM = [float(value) for value in range(-45, -19)]
@@ -228,7 +228,7 @@ def transistor_p1db(points, small):
         return f"below {middle_dbm:.2f} dBm"
     if top - small > -1:
         return f"above {top_dbm:.2f} dBm"
-    return f"{middle_dbm + (middle - (small - 1)) / (middle - top) * (top_dbm - middle_dbm):.2f} dBm"
+    return f"{middle_dbm + (middle - (small - 1)) / (middle - top) * (top_dbm - middle_dbm):.2f}"
 
 
 def gain_power(arguments, folder, env, runs):
@@ -246,17 +246,31 @@ def gain_power(arguments, folder, env, runs):
         print(f"model_sweeps: {name}: small-signal gain {point['small_db']:.3f} dB, input P1dB "
               f"{point['input_dbm']:.2f} dBm, output P1dB {point['output_dbm']:.2f} dBm", flush=True)
 
-    # transistor checks at -40 dBm, at the model's P1dB and past it
-    tasks, wanted = {}, {}
+    def task(run, if_dbm):
+        return lambda: spectrum.single_tone(
+            *transient(run, folder / run.name / f"if_{if_dbm:+.2f}dBm", env, [(benches.IF_HZ, if_dbm)],
+                       benches.SETTLE_S, benches.RECORD_S),
+            benches.SETTLE_S, benches.RECORD_S, benches.IF_HZ, benches.LO_HZ, if_dbm)
+
+    # transistor checks at -40 dBm and at the model's P1dB
+    wanted = {}
     for name, point in compression.items():
-        for if_dbm in (POWER_START_DBM, round(point["input_dbm"], 2), round(point["input_dbm"] + PAST_P1DB_DB, 2)):
-            key = f"{name} {if_dbm:+.2f} dBm"
-            wanted[key] = (name, if_dbm)
-            tasks[key] = (lambda run=runs[name], if_dbm=if_dbm: spectrum.single_tone(
-                *transient(run, folder / run.name / f"if_{if_dbm:+.2f}dBm", env, [(benches.IF_HZ, if_dbm)],
-                           benches.SETTLE_S, benches.RECORD_S),
-                benches.SETTLE_S, benches.RECORD_S, benches.IF_HZ, benches.LO_HZ, if_dbm))
-    measured_checks = parallel(arguments.jobs, tasks)
+        for if_dbm in (POWER_START_DBM, round(point["input_dbm"], 2)):
+            wanted[f"{name} {if_dbm:+.2f} dBm"] = (name, if_dbm)
+    measured_checks = parallel(arguments.jobs, {key: task(runs[name], if_dbm) for key, (name, if_dbm) in wanted.items()})
+    failures.update(failed(measured_checks))
+
+    # third check 3 dB to the side of the model's P1dB where the transistors' own lies, so the two bracket it
+    third = {}
+    for name, point in compression.items():
+        at_p1db, at_start = (measured_checks.get(f"{name} {if_dbm:+.2f} dBm")
+                             for if_dbm in (round(point["input_dbm"], 2), POWER_START_DBM))
+        if isinstance(at_p1db, dict) and isinstance(at_start, dict):
+            side = 1 if at_p1db["conv_gain_db"] - at_start["conv_gain_db"] > -1 else -1
+            if_dbm = round(point["input_dbm"] + side * BRACKET_DB, 2)
+            third[f"{name} {if_dbm:+.2f} dBm"] = (name, if_dbm)
+    wanted.update(third)
+    measured_checks.update(parallel(arguments.jobs, {key: task(runs[name], if_dbm) for key, (name, if_dbm) in third.items()}))
     failures.update(failed(measured_checks))
     checks = []
     for key, (name, if_dbm) in wanted.items():
@@ -282,16 +296,19 @@ def gain_power_rows(result):
 
 def gain_power_record(result, tolerance):
     lines = ["The model's conversion gain is read from a -40 dBm IF tone at 290 MHz up to past the 1 dB compression "
-             f"point, in steps of {POWER_STEP_DBM:g} dB, with the parameters that the model measures on the "
+             f"point, in steps of {POWER_STEP_DBM:g} dB, to {POWER_STOP_DBM:g} dBm or where the model's static tables "
+             "end, with the parameters that the model measures on the "
              "whole-mixer fixture at each corner (code 0, no mismatch). The input P1dB is the IF power at which the "
              "gain has fallen 1 dB below its value at -40 dBm, interpolated between steps, and the output P1dB is "
              "the wanted sideband there.", ""]
     lines += table("Model compression by corner", ["Corner", "Gain at -40 dBm (dB)", "Input P1dB (dBm)",
-                                                   "Output P1dB (dBm)", "Model tables end at (dBm)"],
+                                                   "Output P1dB (dBm)", "Sweep ends at (dBm)"],
                    [[name, f"{point['small_db']:.3f}", f"{point['input_dbm']:.2f}", f"{point['output_dbm']:.2f}",
                      f"{point['reach_dbm']:g}"] for name, point in result["compression"].items()])
-    lines += ["The transistor check runs the conversion transient of the whole mixer at -40 dBm, at the model's "
-              f"input P1dB and {PAST_P1DB_DB:g} dB above it, at each corner. Each gain is read from the 5.800 GHz "
+    lines += ["The transistor check runs the conversion transient of the whole mixer at -40 dBm and at the model's "
+              f"input P1dB at each corner, and a third time {BRACKET_DB:g} dB above or below the model's P1dB, on the "
+              "side where the transistors' gain has not yet or has already fallen by 1 dB, so the two upper points "
+              "bracket the transistors' own P1dB. Each gain is read from the 5.800 GHz "
               "tone of a 4-period record after 6.9 ns of settling, as the conversion bench reads it. The agreement "
               f"criterion is the model agreement row's limit, {tolerance:g} dB.", ""]
     rows, small = [], {}
@@ -312,9 +329,9 @@ def gain_power_record(result, tolerance):
         if len(points) == 3 and name in small:
             estimates.append([name, f"{result['compression'][name]['input_dbm']:.2f}", transistor_p1db(points, small[name])])
     if estimates:
-        lines += ["The transistor's own input P1dB is interpolated in dB between the two upper check points where "
-                  "they bracket it, so it is an estimate from three points, not a sweep.", ""]
-        lines += table("Input P1dB", ["Corner", "Model (dBm)", "Transistors, from the check points"], estimates)
+        lines += ["The transistors' own input P1dB is interpolated in dB between the two upper check points, so it "
+                  "is an estimate from three points, not a sweep.", ""]
+        lines += table("Input P1dB", ["Corner", "Model (dBm)", "Transistors, from the check points (dBm)"], estimates)
     return lines + summary_lines(result, tolerance, "model_db", "transistor_db", "gain")
 
 
@@ -423,7 +440,8 @@ def two_tone_record(result, tolerance):
     lines += ["The model's IF pair is the ideal degenerated pair, with its degeneration taken from the measured g_m. "
               "The parameter session also measures the pair's own static curve (the pair table), which the model "
               "does not use for intermodulation. Its cubic term is listed beside the ideal pair's, with the change "
-              "of the pair's IM3 that it would make, to show where a difference at low tone power comes from.", ""]
+              "of the pair's IM3 that it would make. It points at one cause of a difference at low tone power and "
+              "is no correction of the model.", ""]
     rows = [[name, f"{curve['pair_formula']:.3f}", f"{curve['pair_table']:.3f}",
              f"{model.db(abs(curve['pair_table'] / curve['pair_formula'])):+.2f}"]
             for name, curve in result["curves"].items()]
@@ -662,7 +680,8 @@ def trim_temperature_record(result, tolerance):
         signoff = result["signoff"].get(f"tt sample {seed_of(name)}")
         rows.append([str(seed_of(name)), f"{trim.signed(sample['code']):+d}",
                      *(f"{sample['temps'][temp]['terms']['lo_ft_dbc']:.2f}" for temp in HOLD_TEMPS),
-                     f"{signoff:.2f}" if signoff is not None else "none", f"{at_trim - signoff:+.2f}" if signoff is not None else ""])
+                     f"{signoff:.2f}" if signoff is not None else "none",
+                     f"{at_trim - signoff + 0.0:+.2f}".replace("-0.00", "+0.00") if signoff is not None else ""])
     lines += ["The model_trim bench of the same sign-off run gives each sample's figure at 27 C from its own search "
               "and parameter session, and it is listed beside this run's 27 C figure, which must repeat it.", ""]
     lines += table("Every sample, model (dBc)", ["Seed", "Code", *(f"{temp:+g} C" for temp in HOLD_TEMPS),

@@ -76,6 +76,12 @@ record-conversion:
 record-trimmed:
 	$(PYTHON) tools/record_trimmed.py --samples 10 $(if $(JOBS),--jobs $(JOBS))
 
+.PHONY: model-sweeps model-gain-power model-two-tone model-gain-frequency model-trim-temperature
+model-sweeps: model-gain-power model-two-tone model-gain-frequency model-trim-temperature
+
+model-gain-power model-two-tone model-gain-frequency model-trim-temperature: model-%:
+	$(PYTHON) tools/model_sweeps.py $* $(if $(JOBS),--jobs $(JOBS)) --record doc/model_$(subst -,_,$*).rst --data doc/data/model_$(subst -,_,$*).csv
+
 plots:
 	$(PYTHON) tools/plots.py
 

@@ -124,11 +124,16 @@ The long runs stay outside CI and rewrite their records in doc/:
 | `make record-conversion` | doc/data/conversion.csv | conversion bench and its deck at seven IF powers from -35 to -5 dBm at tt, extracted core, about 10 CPU minutes |
 | `make record-two-tone` | doc/data/two_tone.csv | two_tone bench and its deck at four tone powers from -37 to -19 dBm a tone at tt, extracted core, about 9 CPU minutes |
 | `make record-trimmed` | doc/data/trimmed_samples.csv | trimmed bench, 10 samples at each corner, extracted core, about 50 CPU minutes |
+| `make model-gain-power` | doc/model_gain_power.rst | model gain from -40 dBm IF to past the 1 dB compression point at the three corners, checked by transistor transients at three powers a corner |
+| `make model-two-tone` | doc/model_two_tone.rst | model two-tone OIP3 from -45 to -20 dBm a tone beside the cubic-term OIP3, checked by transistor two-tone transients at three powers a corner |
+| `make model-gain-frequency` | doc/model_gain_frequency.rst | model gain from 100 to 500 MHz IF with the parameters measured again at each IF, checked by transistor transients at three IF frequencies a corner |
+| `make model-trim-temperature` | doc/model_trim_temperature.rst | model feedthrough of ten tt samples trimmed at 27 C, from -20 to 85 C with the code held, checked by trimmed transients of three samples at three temperatures |
 
 `JOBS=N` sets the number of ngspice runs at once for trim-yield, trim-drift and the four record targets, which run 3 at
 once by default. The datasheet's plots are drawn by `make plots` from the records under doc/data/ alone, and it fails, naming
 the file and its target, when a record is missing. `make datasheet-table RUN=FOLDER` writes the datasheet's figure table
-from a sign-off run folder (build/signoff/fenmix by default).
+from a sign-off run folder (build/signoff/fenmix by default). `make model-sweeps` runs the four model sweeps, which also
+write their curves and check points to doc/data/ for `make plots`, and `JOBS=N` sets their runs at once as well.
 
 ## Ports
 
@@ -155,6 +160,11 @@ Every npn13G2 stays between 0.4 V and 1.5 V of VCE at both supply ends and every
 | signoff/ | The sign-off configurations (fenmix, gilbert_core, output_balun), the locked limits, and the pending list |
 | tests/ | Tests of the spectrum extraction, the trim search, the loop gain, the asymmetry reader, the extracted netlist, the model and its parameter parsing, and the datasheet figure table; test inputs in tests/cases/, planted faults in tests/faults/ |
 | doc/ | The datasheet with its figure table and plots, the design review table, design notes, layout description with its PNGs, the records of the long runs, and the datasheet's records under doc/data/ |
+| fenmix/ | Spectrum extraction, the production trim search, the headroom, trimmed, offset and stability benches, loop-gain analysis, the extracted-netlist readers, sizing and the error budget |
+| tools/ | The device-table generator (data/npn13g2_tables.csv), the layout PNG maker and the long runs (offset Monte Carlo, crossings, trim yield, trim drift, model sweeps) |
+| signoff/ | The sign-off configurations (fenmix, gilbert_core, output_balun), the locked limits, and the pending list |
+| tests/ | Tests of the spectrum extraction, the model's two-tone cascade, the trim search, the loop gain, the asymmetry reader and the extracted netlist; test inputs in tests/cases/, planted faults in tests/faults/ |
+| doc/ | The design review table, design notes, layout description with its PNGs, and the records of the long runs, with the model sweeps' CSV data under doc/data/ |
 
 ## Tools
 

@@ -45,7 +45,8 @@ def figure_with_caption(header):
     """A figure whose caption names the run that made its record."""
     figure, axes = plt.subplots(figsize=SIZE_IN, dpi=DPI)
     netlist = header["Netlist"][0].split(" (")[0]
-    text = "; ".join(header["Command"]) + f". {header['Revision'][0]}, {netlist}."
+    revisions = ", ".join(dict.fromkeys(header["Revision"]))
+    text = "; ".join(header["Command"]) + f". {revisions}, {netlist}."
     figure.text(0.01, 0.01, "\n".join(textwrap.wrap(text, 125)), fontsize=6, va="bottom", family="monospace")
     figure.subplots_adjust(left=0.12, right=0.97, top=0.91, bottom=0.2)
     return figure, axes
@@ -60,10 +61,15 @@ def save(figure, name):
 
 def conversion():
     header, columns, rows = records.read_table(records.DATA / "conversion.csv")
+    sweep_header, _, sweep = records.read_table(records.DATA / "model_gain_power.csv")
+    header = {name: header[name] + sweep_header[name] for name in ("Command", "Revision")} | {"Netlist": header["Netlist"]}
     figure, axes = figure_with_caption(header)
     power, gain = column(rows, "if_dbm"), column(rows, "conv_gain_db")
     axes.plot(power, gain, "o-", color=CORNER_COLOURS["tt"], label="tt, transistors")
-    model_overlay(axes, columns, rows, "if_dbm", "conv_gain_db", color="#7f8c8d", label="tt")
+    model = [row for row in sweep if row["source"] == "model" and row["corner"] == "tt"]
+    if not model:
+        raise records.RecordError("model_gain_power.csv holds no model rows at tt")
+    axes.plot(column(model, "if_dbm"), column(model, "gain_db"), linestyle="--", color="#7f8c8d", label="tt, model")
 
     # Mark the 1 dB compression point, interpolated below the first point's gain
     target = gain[0] - 1

@@ -19,7 +19,8 @@ CORNERS = ["tt", "slow_cold", "fast_hot"]
 MAKERS = {"conversion.csv": "tools/record_conversion.py (make record-conversion)",
           "trimmed_samples.csv": "tools/record_trimmed.py (make record-trimmed)",
           "s22.csv": "tools/record_s22.py (make record-s22)",
-          "two_tone.csv": "tools/record_two_tone.py (make record-two-tone)"}
+          "two_tone.csv": "tools/record_two_tone.py (make record-two-tone)",
+          "model_gain_power.csv": "tools/model_sweeps.py (make model-gain-power)"}
 HEADER = re.compile(r"^# (\w[\w ]*): (.*)$")
 
 

@@ -419,3 +419,21 @@ steered, times (2/pi) and the switching, the load pole and the output stage, add
 dBm/Hz. Only the fundamental is counted, because the IF balun's output pole (about 1.5 GHz) holds back the noise near
 the LO's third harmonic, and the load's own noise at 290 MHz is converted as well, which it should not be. The figure is
 an estimate in both directions, but it shows that the stretch row, as a .noise estimate at rest, reads about 12 dB low.
+
+Model faults found by its tests
+-------------------------------
+
+The known-answer cases of tests/test_model.py and tests/test_parameters.py found four faults in the first form of the
+model, each kept as a strict expected failure until it was mended at commit b3e5beb:
+
+- The output balun was compressed by the upper sideband alone, while the commutated current puts an equal lower sideband
+  at its input, which triples its cubic compression (y = x - 1.25 x^3 at 0.193 V a sideband read -0.31 dB against -0.96
+  dB). It is now compressed on the envelope of both sidebands.
+- For the same reason the output balun's IM3 in the cubic-term OIP3 was a third of its value. It now counts 9/4 a3 A^3.
+- The cubic fits over the inner half of a table read a tanh table drawn to three scales 1.5% low in slope and -0.267
+  against -1/3 in a3/a1. The fits now take the inner quarter.
+- A tone session that printed no side currents raised a KeyError instead of a refusal. It is now a named missing figure.
+
+Two open points of the noise estimate came up in the same tests. The load's own noise at 290 MHz is converted with
+the rest, and the converted noise counts only the LO's fundamental. Both are described under "Output noise with the
+switching counted" above.

@@ -18,8 +18,9 @@ generated from a sign-off run folder by `make datasheet-table`, and its plots by
 doc/data/. The table below is the short form.
 
 These figures come from the sign-off run of the drawn design, `signoff run signoff/fenmix.toml` inside `.ci/run` in a
-fresh clone of commit ef5b1d3 with an empty HOME. Its verdict is SIGNOFF OPEN: every row that is built is met, and the
-two model rows are listed in `signoff/pending`. gilbert_core and output_balun are simulated from their capacitance
+fresh clone of commit a821dba with an empty HOME. Its verdict is SIGNOFF OPEN: every row that is built is met except the
+model's optimism against the trimmed transistors, which is listed in `signoff/pending`, and both planted circuit faults
+are caught. gilbert_core and output_balun are simulated from their capacitance
 extraction, and bias, if_balun, lo_balun, trim_dac and rf_match from their schematics, so "extracted core" below means
 that netlist. Worst is the worst over tt, slow_cold and fast_hot, and over both supply ends or the ten mismatch samples
 a corner where the row says so.
@@ -179,20 +180,24 @@ Every npn13G2 stays between 0.4 V and 1.5 V of VCE at both supply ends and every
 
 ## Sign-off time
 
-The whole of `.ci/run` on commit ef5b1d3 took 11.7 minutes on 8 cores (68.4 CPU minutes), of which the tests took 2.1
-minutes and `signoff run signoff/fenmix.toml` 9.0 minutes. The time of each bench in that run, summed over its runs, was
-read from each run folder's first and last file times. Every run is one single-threaded ngspice job and at most eight ran
-at once on the 8 cores, so these wall times stand for CPU time:
+The whole of `.ci/run` on commit a821dba took 32.7 minutes on 8 cores and 141.4 CPU minutes of user time (from `time`).
+During that run the same 8 cores also ran a model sweep with two ngspice jobs and, part of the time, three jobs of
+another sweep, so the wall time is longer than CI alone would take. A run without that load was not measured; at 141 CPU
+minutes on 8 cores it should take about 20 minutes. The time of each bench below is summed over its run folders from
+their first and last file times, so under the extra load each is a wall time, and together they exceed the CPU time:
 
-| Bench | Runs | CPU minutes |
+| Bench | Runs | Minutes, run folder times |
 |---|---|---|
-| trimmed | 30 | 48.8 |
-| two_tone | 3 | 7.1 |
-| conversion | 5 | 5.6 |
-| headroom | 6 | 2.0 |
-| offset | 60 | 1.5 |
-| stability | 3 | 0.6 |
-| bias_startup, s22, noise, output_balun_cmrr | 15 | 0.4 |
-| Total | 122 | 66.0 |
+| trimmed (with the model's figure for each sample) | 30 | 137.3 |
+| model_trim | 30 | 30.0 |
+| conversion | 5 | 13.4 |
+| two_tone | 3 | 11.4 |
+| model | 3 | 6.4 |
+| headroom | 6 | 3.2 |
+| offset | 60 | 2.7 |
+| stability | 3 | 1.1 |
+| bias_startup, s22, noise, output_balun_cmrr | 15 | 0.8 |
+| Total | 155 | 206.3 |
 
+The two planted circuit faults took 111 s together.
 The drawn cells' own configurations take under a minute each.

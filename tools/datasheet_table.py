@@ -148,7 +148,10 @@ def netlist_of(config, row, extracted):
     if is_model(row):
         return "model"
     used = bench_cells(config, row["figure"].split(".")[0])
-    return "extracted core" if used & extracted & config["layout"] else "schematic"
+    netlist = "extracted core" if used & extracted & config["layout"] else "schematic"
+
+    # a transistor bench's figure that compares the model with its own run
+    return f"model and {netlist}" if row["figure"].split(".")[1].startswith("model_") else netlist
 
 
 def margin(row, value):

@@ -410,13 +410,7 @@ def two_tone(parameters, tone_dbm, lo_dbm=0.0):
     low, high = parameters.lo_hz + TWO_TONE_HZ[0], parameters.lo_hz + TWO_TONE_HZ[1]
     found = spectrum.uniform_tones(time, output, {"low": low, "high": high, "im3_low": 2 * low - high,
                                                   "im3_high": 2 * high - low})
-    sides = {"low": found["low"] + (found["low"] - found["im3_low"]) / 2,
-             "high": found["high"] + (found["high"] - found["im3_high"]) / 2}
-    worst = min(sides, key=sides.get)
-    return {"tone_low_dbm": found["low"], "tone_high_dbm": found["high"],
-            "im3_low_dbm": found["im3_low"], "im3_high_dbm": found["im3_high"],
-            "im3_dbc": max(found["im3_low"] - found["low"], found["im3_high"] - found["high"]),
-            "oip3_dbm": sides[worst], "oip3_side": worst}
+    return spectrum.intercept(found)
 
 
 # noise

@@ -108,6 +108,11 @@ def two_tone(time, value, start, duration, if_low_hz, if_high_hz, lo_hz):
     low, high = lo_hz + if_low_hz, lo_hz + if_high_hz
     found = tones(time, value, start, duration,
                   {"low": low, "high": high, "im3_low": 2 * low - high, "im3_high": 2 * high - low})
+    return intercept(found)
+
+
+def intercept(found):
+    """Output IP3 from the powers of the two tones and their IM3 products, the worse of the two sides."""
     sides = {"low": found["low"] + (found["low"] - found["im3_low"]) / 2,
              "high": found["high"] + (found["high"] - found["im3_high"]) / 2}
     worst = min(sides, key=sides.get)

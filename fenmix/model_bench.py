@@ -38,6 +38,7 @@ def main():
         print("model: conversion transient of the whole mixer at code 0", flush=True)
         kit.run(deck)
         measured = trimmed.feedthrough(folder / "trimmed.txt")
+        intercept, noise = model.oip3_dbm(found), model.output_noise_dbm_hz(found)
     except (parameters.MeasureError, model.ParameterError, trim.TrimError, kit.SimulationError, netlist.NetlistError,
             spectrum.RecordError) as error:
         print(f"error: model: {error}", file=sys.stderr)
@@ -48,8 +49,8 @@ def main():
     print(f"transistor_gain_db = {measured['conv_gain_db']:.4f}")
     print(f"gain_error_db = {abs(gain['gain_db'] - measured['conv_gain_db']):.4f}")
     print(f"trim_residual_dbc = {residual:.3f}")
-    print(f"oip3_dbm = {model.oip3_dbm(found):.3f}")
-    print(f"out_noise_dbm_hz = {model.output_noise_dbm_hz(found):.3f}")
+    print(f"oip3_dbm = {intercept:.3f}")
+    print(f"out_noise_dbm_hz = {noise:.3f}")
     return 0
 
 

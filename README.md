@@ -180,24 +180,24 @@ Every npn13G2 stays between 0.4 V and 1.5 V of VCE at both supply ends and every
 
 ## Sign-off time
 
-The whole of `.ci/run` on commit a821dba took 32.7 minutes on 8 cores and 141.4 CPU minutes of user time (from `time`).
-During that run the same 8 cores also ran a model sweep with two ngspice jobs and, part of the time, three jobs of
-another sweep, so the wall time is longer than CI alone would take. A run without that load was not measured; at 141 CPU
-minutes on 8 cores it should take about 20 minutes. The time of each bench below is summed over its run folders from
-their first and last file times, so under the extra load each is a wall time, and together they exceed the CPU time:
+The whole of `.ci/run` on commit bd0138c, in a fresh clone with an empty HOME and nothing else running, took 17.1 minutes
+on 8 cores and 107.1 CPU minutes of user time (from `time`), of which the tests took 1.9 minutes and the spec check of
+`signoff run signoff/fenmix.toml` 13.5 minutes. Its figures are those of the run of a821dba that the table above
+quotes. The time of each bench, summed over its run folders from their first and last file times, is below. Every run is
+one single-threaded ngspice job and at most eight ran at once, so these wall times stand for CPU time:
 
-| Bench | Runs | Minutes, run folder times |
+| Bench | Runs | CPU minutes |
 |---|---|---|
-| trimmed (with the model's figure for each sample) | 30 | 137.3 |
-| model_trim | 30 | 30.0 |
-| conversion | 5 | 13.4 |
-| two_tone | 3 | 11.4 |
-| model | 3 | 6.4 |
-| headroom | 6 | 3.2 |
-| offset | 60 | 2.7 |
-| stability | 3 | 1.1 |
-| bias_startup, s22, noise, output_balun_cmrr | 15 | 0.8 |
-| Total | 155 | 206.3 |
+| trimmed (with the model's figure for each sample) | 30 | 62.4 |
+| model_trim | 30 | 18.6 |
+| two_tone | 3 | 7.1 |
+| conversion | 5 | 5.6 |
+| model | 3 | 3.8 |
+| headroom | 6 | 2.2 |
+| offset | 60 | 1.4 |
+| stability | 3 | 0.5 |
+| bias_startup, s22, noise, output_balun_cmrr | 15 | 0.6 |
+| Total | 155 | 102.2 |
 
-The two planted circuit faults took 111 s together.
+The two planted circuit faults took 76 s together.
 The drawn cells' own configurations take under a minute each.

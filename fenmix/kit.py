@@ -51,6 +51,27 @@ def spiceinit(folder):
 
 ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such vector|"
                    r"unable to find definition|could not find|unknown subckt|is not a valid", re.I | re.M)
+# ngspice falls back from plain iteration to dynamic gmin, true gmin, source stepping and last a transient
+# operating point, which can leave latches or bias loops wherever the ramp left them and prints no error line
+FALLBACK = re.compile(r"transient op started|(true|spice3) gmin stepping failed|source stepping failed", re.I)
+DYNAMIC_GMIN = re.compile(r"dynamic gmin stepping (failed|completed)|true gmin stepping (failed|completed)", re.I)
+
+
+def operating_point_failure(output):
+    """Why an operating point in the output can't be trusted, or None when every one converged."""
+    if found := FALLBACK.search(output):
+        return found.group(0)
+
+    # refuse a dynamic gmin failure that no true gmin stepping recovered
+    pending = False
+    for found in DYNAMIC_GMIN.finditer(output):
+        text = found.group(0).lower()
+        if text == "dynamic gmin stepping failed":
+            pending = True
+        elif text.startswith("true gmin"):
+            pending = False
+    return "dynamic gmin stepping failed and no true gmin stepping followed" if pending else None
+
 
 
 def run(deck_path, environment=None, minutes=30):
@@ -67,6 +88,8 @@ def run(deck_path, environment=None, minutes=30):
     if done.returncode != 0 or (found := ERROR.search(output)):
         reason = found.group(0) if done.returncode == 0 else f"exit code {done.returncode}"
         raise SimulationError(f"{deck_path}: ngspice failed ({reason}); see {deck_path.with_suffix('.log')}")
+    if reason := operating_point_failure(output):
+        raise SimulationError(f"{deck_path}: an operating point did not converge ({reason}); see {deck_path.with_suffix('.log')}")
     return output
 
 

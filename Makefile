@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build tables sizing budget layout layout-probe extract test test-extracted signoff check offset-mc crossings plots clean
+.PHONY: all build tables sizing budget layout layout-probe extract test test-extracted signoff mixer-signoff check offset-mc crossings plots clean
 
 all: build
 
@@ -39,8 +39,12 @@ test: extract
 test-extracted: extract
 	$(PYTHON) -m pytest -v tests/test_extracted.py
 
+# the main job: build what the sign-off reads, then sign off the whole mixer
+mixer-signoff: build
+	signoff run signoff/fenmix.toml
+
 # sign-off of every configuration, the last line of each is its verdict
-signoff:
+signoff: layout
 	@status=0; for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		signoff run $$config || status=1; \

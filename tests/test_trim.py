@@ -16,12 +16,35 @@ def cells_with(core_path):
     return "\n".join(texts)
 
 
-def run_search(tmp_path, core_path, full=False):
+# One degeneration unit drawn longer on one side, so that side's IF-pair units carry less current.
+# The lengths are those of the core as built, read at test time, so the case follows every change to it.
+PLANTED = {"p": "xr_degen_p6", "n": "xr_degen_n3"}
+PLANTED_LENGTH = 3.0  # um, about twice the ohms of the unit as built
+
+
+def unbalanced_core(folder, side):
+    """ip/gilbert_core.spice with one degeneration unit of the given side lengthened, written into folder."""
+    lines = (kit.ROOT / "ip" / "gilbert_core.spice").read_text().splitlines()
+    name = PLANTED[side]
+    found = [index for index, line in enumerate(lines) if line.split()[:1] == [name]]
+    assert len(found) == 1, f"{name} is not in the core as built"
+    words = lines[found[0]].split("$")[0].split()
+    length = [word for word in words if word.startswith("l=")]
+    assert len(length) == 1 and float(length[0][2:].rstrip("u")) < PLANTED_LENGTH, f"{name} has no length to lengthen"
+    lines[found[0]] = " ".join(f"l={PLANTED_LENGTH}u" if word.startswith("l=") else word for word in words)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"gilbert_core_unbalanced_{side}.spice"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def run_search(tmp_path, core_path, full=False, corner="tt"):
     tmp_path.mkdir(parents=True, exist_ok=True)
     (tmp_path / "cells.spice").write_text(cells_with(core_path))
-    (tmp_path / "header.spice").write_text(kit.header(kit.corners()["tt"]))
+    (tmp_path / "header.spice").write_text(kit.header(kit.corners()[corner]))
     environment = kit.spiceinit(tmp_path / "spice")
-    return trim.search(tmp_path / "cells.spice", tmp_path / "header.spice", tmp_path, 2.5, environment, full=full)
+    vdd = kit.corners()[corner]["vdd"]
+    return trim.search(tmp_path / "cells.spice", tmp_path / "header.spice", tmp_path, vdd, environment, full=full)
 
 
 def weight_points(rest, weights, other):
@@ -172,26 +195,37 @@ def test_missing_or_garbled_slope_is_refused(text):
         trim.parse_slope(text)
 
 
-# simulations at typical
+# simulations on cores unbalanced at test time
 
-def test_unbalanced_core_is_nulled_within_one_step(tmp_path):
-    print("trim search on the unbalanced core at tt")
-    code, imbalance, step, points, _ = run_search(tmp_path, CASES / "gilbert_core_unbalanced.spice")
+# The DAC pulls its current from if_p for a positive code. A side that carries less needs its IF
+# line raised, so the DAC must pull from the other line: a negative code for a weak if_p side.
+EXPECTED_SIGN = {"p": 1, "n": 0}
+
+
+@pytest.mark.parametrize("side", ["p", "n"])
+def test_unbalanced_core_is_nulled_within_half_a_step(tmp_path, side):
+    print(f"trim search on the core unbalanced on the if_{side} side at tt")
+    code, imbalance, step, points, _ = run_search(tmp_path, unbalanced_core(tmp_path, side))
     untrimmed = points[(0, 0)][0] - points[(0, 0)][1]
     print(f"code {trim.signed(code):+d}, {untrimmed * 1e6:.3f} uA untrimmed, {imbalance * 1e6:.4f} uA trimmed, step {step * 1e6:.4f} uA")
     assert abs(untrimmed) > 5 * step
+    assert (untrimmed < 0) == (side == "p")
     assert code[1] > 0
-    assert abs(imbalance) <= step
+    assert code[0] == EXPECTED_SIGN[side]
+    assert abs(imbalance) <= 0.55 * step
 
 
-@pytest.mark.parametrize("case", ["gilbert_core_unbalanced.spice", "gilbert_core_unbalanced_n.spice"])
-def test_short_search_picks_the_code_of_the_full_sweep(tmp_path, case):
-    print(f"short search and full sweep on {case} at tt")
-    code, imbalance, _, points, slope = run_search(tmp_path / "short", CASES / case)
-    swept, swept_imbalance, _, everything, _ = run_search(tmp_path / "full", CASES / case, full=True)
+# Both sides at tt, and one side at each end of the corners, where the DAC's weights move most.
+@pytest.mark.parametrize("side, corner", [("p", "tt"), ("n", "tt"), ("p", "slow_cold"), ("n", "fast_hot")])
+def test_short_search_picks_the_code_of_the_full_sweep(tmp_path, side, corner):
+    print(f"short search and full sweep on the core unbalanced on the if_{side} side at {corner}")
+    core = unbalanced_core(tmp_path, side)
+    code, imbalance, _, points, slope = run_search(tmp_path / "short", core, corner=corner)
+    swept, swept_imbalance, _, everything, _ = run_search(tmp_path / "full", core, full=True, corner=corner)
     print(f"short {trim.signed(code):+d} ({imbalance * 1e6:.4f} uA) from {len(points)} points, "
           f"full {trim.signed(swept):+d} ({swept_imbalance * 1e6:.4f} uA)")
     assert code == swept
+    assert code[0] == EXPECTED_SIGN[side]
     assert len(points) < 20
 
     # check the superposition once against every swept code

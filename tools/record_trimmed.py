@@ -85,7 +85,7 @@ def main(argv=None):
             run_folder = Path(arguments.source).resolve()
             revision = records.folder_revision(run_folder)
             made_by = "signoff run signoff/fenmix.toml" if (run_folder / "report.json").is_file() else "signoff sim"
-            commands.append(f"{made_by}, run folder {run_folder}")
+            commands.append(f"{made_by}, run folder {records.portable(str(run_folder))} of that clone")
             print(f"{TAG}: collecting from {run_folder}", flush=True)
         else:
             run_folder, revision = ROOT / arguments.out, kit.revision()

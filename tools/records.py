@@ -29,8 +29,20 @@ class RecordError(RuntimeError):
 
 
 def invocation(script, argv):
-    """The command line that ran a record tool."""
-    return " ".join(["python3", f"tools/{script}", *(sys.argv[1:] if argv is None else argv)])
+    """The command line that ran a record tool, with a run folder outside the project named by its place in its clone."""
+    words = list(sys.argv[1:] if argv is None else argv)
+    return " ".join(["python3", f"tools/{script}", *(portable(word) for word in words)])
+
+
+def portable(word):
+    """A path argument as it reads in any clone: relative to its git tree's root, or to this project's."""
+    path = Path(word)
+    if not path.is_absolute():
+        return word
+    for root in (ROOT, *path.parents):
+        if path.is_relative_to(root) and (root / ".git").exists():
+            return str(path.relative_to(root))
+    return path.name
 
 
 def folder_revision(folder):

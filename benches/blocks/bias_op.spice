@@ -5,137 +5,32 @@ iiref vcc iref dc 100u
 riref vcc iref 10meg
 xdut vcc 0 iref vbn vbp vb_if vb_lo vb_ob vb_dac bias
 
-* LO balun tail units on vbn, 10 of them
-vtail tail_c 0 0.6
-xqt1 tail_c vbn et1 0 npn13G2
-xrt1 et1 0 0 rppd w=1u l=1.3u
-xqt2 tail_c vbn et2 0 npn13G2
-xrt2 et2 0 0 rppd w=1u l=1.3u
-xqt3 tail_c vbn et3 0 npn13G2
-xrt3 et3 0 0 rppd w=1u l=1.3u
-xqt4 tail_c vbn et4 0 npn13G2
-xrt4 et4 0 0 rppd w=1u l=1.3u
-xqt5 tail_c vbn et5 0 npn13G2
-xrt5 et5 0 0 rppd w=1u l=1.3u
-xqt6 tail_c vbn et6 0 npn13G2
-xrt6 et6 0 0 rppd w=1u l=1.3u
-xqt7 tail_c vbn et7 0 npn13G2
-xrt7 et7 0 0 rppd w=1u l=1.3u
-xqt8 tail_c vbn et8 0 npn13G2
-xrt8 et8 0 0 rppd w=1u l=1.3u
-xqt9 tail_c vbn et9 0 npn13G2
-xrt9 et9 0 0 rppd w=1u l=1.3u
-xqt10 tail_c vbn et10 0 npn13G2
-xrt10 et10 0 0 rppd w=1u l=1.3u
-
-* IF balun and core tail units on vbp, 20 of them
-vptail ptail_c 0 0.6
-xqp1 ptail_c vbp ep1 0 npn13G2
-xrp1 ep1 0 0 rppd w=1u l=0.874u
-xqp2 ptail_c vbp ep2 0 npn13G2
-xrp2 ep2 0 0 rppd w=1u l=0.874u
-xqp3 ptail_c vbp ep3 0 npn13G2
-xrp3 ep3 0 0 rppd w=1u l=0.874u
-xqp4 ptail_c vbp ep4 0 npn13G2
-xrp4 ep4 0 0 rppd w=1u l=0.874u
-xqp5 ptail_c vbp ep5 0 npn13G2
-xrp5 ep5 0 0 rppd w=1u l=0.874u
-xqp6 ptail_c vbp ep6 0 npn13G2
-xrp6 ep6 0 0 rppd w=1u l=0.874u
-xqp7 ptail_c vbp ep7 0 npn13G2
-xrp7 ep7 0 0 rppd w=1u l=0.874u
-xqp8 ptail_c vbp ep8 0 npn13G2
-xrp8 ep8 0 0 rppd w=1u l=0.874u
-xqp9 ptail_c vbp ep9 0 npn13G2
-xrp9 ep9 0 0 rppd w=1u l=0.874u
-xqp10 ptail_c vbp ep10 0 npn13G2
-xrp10 ep10 0 0 rppd w=1u l=0.874u
-xqp11 ptail_c vbp ep11 0 npn13G2
-xrp11 ep11 0 0 rppd w=1u l=0.874u
-xqp12 ptail_c vbp ep12 0 npn13G2
-xrp12 ep12 0 0 rppd w=1u l=0.874u
-xqp13 ptail_c vbp ep13 0 npn13G2
-xrp13 ep13 0 0 rppd w=1u l=0.874u
-xqp14 ptail_c vbp ep14 0 npn13G2
-xrp14 ep14 0 0 rppd w=1u l=0.874u
-xqp15 ptail_c vbp ep15 0 npn13G2
-xrp15 ep15 0 0 rppd w=1u l=0.874u
-xqp16 ptail_c vbp ep16 0 npn13G2
-xrp16 ep16 0 0 rppd w=1u l=0.874u
-xqp17 ptail_c vbp ep17 0 npn13G2
-xrp17 ep17 0 0 rppd w=1u l=0.874u
-xqp18 ptail_c vbp ep18 0 npn13G2
-xrp18 ep18 0 0 rppd w=1u l=0.874u
-xqp19 ptail_c vbp ep19 0 npn13G2
-xrp19 ep19 0 0 rppd w=1u l=0.874u
-xqp20 ptail_c vbp ep20 0 npn13G2
-xrp20 ep20 0 0 rppd w=1u l=0.874u
-
-* IF balun base load, 16 units sharing its 1 mA tail
-vifc ifc 0 1.8
-xqif1 ifc vb_if ife 0 npn13G2
-xqif2 ifc vb_if ife 0 npn13G2
-xqif3 ifc vb_if ife 0 npn13G2
-xqif4 ifc vb_if ife 0 npn13G2
-xqif5 ifc vb_if ife 0 npn13G2
-xqif6 ifc vb_if ife 0 npn13G2
-xqif7 ifc vb_if ife 0 npn13G2
-xqif8 ifc vb_if ife 0 npn13G2
-xqif9 ifc vb_if ife 0 npn13G2
-xqif10 ifc vb_if ife 0 npn13G2
-xqif11 ifc vb_if ife 0 npn13G2
-xqif12 ifc vb_if ife 0 npn13G2
-xqif13 ifc vb_if ife 0 npn13G2
-xqif14 ifc vb_if ife 0 npn13G2
-xqif15 ifc vb_if ife 0 npn13G2
-xqif16 ifc vb_if ife 0 npn13G2
-iif ife 0 1m
-
-* LO balun base load, 10 units sharing its 2.5 mA tail
-vloc loc 0 2.2
-xqlo1 loc vb_lo loe 0 npn13G2
-xqlo2 loc vb_lo loe 0 npn13G2
-xqlo3 loc vb_lo loe 0 npn13G2
-xqlo4 loc vb_lo loe 0 npn13G2
-xqlo5 loc vb_lo loe 0 npn13G2
-xqlo6 loc vb_lo loe 0 npn13G2
-xqlo7 loc vb_lo loe 0 npn13G2
-xqlo8 loc vb_lo loe 0 npn13G2
-xqlo9 loc vb_lo loe 0 npn13G2
-xqlo10 loc vb_lo loe 0 npn13G2
-ilo loe 0 2.5m
-
-* output balun Q4, 8 units behind its 2 kohm base resistor
-vq4c q4c 0 1.1
-xrq4b vb_ob q4b 0 rppd w=1u l=7.4u
-xq41 q4c q4b q4e1 0 npn13G2
-xr41 q4e1 0 0 rppd w=4u l=3.43u
-xq42 q4c q4b q4e2 0 npn13G2
-xr42 q4e2 0 0 rppd w=4u l=3.43u
-xq43 q4c q4b q4e3 0 npn13G2
-xr43 q4e3 0 0 rppd w=4u l=3.43u
-xq44 q4c q4b q4e4 0 npn13G2
-xr44 q4e4 0 0 rppd w=4u l=3.43u
-xq45 q4c q4b q4e5 0 npn13G2
-xr45 q4e5 0 0 rppd w=4u l=3.43u
-xq46 q4c q4b q4e6 0 npn13G2
-xr46 q4e6 0 0 rppd w=4u l=3.43u
-xq47 q4c q4b q4e7 0 npn13G2
-xr47 q4e7 0 0 rppd w=4u l=3.43u
-xq48 q4c q4b q4e8 0 npn13G2
-xr48 q4e8 0 0 rppd w=4u l=3.43u
+* every block at rest on its bias, each balun's input on its own termination
+xif vcc 0 if_in if_p if_n vb_if vbp if_balun
+xdac vcc 0 if_p if_n vb_dac 0 0 0 0 0 0 0 trim_dac
+xlo vcc 0 lo_in lo_p lo_n vb_lo vbn lo_balun
+xcore vcc 0 if_p if_n lo_p lo_n mix_p mix_n vbp gilbert_core
+xob vcc 0 mix_p mix_n ob_out vb_ob output_balun
+xmatch ob_out rf_out 0 rf_match
+rload rf_out 0 50
 
 .control
+save all @q.xlo.xqt1.qnpn13g2[ic] @q.xlo.xqt10.qnpn13g2[ic] @q.xcore.xq_tail1.qnpn13g2[ic] @q.xcore.xq_tail16.qnpn13g2[ic] @q.xif.xqt1.qnpn13g2[ic]
+save @q.xob.xq5_1.qnpn13g2[ic] @q.xob.xq5_2.qnpn13g2[ic] @q.xob.xq5_3.qnpn13g2[ic] @q.xob.xq5_4.qnpn13g2[ic]
+save @q.xob.xq5_5.qnpn13g2[ic] @q.xob.xq5_6.qnpn13g2[ic] @q.xob.xq5_7.qnpn13g2[ic] @q.xob.xq5_8.qnpn13g2[ic]
 op
-let tail_ua = -i(vtail) / 10 * 1e6
-let ptat_tail_ua = -i(vptail) / 20 * 1e6
+
+* tail units, read as device currents in their blocks
+let tail_ua = (@q.xlo.xqt1.qnpn13g2[ic] + @q.xlo.xqt10.qnpn13g2[ic]) / 2 * 1e6
+let ptat_tail_ua = (@q.xcore.xq_tail1.qnpn13g2[ic] + @q.xcore.xq_tail16.qnpn13g2[ic]) / 2 * 1e6
+let if_tail_ua = @q.xif.xqt1.qnpn13g2[ic] * 1e6
+let q4_stack_ma = (@q.xob.xq5_1.qnpn13g2[ic] + @q.xob.xq5_2.qnpn13g2[ic] + @q.xob.xq5_3.qnpn13g2[ic] + @q.xob.xq5_4.qnpn13g2[ic] + @q.xob.xq5_5.qnpn13g2[ic] + @q.xob.xq5_6.qnpn13g2[ic] + @q.xob.xq5_7.qnpn13g2[ic] + @q.xob.xq5_8.qnpn13g2[ic]) * 1e3
 let vbp_v = v(vbp)
 let vce_vbp = v(xdut.vbp_collector) - v(vbp)
 let vce_vbp_sink = v(vbp) - v(xdut.vbp_sink_emitter)
 let vb_if_drop = v(vcc) - v(vb_if)
 let vb_lo_drop = v(vcc) - v(vb_lo)
-let q4_stack_ma = -i(vq4c) * 1e3
-let bias_ma = -i(vcc) * 1e3 - 0.1
+let supply_ma = -i(vcc) * 1e3
 let iref_v = v(iref)
 let vbn_v = v(vbn)
 let vb_ob_v = v(vb_ob)
@@ -171,6 +66,6 @@ let vce_all[13] = vce_vbp
 let vce_all[14] = vce_vbp_sink
 let vce_max_v = vecmax(vce_all)
 let vce_min_v = vecmin(vce_all)
-print tail_ua ptat_tail_ua vbn_v vbp_v vb_if_drop vb_lo_drop q4_stack_ma vb_ob_v vb_dac_v iref_v bias_ma vce_max_v vce_min_v
+print tail_ua ptat_tail_ua if_tail_ua vbn_v vbp_v vb_if_drop vb_lo_drop q4_stack_ma vb_ob_v vb_dac_v iref_v supply_ma vce_max_v vce_min_v
 .endc
 .end

@@ -1,37 +1,31 @@
 gilbert core conversion gain and headroom through the output balun and match
 
-* Supply
+* Supply, and the bias block fed 100 uA from vcc
 vcc vcc 0 {vdd}
 .options rshunt=1e12
+iiref vcc iref dc 100u
+riref vcc iref 10meg
+xbias vcc 0 iref vbn vbp vb_if vb_lo vb_ob vb_dac bias
 
-* Set vbn with a replica tail unit at 250 uA
-itail vcc tail_rep 250u
-xq_tail_rep tail_rep tail_rep_b tail_rep_e 0 npn13G2 Nx=1
-xr_tail_rep tail_rep_e 0 0 rppd w=1u l=1.3u
-rtail_rep tail_rep_b vbn 1k
-evbn vbn 0 table {v(tail_rep)} = (0, 0) (1.5, 1.5)
+* Raise each tone over the 6.9 ns of settling, so no coupling transient reads as LO
+.param ramp_s=6.8966e-9
+.func envelope(t) {t < ramp_s ? 0.5*(1 - cos(pi*t/ramp_s)) : 1}
 
-* Set vb_ob with a replica Q4 unit at 4.5 mA / 8 and its scaled bias resistor
-iob vcc ob_rep 562.5u
-xq_ob_rep ob_rep ob_rep_b ob_rep_e 0 npn13G2 Nx=1
-xr_ob_rep ob_rep_e 0 0 rsil w=1u l=33u
-rob_rep ob_rep_b vb_ob 16k
-evb_ob vb_ob 0 table {v(ob_rep)} = (0, 0) (1.5, 1.5)
+* Drive the IF balun with -25 dBm from 50 ohm, through 10 nF
+bif if_emf 0 v = 0.03557*envelope(time)*sin(2*pi*290e6*time)
+rif if_emf if_src 50
+cif if_src if_in 10n
+xif vcc 0 if_in if_p if_n vb_if vbp if_balun
+xdac vcc 0 if_p if_n vb_dac 0 0 0 0 0 0 0 trim_dac
 
-* Drive the IF as the IF balun does, 0.5 mA into 1.4 kohm rppd loads, 80 mV peak for -25 dBm at if_in (gain 4.5)
-xr_ifp vcc if_p 0 rppd w=2u l=10.55u
-xr_ifn vcc if_n 0 rppd w=2u l=10.55u
-iifp if_p 0 dc 0.5m sin(0.5m 28.6u 290meg)
-iifn if_n 0 dc 0.5m sin(0.5m -28.6u 290meg)
-
-* Drive the LO differentially, 0.25 V peak, from 100 ohm
-vlop lop_src 0 dc {vdd - 0.1} sin({vdd - 0.1} 0.125 5.51g)
-vlon lon_src 0 dc {vdd - 0.1} sin({vdd - 0.1} -0.125 5.51g)
-rlop lop_src lo_p 100
-rlon lon_src lo_n 100
+* Drive the LO balun with 0 dBm from 50 ohm, through 10 nF
+blo lo_emf 0 v = 0.6325*envelope(time)*sin(2*pi*5.51e9*time)
+rlo lo_emf lo_src 50
+clo lo_src lo_in 10n
+xlo vcc 0 lo_in lo_p lo_n vb_lo vbn lo_balun
 
 * Blocks under test, into 50 ohm
-xcore vcc 0 if_p if_n lo_p lo_n mix_p mix_n vbn gilbert_core
+xcore vcc 0 if_p if_n lo_p lo_n mix_p mix_n vbp gilbert_core
 xob vcc 0 mix_p mix_n ob_out vb_ob output_balun
 xmatch ob_out rf_out 0 rf_match
 rload rf_out 0 50
@@ -40,7 +34,7 @@ rload rf_out 0 50
 
 * Run two IF periods to settle, then record four
 tran 3.3674p 20.6897n 6.8966n 3.3674p
-let supply_ma = -mean(i(vcc)) * 1000 - 0.25 - 0.5625 - 1
+let supply_ma = -mean(i(vcc)) * 1000
 print supply_ma
 
 * Check VCE of every npn, the lowest only while it conducts
@@ -75,7 +69,7 @@ end
 * Check the tail
 foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
   let vce_max_v = larger(vce_max_v, vecmax(v(xcore.tail) - v(xcore.tail_e$k)))
-  let vce_min_v = smaller(vce_min_v, vecmin(conducting(v(xcore.tail), v(vbn), v(xcore.tail_e$k))))
+  let vce_min_v = smaller(vce_min_v, vecmin(conducting(v(xcore.tail), v(vbp), v(xcore.tail_e$k))))
 end
 let tail_min_v = vecmin(v(xcore.tail))
 print vce_max_v vce_min_v tail_min_v

@@ -1,45 +1,23 @@
 IF balun input-referred offset
 
-* supply
+* supply, and the bias block fed 100 uA from vcc
 vcc vcc 0 {vdd}
-
-* tail bias stand-in, 250 uA a unit
-ibn vcc dbn 250u
-xqbn dbn dbn ebn 0 npn13G2
-xrbn ebn 0 0 rppd w=1u l=1.3u
-ebn vbn 0 dbn 0 1
-
-* vb_if stand-in, vcc - 0.55 V through 200 ohm
-eif vbif_src 0 vcc 0 1
-vif vbif_src vbif_int 0.55
-rif vbif_int vb_if 200
+iiref vcc iref dc 100u
+riref vcc iref 10meg
+xbias vcc 0 iref vbn vbp vb_if vb_lo vb_ob vb_dac bias
 
 * input held at vb_if
 vin if_in vb_if dc 0
 
-xdut vcc 0 if_in if_p if_n vb_if vbn if_balun
+xdut vcc 0 if_in if_p if_n vb_if vbp if_balun
 
-* Gilbert IF pair load, 8 units a side at 250 uA
-vgc gc 0 {vdd-1.0}
-xgp1 gc if_p gep 0 npn13G2
-xgp2 gc if_p gep 0 npn13G2
-xgp3 gc if_p gep 0 npn13G2
-xgp4 gc if_p gep 0 npn13G2
-xgp5 gc if_p gep 0 npn13G2
-xgp6 gc if_p gep 0 npn13G2
-xgp7 gc if_p gep 0 npn13G2
-xgp8 gc if_p gep 0 npn13G2
-xgn1 gc if_n gen 0 npn13G2
-xgn2 gc if_n gen 0 npn13G2
-xgn3 gc if_n gen 0 npn13G2
-xgn4 gc if_n gen 0 npn13G2
-xgn5 gc if_n gen 0 npn13G2
-xgn6 gc if_n gen 0 npn13G2
-xgn7 gc if_n gen 0 npn13G2
-xgn8 gc if_n gen 0 npn13G2
-rgep gep gt 37
-rgen gen gt 37
-igt gt 0 4m
+* next stages, the trim DAC at code 0 and the Gilbert core with its LO balun at rest, into the output balun and match
+xdac vcc 0 if_p if_n vb_dac 0 0 0 0 0 0 0 trim_dac
+xlo vcc 0 lo_in lo_p lo_n vb_lo vbn lo_balun
+xcore vcc 0 if_p if_n lo_p lo_n mix_p mix_n vbp gilbert_core
+xob vcc 0 mix_p mix_n ob_out vb_ob output_balun
+xmatch ob_out rf_out 0 rf_match
+rload rf_out 0 50
 
 .control
 * output offset at rest

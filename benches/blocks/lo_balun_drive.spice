@@ -1,43 +1,25 @@
 LO balun drive at 5.51 GHz
 
-* supply
+* supply, and the bias block fed 100 uA from vcc
 vcc vcc 0 {vdd}
+iiref vcc iref dc 100u
+riref vcc iref 10meg
+xbias vcc 0 iref vbn vbp vb_if vb_lo vb_ob vb_dac bias
 
-* tail bias stand-in, 250 uA a unit
-ibn vcc dbn 250u
-xqbn dbn dbn ebn 0 npn13G2
-xrbn ebn 0 0 rppd w=1u l=1.3u
-ebn vbn 0 dbn 0 1
-
-* vb_lo stand-in, vcc - lodrop through 200 ohm
-* Set lodrop to 1.33 V - VBE (0.40 V slow cold, 0.51 V fast hot) for a tracking bias.
-.param lodrop=0.45
-elo vblo_src 0 vcc 0 1
-vlo vblo_src vblo_int {lodrop}
-rlo vblo_int vb_lo 200
-
-* 0 dBm from 50 ohm, AC coupled
+* 0 dBm from 50 ohm, coupled through 10 nF
 vs sig 0 dc 0 sin(0 0.6325 5.51g) ac 1
 rs sig src 50
 cs src lo_in 10n
 
 xdut vcc 0 lo_in lo_p lo_n vb_lo vbn lo_balun
 
-* quad load, four devices of 2 units, 2 mA into each emitter pair
-xq1a mixp lo_p qe1 0 npn13G2
-xq1b mixp lo_p qe1 0 npn13G2
-xq2a mixn lo_n qe1 0 npn13G2
-xq2b mixn lo_n qe1 0 npn13G2
-xq3a mixp lo_n qe2 0 npn13G2
-xq3b mixp lo_n qe2 0 npn13G2
-xq4a mixn lo_p qe2 0 npn13G2
-xq4b mixn lo_p qe2 0 npn13G2
-cqe1 qe1 0 50f
-cqe2 qe2 0 50f
-iqe1 qe1 0 2m
-iqe2 qe2 0 2m
-rmp vcc mixp 200
-rmn vcc mixn 200
+* next stage, the Gilbert core's quad with the IF balun and the DAC at rest, into the output balun and match
+xif vcc 0 if_in if_p if_n vb_if vbp if_balun
+xdac vcc 0 if_p if_n vb_dac 0 0 0 0 0 0 0 trim_dac
+xcore vcc 0 if_p if_n lo_p lo_n mix_p mix_n vbp gilbert_core
+xob vcc 0 mix_p mix_n ob_out vb_ob output_balun
+xmatch ob_out rf_out 0 rf_match
+rload rf_out 0 50
 
 .control
 * operating point
@@ -51,11 +33,10 @@ print lo_p_dc lo_n_dc lo_drop tail_v
 ac lin 1 5.51g 5.51g
 let s11_ss_db = db(2*v(src)/v(sig) - 1)
 print s11_ss_db
-* settle 10 ns, then 40 LO periods
 * settle 10 ns, then record 40 LO periods
 tran 2.8358p 17.2595n 10n
 * resample on a uniform grid
-linearize v(lo_p) v(lo_n) v(src) v(sig) v(vcc) v(lo_in) v(vb_lo) v(xdut.ea) v(xdut.eb) v(xdut.tail) v(xdut.et1) v(qe1) v(qe2) v(mixp) v(mixn)
+linearize v(lo_p) v(lo_n) v(src) v(sig) v(vcc) v(lo_in) v(vb_lo) v(xdut.ea) v(xdut.eb) v(xdut.tail) v(xdut.et1) v(xcore.pair_p) v(xcore.pair_n) v(mix_p) v(mix_n)
 let t0 = 10e-9
 let n = length(time)
 let w = unitvec(n)
@@ -101,8 +82,8 @@ let vce_pair_max = max(vecmax(vce_a), vecmax(vce_b))
 let vce_pair_min = min(vecmin(vce_a), vecmin(vce_b))
 let vce_tail_max = vecmax(vce_t)
 let vce_tail_min = vecmin(vce_t)
-let vce_quad_min = min(vecmin(v(mixp)-v(qe1)), vecmin(v(mixn)-v(qe2)))
-let vce_quad_max = max(vecmax(v(mixp)-v(qe1)), vecmax(v(mixn)-v(qe2)))
+let vce_quad_min = min(min(vecmin(v(mix_p)-v(xcore.pair_p)), vecmin(v(mix_n)-v(xcore.pair_p))), min(vecmin(v(mix_p)-v(xcore.pair_n)), vecmin(v(mix_n)-v(xcore.pair_n))))
+let vce_quad_max = max(max(vecmax(v(mix_p)-v(xcore.pair_p)), vecmax(v(mix_n)-v(xcore.pair_p))), max(vecmax(v(mix_p)-v(xcore.pair_n)), vecmax(v(mix_n)-v(xcore.pair_n))))
 print lo_fund_v lo_peak_v amp_imb_db phase_imb_deg cm_to_diff_db lo_in_v s11_db lo_drop_mean
 print vce_pair_max vce_pair_min vce_tail_max vce_tail_min vce_quad_max vce_quad_min
 .endc

@@ -3,10 +3,10 @@ Trim DAC transfer over all 127 codes
 vcc vcc 0 {vdd}
 iiref vcc iref dc 100u
 riref vcc iref 10meg
-xbias vcc 0 iref vbn vcas vb_if vb_lo vb_ob vb_dac bias
+xbias vcc 0 iref vbn vbp vb_if vb_lo vb_ob vb_dac bias
 
 * IF balun load at rest, its input on the termination alone
-xif vcc 0 if_in if_p if_n vb_if vbn if_balun
+xif vcc 0 if_in if_p if_n vb_if vbp if_balun
 
 * DAC, with a probe in each output
 vifp if_p dac_p 0

@@ -1,104 +1,0 @@
-* Gilbert core, test case unbalanced on the if_n side
-.subckt gilbert_core vcc gnd if_p if_n lo_p lo_n mix_p mix_n vbn
-
-* Loads
-* 160 ohm a side, three strings of two degeneration units, so R_L / R_e holds over the res corners.
-* D_L is 0.32 V, not 0.40 V, because the quad emitters rise with the LO peak and 0.40 V left 0.37 V
-* of quad VCE at typical.
-xr_load_p1a vcc load_p1 gnd rppd w=2u l=1.59u
-xr_load_p1b load_p1 mix_p gnd rppd w=2u l=1.59u
-xr_load_p2a vcc load_p2 gnd rppd w=2u l=1.59u
-xr_load_p2b load_p2 mix_p gnd rppd w=2u l=1.59u
-xr_load_p3a vcc load_p3 gnd rppd w=2u l=1.59u
-xr_load_p3b load_p3 mix_p gnd rppd w=2u l=1.59u
-xr_load_n1a vcc load_n1 gnd rppd w=2u l=1.59u
-xr_load_n1b load_n1 mix_n gnd rppd w=2u l=1.59u
-xr_load_n2a vcc load_n2 gnd rppd w=2u l=1.59u
-xr_load_n2b load_n2 mix_n gnd rppd w=2u l=1.59u
-xr_load_n3a vcc load_n3 gnd rppd w=2u l=1.59u
-xr_load_n3b load_n3 mix_n gnd rppd w=2u l=1.59u
-
-* Switching quad
-* 2 units a device, 1 mA a unit near peak fT, and no more because C_bc mismatch leaks LO.
-* Each output takes one device on lo_p and one on lo_n.
-xq_quad_a1 mix_p lo_p pair_p gnd npn13G2 Nx=1
-xq_quad_a2 mix_p lo_p pair_p gnd npn13G2 Nx=1
-xq_quad_b1 mix_n lo_n pair_p gnd npn13G2 Nx=1
-xq_quad_b2 mix_n lo_n pair_p gnd npn13G2 Nx=1
-xq_quad_c1 mix_p lo_n pair_n gnd npn13G2 Nx=1
-xq_quad_c2 mix_p lo_n pair_n gnd npn13G2 Nx=1
-xq_quad_d1 mix_n lo_p pair_n gnd npn13G2 Nx=1
-xq_quad_d2 mix_n lo_p pair_n gnd npn13G2 Nx=1
-
-* IF pair
-* 8 units a side at 250 uA, for offset. Each unit has its own 240 ohm unit, so R_e is 30 ohm
-* a side (1.8 r_e at 27 C, 1.6 r_e at 85 C) and drops 0.06 V.
-xq_if_p1 pair_p if_p emit_p1 gnd npn13G2 Nx=1
-xr_degen_p1 emit_p1 tail gnd rppd w=2u l=1.59u
-xq_if_p2 pair_p if_p emit_p2 gnd npn13G2 Nx=1
-xr_degen_p2 emit_p2 tail gnd rppd w=2u l=1.59u
-xq_if_p3 pair_p if_p emit_p3 gnd npn13G2 Nx=1
-xr_degen_p3 emit_p3 tail gnd rppd w=2u l=1.59u
-xq_if_p4 pair_p if_p emit_p4 gnd npn13G2 Nx=1
-xr_degen_p4 emit_p4 tail gnd rppd w=2u l=1.59u
-xq_if_p5 pair_p if_p emit_p5 gnd npn13G2 Nx=1
-xr_degen_p5 emit_p5 tail gnd rppd w=2u l=1.59u
-xq_if_p6 pair_p if_p emit_p6 gnd npn13G2 Nx=1
-xr_degen_p6 emit_p6 tail gnd rppd w=2u l=1.59u
-xq_if_p7 pair_p if_p emit_p7 gnd npn13G2 Nx=1
-xr_degen_p7 emit_p7 tail gnd rppd w=2u l=1.59u
-xq_if_p8 pair_p if_p emit_p8 gnd npn13G2 Nx=1
-xr_degen_p8 emit_p8 tail gnd rppd w=2u l=1.59u
-xq_if_n1 pair_n if_n emit_n1 gnd npn13G2 Nx=1
-xr_degen_n1 emit_n1 tail gnd rppd w=2u l=1.59u
-xq_if_n2 pair_n if_n emit_n2 gnd npn13G2 Nx=1
-xr_degen_n2 emit_n2 tail gnd rppd w=2u l=1.59u
-xq_if_n3 pair_n if_n emit_n3 gnd npn13G2 Nx=1
-xr_degen_n3 emit_n3 tail gnd rppd w=2u l=2.3u    $ planted: 340 ohm against 240, so the if_n side carries less
-xq_if_n4 pair_n if_n emit_n4 gnd npn13G2 Nx=1
-xr_degen_n4 emit_n4 tail gnd rppd w=2u l=1.59u
-xq_if_n5 pair_n if_n emit_n5 gnd npn13G2 Nx=1
-xr_degen_n5 emit_n5 tail gnd rppd w=2u l=1.59u
-xq_if_n6 pair_n if_n emit_n6 gnd npn13G2 Nx=1
-xr_degen_n6 emit_n6 tail gnd rppd w=2u l=1.59u
-xq_if_n7 pair_n if_n emit_n7 gnd npn13G2 Nx=1
-xr_degen_n7 emit_n7 tail gnd rppd w=2u l=1.59u
-xq_if_n8 pair_n if_n emit_n8 gnd npn13G2 Nx=1
-xr_degen_n8 emit_n8 tail gnd rppd w=2u l=1.59u
-
-* Tail
-* 16 tail units of 250 uA
-xq_tail1 tail vbn tail_e1 gnd npn13G2 Nx=1
-xr_tail1 tail_e1 gnd gnd rppd w=1u l=1.3u
-xq_tail2 tail vbn tail_e2 gnd npn13G2 Nx=1
-xr_tail2 tail_e2 gnd gnd rppd w=1u l=1.3u
-xq_tail3 tail vbn tail_e3 gnd npn13G2 Nx=1
-xr_tail3 tail_e3 gnd gnd rppd w=1u l=1.3u
-xq_tail4 tail vbn tail_e4 gnd npn13G2 Nx=1
-xr_tail4 tail_e4 gnd gnd rppd w=1u l=1.3u
-xq_tail5 tail vbn tail_e5 gnd npn13G2 Nx=1
-xr_tail5 tail_e5 gnd gnd rppd w=1u l=1.3u
-xq_tail6 tail vbn tail_e6 gnd npn13G2 Nx=1
-xr_tail6 tail_e6 gnd gnd rppd w=1u l=1.3u
-xq_tail7 tail vbn tail_e7 gnd npn13G2 Nx=1
-xr_tail7 tail_e7 gnd gnd rppd w=1u l=1.3u
-xq_tail8 tail vbn tail_e8 gnd npn13G2 Nx=1
-xr_tail8 tail_e8 gnd gnd rppd w=1u l=1.3u
-xq_tail9 tail vbn tail_e9 gnd npn13G2 Nx=1
-xr_tail9 tail_e9 gnd gnd rppd w=1u l=1.3u
-xq_tail10 tail vbn tail_e10 gnd npn13G2 Nx=1
-xr_tail10 tail_e10 gnd gnd rppd w=1u l=1.3u
-xq_tail11 tail vbn tail_e11 gnd npn13G2 Nx=1
-xr_tail11 tail_e11 gnd gnd rppd w=1u l=1.3u
-xq_tail12 tail vbn tail_e12 gnd npn13G2 Nx=1
-xr_tail12 tail_e12 gnd gnd rppd w=1u l=1.3u
-xq_tail13 tail vbn tail_e13 gnd npn13G2 Nx=1
-xr_tail13 tail_e13 gnd gnd rppd w=1u l=1.3u
-xq_tail14 tail vbn tail_e14 gnd npn13G2 Nx=1
-xr_tail14 tail_e14 gnd gnd rppd w=1u l=1.3u
-xq_tail15 tail vbn tail_e15 gnd npn13G2 Nx=1
-xr_tail15 tail_e15 gnd gnd rppd w=1u l=1.3u
-xq_tail16 tail vbn tail_e16 gnd npn13G2 Nx=1
-xr_tail16 tail_e16 gnd gnd rppd w=1u l=1.3u
-
-.ends gilbert_core

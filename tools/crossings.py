@@ -69,10 +69,35 @@ def run(config, corner, at, benches, cores, samples=None):
     return " ".join(command), figures, failures
 
 
+# Block-bench figures held to the row that they stand for in the block alone
+BOUNDS = {
+    "rf_match_s22.s22_max_db": ("s22 limit", None, -8.0),
+    "rf_match_s22.s22_peak_db": ("RF port reflection", None, 0.0),
+    "gilbert_core_conversion.lo_ft_dbc": ("lo_ft_coupling limit", None, -40.0),
+    "trim_dac_codes.dac_step_min_lsb": ("dac_monotonic limit", 0.0, None),
+    "lo_balun_drive.lo_fund_v": ("LO swing at the quad bases, 0.2 to 0.3 V", 0.2, 0.3),
+}
+HEADROOM = ("VCE within 0.4 to 1.5 V", 0.4, 1.5)
+
+
+def bounds(figure):
+    """The bound a figure is held to without a row of its own: a VCE, or one of the block-bench figures above."""
+    if figure in BOUNDS:
+        return BOUNDS[figure]
+    if "vce" in figure.split(".")[1]:
+        return HEADROOM
+    return None
+
+
 def judge(figure, values, rows):
-    """Met or missed for each row on the figure; a range of samples is judged at both ends."""
+    """Met or missed for each row on the figure, else for its bound; a range of samples is judged at both ends."""
+    checks = rows.get(figure, [])
+    if not checks and (bound := bounds(figure)):
+        checks = [bound]
+    if not checks:
+        return "reported, no row or bound"
     verdicts = []
-    for name, low, high in rows.get(figure, []):
+    for name, low, high in checks:
         missed = (low is not None and min(values) < low) or (high is not None and max(values) > high)
         verdicts.append(f"{name} {'missed' if missed else 'met'}")
     return ", ".join(verdicts)
@@ -100,14 +125,16 @@ def main(argv=None):
     lines = ["Crossings", "=========", "",
              "This file is written by ``make crossings`` (tools/crossings.py) and lists every figure that the benches printed",
              "at the crossings of the supply, temperature and process ranges that the locked corners do not pair. The",
-             "verdict column compares a figure with the project's rows on the same figure, where there is one. Runs from",
+             "verdict column compares a figure with the project's rows on the same figure, else with the bound that the",
+             "figure stands for in a block bench (every VCE within 0.4 to 1.5 V, the block's own S22, LO and DAC figures), and",
+             "says where a figure is only reported. Runs from",
              "signoff/fenmix.toml simulate gilbert_core and output_balun from their capacitance extraction and the other",
              "blocks from their schematics. Runs from benches/blocks/blocks.toml and benches/crossings.toml are schematic.", "",
              ".. list-table::", "   :header-rows: 1", "", "   * - Crossing", "     - Where", "     - Figure", "     - Value",
              "     - Rows"]
     for label, where, figure, value, verdict in table:
         shown = f"{value[0]:.4g}" if value[0] == value[1] else f"{value[0]:.4g} to {value[1]:.4g}"
-        lines += [f"   * - {label}", f"     - {where}", f"     - {figure}", f"     - {shown}", f"     - {verdict or '-'}"]
+        lines += [f"   * - {label}", f"     - {where}", f"     - {figure}", f"     - {shown}", f"     - {verdict}"]
     lines += ["", "Runs that gave no figure", "------------------------", ""]
     lines += [f"- {text}" for text in failures] or ["None."]
     lines += ["", "Commands", "--------", "", f"These ran on {revision}.", "", "::", ""] + [f"   {command}" for command in commands] + [""]

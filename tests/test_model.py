@@ -631,3 +631,94 @@ def test_drive_beyond_a_table_is_refused():
         model.conversion_gain(found, if_dbm=10.0)
     with pytest.raises(model.ParameterError, match="beyond"):
         model.lo_feedthrough(found, lo_dbm=12.0)
+
+
+# phases and sizes of the LO terms against the in-phase term, on an unequal quad
+
+def phasor_of(function, points=200000):
+    """Complex first-harmonic amplitude of function(theta) against cos(theta), as the model's fundamental takes it."""
+    theta = (numpy.arange(points) + 0.5) * 2 * math.pi / points
+    return 2 * numpy.mean(function(theta) * numpy.exp(-1j * theta))
+
+
+def in_phase_reference(imbalance=1e-6):
+    """The in-phase current of a positive imbalance under the smooth steering, a positive real phasor."""
+    found = synthetic(imbalance_a=imbalance, lo_pole=0.9, steering_table=smooth_steering())
+    current = model.lo_current(found)["in_phase"]
+    assert current.real > 0 and abs(current.imag) < 1e-6 * abs(current)
+    return current
+
+
+@pytest.mark.parametrize("capacitance", [2e-15, -2e-15])
+def test_quad_cbc_current_has_its_known_phasor(capacitance):
+    # C(lo_p, mix_p) + C(lo_n, mix_n) above the crossed pair injects (C/2) dv/dt into mix_p, which is the
+    # opposite of a collector current drawn from it: -(C/2) d(V cos)/dt = (C/2) omega V sin, a phasor of -j.
+    crest = quad_crest()
+    found = synthetic(imbalance_a=0.0, lo_pole=0.9, quad_cbc_diff_f=capacitance, steering_table=smooth_steering())
+    current = model.lo_current(found)["quad_cbc"]
+    expected = -1j * capacitance / 2 * 2 * math.pi * 5.51e9 * crest
+    ratio = current / in_phase_reference()
+    print(f"quad Cbc {capacitance * 1e15:+.1f} fF: {current * 1e6:.5f} uA, {expected * 1e6:.5f} uA by hand, "
+          f"{math.degrees(numpy.angle(ratio)):+.2f} degrees from the in-phase term")
+    assert current == pytest.approx(expected, rel=1e-3)
+    assert math.degrees(numpy.angle(ratio)) == pytest.approx(-90.0 if capacitance > 0 else 90.0, abs=0.01)
+
+
+@pytest.mark.parametrize("capacitance", [1e-15, -1e-15])
+def test_emitter_node_current_has_its_known_phasor(capacitance):
+    # The extra capacitance on pair_p draws C dv_e/dt through the quad like more IF current on that side, so it is
+    # steered as the imbalance is. Under V cos theta the table 0.8 - 0.1 v^2 moves at 0.1 V^2 omega sin(2 theta).
+    crest = quad_crest()
+    found = synthetic(imbalance_a=0.0, lo_pole=0.9, emitter_cap_diff_f=capacitance, steering_table=smooth_steering())
+    current = model.lo_current(found)["emitter_node"]
+    rate = 0.1 * crest ** 2 * 2 * math.pi * 5.51e9
+    expected = capacitance * rate * phasor_of(lambda theta: numpy.sin(2 * theta) * numpy.tanh(crest / SMOOTH_WIDTH
+                                                                                               * numpy.cos(theta)))
+    ratio = current / in_phase_reference()
+    print(f"emitter node {capacitance * 1e15:+.1f} fF: {current * 1e6:.5f} uA, {expected * 1e6:.5f} uA by hand, "
+          f"{math.degrees(numpy.angle(ratio)):+.2f} degrees from the in-phase term")
+    assert current == pytest.approx(expected, rel=1e-3)
+    assert math.degrees(numpy.angle(ratio)) == pytest.approx(-90.0 if capacitance > 0 else 90.0, abs=0.5)
+
+
+UNEVEN = 0.3  # second-order term of the LO balun's static curve, per volt
+
+
+@pytest.mark.parametrize("curvature", [0.05, -0.05])
+def test_unequal_quad_current_has_its_known_phasor(curvature):
+    # Pairs that steer at offsets +-d leave a mean steering toward mix_p even in the LO, here c v^2. The balun's
+    # curve x + a x^2 makes the LO A cos + B + B cos 2 with B = a A^2 / 2, whose square has a fundamental of
+    # 3 A B cos, so the two sides' 2 I of current give 2 I c 3 A B in phase with the LO.
+    drive = LO_PER_EMF * 2 * available_amplitude(0.0)
+    lo_curve = table(GRID, GRID + UNEVEN * GRID ** 2)
+    found = synthetic(imbalance_a=0.0, lo_pole=1.0, lo_table=lo_curve, steering_table=smooth_steering(),
+                      quad_offset_table=table(GRID, curvature * GRID ** 2))
+    current = model.lo_current(found)["quad_offset"]
+    amplitude, offset = drive, UNEVEN * drive ** 2 / 2
+    expected = 2 * SIDE_A * curvature * 3 * amplitude * offset
+    print(f"unequal quad, c = {curvature:+.2f}: {current * 1e6:.5f} uA, {expected * 1e6:.5f} uA by hand")
+
+    # the model's LO keeps a pole far above the LO, which turns the second harmonic by about two degrees
+    assert abs(current) == pytest.approx(abs(expected), rel=0.02)
+    assert math.degrees(numpy.angle(current / expected)) == pytest.approx(0.0, abs=2.0)
+
+
+def test_unequal_quad_with_an_even_lo_leaks_nothing():
+    found = synthetic(imbalance_a=0.0, lo_pole=1.0, steering_table=smooth_steering(),
+                      quad_offset_table=table(GRID, 0.05 * GRID ** 2))
+    current = model.lo_current(found)["quad_offset"]
+    print(f"unequal quad under an even LO: {abs(current) * 1e9:.3g} nA")
+    assert abs(current) < 1e-6 * 2 * SIDE_A * 0.05
+
+
+def test_unequal_quad_term_is_counted_in_the_total():
+    drive = LO_PER_EMF * 2 * available_amplitude(0.0)
+    lo_curve = table(GRID, GRID + UNEVEN * GRID ** 2)
+    expected = 2 * SIDE_A * 0.05 * 3 * drive * UNEVEN * drive ** 2 / 2
+    found = synthetic(imbalance_a=1e-12, lo_pole=1.0, lo_table=lo_curve, steering_table=smooth_steering(),
+                      quad_offset_table=table(GRID, 0.05 * GRID ** 2))
+    terms = model.lo_feedthrough(found)
+    by_hand = 20 * math.log10(expected * LOAD_LO * OUTPUT_LO * MATCH_LO / usb_volts(-60.0))
+    print(f"quad offset {terms['quad_offset_dbc']:.3f} dBc, total {terms['lo_ft_dbc']:.3f} dBc, {by_hand:.3f} dBc by hand")
+    assert terms["quad_offset_dbc"] == pytest.approx(by_hand, abs=0.2)
+    assert terms["lo_ft_dbc"] == pytest.approx(terms["quad_offset_dbc"], abs=0.01)

@@ -39,7 +39,7 @@ def write_both(folder, name, stop, vectors):
     write_sweep(folder / f"{name}_down.txt", -stop, vectors)
 
 
-def write_fixture_sweeps(folder, mix_plus=None):
+def write_fixture_sweeps(folder, mix_plus=None, pairs=None):
     """Sweep files of a part with linear baluns, a tanh IF pair and a quad that steers a tanh of the LO."""
     # the IF termination turns 4 mA into 0.2 V at if_in
     write_both(folder, "if_sweep", parameters.IF_SWEEP_A, [
@@ -53,7 +53,7 @@ def write_fixture_sweeps(folder, mix_plus=None):
     emitter = lambda amps: 0.8 + 0.1 * (0.8 * 50 * amps) ** 2
     plus = mix_plus or (lambda amps: 1e-3 - 0.05 * numpy.tanh(0.8 * 50 * amps / 0.05))
     # a matched quad: pair_n steers toward mix_p exactly as pair_p steers away from it
-    pairs = [lambda amps: numpy.tanh(0.8 * 50 * amps / 0.05), lambda amps: -numpy.tanh(0.8 * 50 * amps / 0.05)]
+    pairs = pairs or [lambda amps: numpy.tanh(0.8 * 50 * amps / 0.05), lambda amps: -numpy.tanh(0.8 * 50 * amps / 0.05)]
     write_both(folder, "lo_sweep_plus", parameters.LO_SWEEP_A, [*lo, plus, emitter, *pairs])
     write_both(folder, "lo_sweep_minus", parameters.LO_SWEEP_A,
                [*lo, lambda amps: 1e-3 + 0.05 * numpy.tanh(0.8 * 50 * amps / 0.05), emitter, *pairs])
@@ -216,3 +216,30 @@ def test_negative_load_is_refused(tmp_path):
     write_fixture_sweeps(tmp_path)
     with pytest.raises(parameters.MeasureError, match="load_rf_ohm must be positive"):
         collect(tmp_path, {**FIGURES, "load_rf": -300.0})
+
+
+# an unequal quad
+
+OFFSET_V = 0.01
+WIDTH_V = 0.05
+
+
+@pytest.mark.parametrize("offset", [OFFSET_V, -OFFSET_V])
+def test_unequal_quad_gives_the_mean_of_both_pairs(tmp_path, offset):
+    # pair_p steers toward mix_p at an LO of +offset and pair_n away from it at -offset, so the mean steering
+    # toward mix_p is (tanh((v - d) / w) - tanh((v + d) / w)) / 2, even in v and negative for a positive d
+    lo = lambda amps: 0.8 * 50 * amps
+    pairs = [lambda amps: numpy.tanh((lo(amps) - offset) / WIDTH_V), lambda amps: -numpy.tanh((lo(amps) + offset) / WIDTH_V)]
+    write_fixture_sweeps(tmp_path, pairs=pairs)
+    found = collect(tmp_path)
+    for volts in (0.0, 0.02, -0.02, 0.1):
+        expected = (math.tanh((volts - offset) / WIDTH_V) - math.tanh((volts + offset) / WIDTH_V)) / 2
+        print(f"offset {offset:+.3f} V, LO {volts:+.2f} V: {found.quad_offset_table(volts):+.5f}, {expected:+.5f} by hand")
+        assert found.quad_offset_table(volts) == pytest.approx(expected, abs=2e-3)
+    assert (found.quad_offset_table(0.0) < 0) == (offset > 0)
+
+
+def test_matched_quad_gives_no_offset(tmp_path):
+    write_fixture_sweeps(tmp_path)
+    found = collect(tmp_path)
+    assert max(abs(value) for value in found.quad_offset_table.y) < 1e-9

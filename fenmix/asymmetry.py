@@ -10,7 +10,8 @@ from fenmix.netlist import logical_lines
 
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
 NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkgt])?[a-z]*$", re.I)
-NETS = ("pair_p", "pair_n", "lo_p", "lo_n", "mix_p", "mix_n")
+NETS = ("pair_p", "pair_n", "if_p", "if_n", "lo_p", "lo_n", "mix_p", "mix_n")
+PAIRS = ("pair", "if", "lo", "mix")
 
 
 class AsymmetryError(ValueError):
@@ -43,7 +44,7 @@ def capacitors(text, cell):
 
 
 def measure(text, cell="gilbert_core"):
-    """Totals of pair_p and pair_n and each LO net's coupling to mix_p and mix_n, in fF."""
+    """Each net pair's totals and each LO net's couplings to the mix and emitter-node pairs, with their differences, in fF."""
     if not re.search(rf"^\s*\.subckt\s+{cell}\b", text, re.I | re.M):
         raise AsymmetryError(f"the netlist has no subcircuit {cell}")
     total = collections.Counter()
@@ -55,18 +56,25 @@ def measure(text, cell="gilbert_core"):
     missing = [net for net in NETS if total[net] == 0]
     if missing:
         raise AsymmetryError(f"{cell} has no capacitance on {', '.join(missing)}")
-    figures = {
-        "pair_p_ff": total["pair_p"] * 1e15,
-        "pair_n_ff": total["pair_n"] * 1e15,
-        "pair_diff_ff": (total["pair_p"] - total["pair_n"]) * 1e15,
-    }
-    for lo in ("lo_p", "lo_n"):
-        to_p = coupling[frozenset((lo, "mix_p"))] * 1e15
-        to_n = coupling[frozenset((lo, "mix_n"))] * 1e15
-        figures[f"{lo}_mix_p_ff"] = to_p
-        figures[f"{lo}_mix_n_ff"] = to_n
-        figures[f"{lo}_mix_diff_ff"] = to_p - to_n
-    differences = ("pair_diff_ff", "lo_p_mix_diff_ff", "lo_n_mix_diff_ff")
+    figures, differences = {}, []
+
+    # Totals of each p and n net
+    for name in PAIRS:
+        figures[f"{name}_p_ff"] = total[f"{name}_p"] * 1e15
+        figures[f"{name}_n_ff"] = total[f"{name}_n"] * 1e15
+        figures[f"{name}_diff_ff"] = figures[f"{name}_p_ff"] - figures[f"{name}_n_ff"]
+        differences.append(f"{name}_diff_ff")
+
+    # Couplings of each LO net to the two nets of the mix and emitter-node pairs
+    for target in ("mix", "pair"):
+        for lo in ("lo_p", "lo_n"):
+            to_p = coupling[frozenset((lo, f"{target}_p"))] * 1e15
+            to_n = coupling[frozenset((lo, f"{target}_n"))] * 1e15
+            figures[f"{lo}_{target}_p_ff"] = to_p
+            figures[f"{lo}_{target}_n_ff"] = to_n
+            figures[f"{lo}_{target}_diff_ff"] = to_p - to_n
+            differences.append(f"{lo}_{target}_diff_ff")
+
     worst = max(differences, key=lambda name: abs(figures[name]))
     figures["asymmetry_ff"] = abs(figures[worst])
     figures["worst"] = worst

@@ -1,5 +1,7 @@
 """Drawn core: gilbert_core and output_balun"""
 
+import json
+import math
 import os
 import pathlib
 import re
@@ -32,7 +34,57 @@ WIRE = 0.8
 TRACK = 1.2
 # Tracks of a p and n pair sit further apart, because their mutual capacitance counts twice for a differential signal
 PAIR_TRACK = 2.4
+PAIR_GAP = PAIR_TRACK - WIRE
 CHANNEL_MARGIN = 1.0
+VIA_SIZE = 0.19
+VIA_PITCH = 0.41
+
+# Kit current limits at 105 C for 11 years (SG13G2 process specification, "Maximum Current Densities"), in mA/um of
+# width for Metal1 over 0.36 um and Metal2 to Metal5 over 0.3 um, and in mA a cut for Via1 to Via4
+METAL_MA_PER_UM = {1: 1.0, 2: 2.0, 3: 2.0, 4: 2.0, 5: 2.0}
+VIA_MA = {1: 0.4, 2: 0.4, 3: 0.4, 4: 0.4}
+CURRENT_MARGIN = 1.25
+
+# DC currents at fast_hot in mA, the highest of the corners, from the whole-mixer operating point and the average
+# under full LO drive. Every track is sized for the whole current of its net, which no segment of it exceeds.
+FAST_HOT_MA = {
+    "core_side": 2.73,      # pair_p, pair_n, mix_p, mix_n and each half of the quad
+    "core_supply": 5.46,    # core vcc, both sides
+    "core_tail": 5.46,      # tail track and the tail ground rail
+    "quad_unit": 0.70,
+    "if_unit": 0.35,
+    "tail_unit": 0.35,
+    "load_string": 0.91,    # one of the three load strings of a side
+    "stack": 5.09,          # output balun vcc, x and gnd
+    "stack_unit": 0.64,     # one Q5 or Q4 unit with its R5 or R3
+}
+
+# Sheet resistance at 27 C in ohm (typical, highest) and its temperature coefficient, for the rail drop
+SHEET_OHMS = {1: (0.110, 0.135), 2: (0.088, 0.103), 3: (0.088, 0.103)}
+SHEET_TC = 3.5e-3
+# Tail ground rail: Metal1 to Metal3 stacked, wide enough that Metal1 alone carries the tail current
+RAIL_METALS = (1, 2, 3)
+RAIL_WIDTH = 7.0
+RAIL_DROP_LIMIT_MV = 0.7
+
+
+def carrying_width(metal, current):
+    """The narrowest width on a 0.1 um step that carries a current of FAST_HOT_MA with the margin."""
+    if current is None:
+        return 0.0
+    needed = FAST_HOT_MA[current] * CURRENT_MARGIN / METAL_MA_PER_UM[metal]
+    return math.ceil(needed * 10 - 1e-6) / 10
+
+
+def cuts_needed(current, cut_layer=1):
+    if current is None:
+        return 1
+    return math.ceil(FAST_HOT_MA[current] * CURRENT_MARGIN / VIA_MA[cut_layer] - 1e-6)
+
+
+def rows_in(width):
+    """Via rows that fit a track of this width with the pad margin."""
+    return max(1, int((width - 0.2 + 0.22 + 1e-6) // VIA_PITCH))
 
 
 def snap(value):
@@ -145,32 +197,42 @@ def passive(instance):
 class Drawing:
     def __init__(self, name):
         self.cell = gdstk.Cell(name)
+        self.carried = []
 
     def rect(self, layer, x0, y0, x1, y1, datatype=0):
         x0, x1 = sorted((snap(x0), snap(x1)))
         y0, y1 = sorted((snap(y0), snap(y1)))
         self.cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer, datatype=datatype))
 
-    def wire(self, metal, x0, y0, x1, y1, width=WIRE):
-        """A straight wire on Metal1 to Metal5, horizontal or vertical."""
+    def wire(self, metal, x0, y0, x1, y1, width=None, current=None):
+        """A straight wire on Metal1 to Metal5, horizontal or vertical, at least as wide as its current needs."""
+        width = max(width or WIRE, carrying_width(metal, current))
         half = width / 2
         if abs(y1 - y0) < 1e-9:
             self.rect(METAL[metal], min(x0, x1) - half, y0 - half, max(x0, x1) + half, y0 + half)
         else:
             self.rect(METAL[metal], x0 - half, min(y0, y1), x0 + half, max(y0, y1))
+        if current:
+            self.carried.append({"kind": "wire", "metal": metal, "from": [snap(x0), snap(y0)], "to": [snap(x1), snap(y1)],
+                                 "width": width, "current": current})
+        return width
 
-    def via(self, x, y, low, high, columns=2, rows=2, margin=0.1):
-        """A stack of via arrays from Metal<low> up to Metal<high>, centred on (x, y)."""
-        span_x = columns * 0.19 + (columns - 1) * 0.22
-        span_y = rows * 0.19 + (rows - 1) * 0.22
+    def via(self, x, y, low, high, columns=2, rows=2, margin=0.1, current=None):
+        """A stack of via arrays from Metal<low> up to Metal<high>, centred on (x, y), with columns added for its current."""
+        columns = max(columns, math.ceil(cuts_needed(current) / rows))
+        span_x = columns * VIA_SIZE + (columns - 1) * (VIA_PITCH - VIA_SIZE)
+        span_y = rows * VIA_SIZE + (rows - 1) * (VIA_PITCH - VIA_SIZE)
         for metal in range(low, high + 1):
             self.rect(METAL[metal], x - span_x / 2 - 0.1, y - span_y / 2 - margin, x + span_x / 2 + 0.1, y + span_y / 2 + margin)
         for metal in range(low, high):
             for i in range(columns):
                 for j in range(rows):
-                    cx = x - span_x / 2 + i * 0.41
-                    cy = y - span_y / 2 + j * 0.41
-                    self.rect(CUT[metal], cx, cy, cx + 0.19, cy + 0.19)
+                    cx = x - span_x / 2 + i * VIA_PITCH
+                    cy = y - span_y / 2 + j * VIA_PITCH
+                    self.rect(CUT[metal], cx, cy, cx + VIA_SIZE, cy + VIA_SIZE)
+        if current:
+            self.carried.append({"kind": "via", "low": low, "high": high, "box": [snap(x - span_x / 2), snap(y - span_y / 2),
+                                 snap(x + span_x / 2), snap(y + span_y / 2)], "cuts": columns * rows, "current": current})
 
     def port(self, name, metal, x, y, width=WIRE):
         layer = METAL[metal] if metal != "top1" else TOP_METAL1
@@ -184,8 +246,12 @@ class Drawing:
         library.add(self.cell)
         path = OUTPUT / f"{self.cell.name}.gds"
         library.write_gds(str(path))
+        record = path.with_suffix(".currents.json")
+        record.write_text(json.dumps({"cell": self.cell.name, "margin": CURRENT_MARGIN, "fast_hot_ma": FAST_HOT_MA,
+                                      "carried": self.carried}, indent=1) + "\n")
         (x0, y0), (x1, y1) = self.cell.bounding_box()
-        print(f"core: {self.cell.name} -> {path.relative_to(ROOT)}, {x1 - x0:.2f} x {y1 - y0:.2f} um")
+        print(f"core: {self.cell.name} -> {path.relative_to(ROOT)}, {x1 - x0:.2f} x {y1 - y0:.2f} um, "
+              f"{len(self.carried)} current-carrying shapes in {record.relative_to(ROOT)}")
 
 
 class Row:
@@ -198,20 +264,20 @@ class Row:
         for x in self.x:
             unit.place(drawing.cell, x, y)
 
-    def collector(self, i, track_y, reach_y=None):
+    def collector(self, i, track_y, reach_y=None, current=None):
         """Strap a collector up to its track, and on to reach_y so every stub of the channel is alike."""
         x = self.x[i]
-        self.drawing.wire(1, x, self.y + COLLECTOR_STRIP[0], x, max(track_y, reach_y or track_y) + WIRE / 2)
-        self.drawing.via(x, track_y, 1, 2)
+        self.drawing.wire(1, x, self.y + COLLECTOR_STRIP[0], x, max(track_y, reach_y or track_y) + WIRE / 2, current=current)
+        self.drawing.via(x, track_y, 1, 2, current=current)
 
     def base(self, i, track_y, reach_y=None):
         x = self.x[i]
         self.drawing.wire(1, x, self.y + BASE_STRIP[1], x, min(track_y, reach_y or track_y) - WIRE / 2)
         self.drawing.via(x, track_y, 1, 2)
 
-    def emitter(self, i):
+    def emitter(self, i, current=None):
         """Bring an emitter up to Metal3 at the unit centre."""
-        self.drawing.via(self.x[i], self.y, 2, 3)
+        self.drawing.via(self.x[i], self.y, 2, 3, current=current)
         return self.x[i], self.y
 
     def dummy(self, i, ground_y):
@@ -232,8 +298,8 @@ def place_resistor(drawing, device, x, top_y):
     return [((x0 + dx + x1 + dx) / 2, (y0 + dy + y1 + dy) / 2) for (x0, y0), (x1, y1) in device.heads]
 
 
-def head_via(drawing, head, high, columns=2):
-    drawing.via(head[0], head[1], 1, high, columns=columns, rows=1)
+def head_via(drawing, head, high, columns=2, current=None):
+    drawing.via(head[0], head[1], 1, high, columns=columns, rows=1, current=current)
 
 
 def ground_taps(drawing, y, xs):
@@ -242,6 +308,35 @@ def ground_taps(drawing, y, xs):
     for x in xs:
         tap.place(drawing.cell, snap(x - 0.5), snap(y - 0.5))
         drawing.via(snap(x), y, 1, 2)
+
+
+def channel(top, tracks, gap=PAIR_GAP):
+    """Centres of a channel's tracks from top down, given as (name, width), with gap between their edges."""
+    centres, edge = {}, top
+    for name, width in tracks:
+        centres[name] = snap(edge - width / 2)
+        edge = centres[name] - width / 2 - gap
+    return centres
+
+
+def rail_drop(units, port_x, width, metals, label):
+    """Worst drop in mV from the port to a unit along a rail of stacked metals, at 85 C, typical and highest sheet."""
+    drops = []
+    for column in (0, 1):
+        conductance = sum(1 / (SHEET_OHMS[metal][column] * (1 + SHEET_TC * (85 - 27))) for metal in metals)
+        sheet = 1 / conductance
+        worst = 0.0
+        for side in (-1, 1):
+            reached = sorted((abs(x - port_x), ma) for x, ma in units if (x - port_x) * side > 0)
+            drop, position, carried = 0.0, 0.0, sum(ma for _, ma in reached)
+            for distance, ma in reached:
+                drop += carried * sheet * (distance - position) / width
+                position, carried = distance, carried - ma
+                worst = max(worst, drop)
+        drops.append(worst)
+    print(f"core: {label} drop at fast_hot, port to farthest unit: {drops[0]:.3f} mV typical, {drops[1]:.3f} mV at the "
+          f"highest sheet resistance ({'+'.join(f'Metal{m}' for m in metals)}, {width:.1f} um)")
+    return drops
 
 
 # Output balun
@@ -278,50 +373,74 @@ def output_balun():
     unit = npn_unit()
     count = 2 * len(followers)
 
-    # Plan tracks: collectors up to vcc and x, bases down to mix_p and q4_b
+    # Plan tracks: collectors up to vcc and x, bases down to mix_p and q4_b, a ground track under the row
+    stack_width = carrying_width(2, "stack")
+    gap = TRACK - WIRE
     row_y = 0.0
-    vcc_y = row_y + UNIT_TOP + CHANNEL_MARGIN
-    x_top_y = vcc_y + TRACK
-    mix_p_y = row_y + UNIT_BOTTOM - CHANNEL_MARGIN
+    vcc_y = row_y + UNIT_TOP + CHANNEL_MARGIN + (stack_width - WIRE) / 2
+    x_top_y = vcc_y + stack_width + gap
+    ground_row_y = row_y + UNIT_BOTTOM - CHANNEL_MARGIN
+    mix_p_y = ground_row_y - TRACK
     q4_b_y = mix_p_y - 3 * TRACK
     resistor_top = q4_b_y - CHANNEL_MARGIN
 
-    row = Row(drawing, unit, row_y, count)
+    row = Row(drawing, unit, row_y, count + 2)
     left, right = row.x[0] - PITCH / 2, row.x[-1] + PITCH / 2
-    for y in (vcc_y, x_top_y, mix_p_y, q4_b_y):
+    ground_tie_x = left - 1.0
+    for y in (vcc_y, x_top_y):
+        drawing.wire(2, left, y, right, y, current="stack")
+    for y in (mix_p_y, q4_b_y):
         drawing.wire(2, left, y, right, y)
+    drawing.wire(2, ground_tie_x, ground_row_y, right, ground_row_y)
 
-    # Alternate Q5 and Q4 units, each with its emitter resistor beside it
-    bottoms = []
-    for k in range(count):
-        follower = k % 2 == 0
-        device = followers[k // 2] if follower else common_emitter[k // 2]
-        row.collector(k, vcc_y if follower else x_top_y)
+    # Alternate Q5 and Q4 units between end dummies, each with its emitter resistor beside it
+    bottoms, q4_x = [], []
+    for k in (0, count + 1):
+        row.dummy(k, ground_row_y)
+    for j in range(count):
+        k = j + 1
+        follower = j % 2 == 0
+        device = followers[j // 2] if follower else common_emitter[j // 2]
+        row.collector(k, vcc_y if follower else x_top_y, current="stack_unit")
         row.base(k, mix_p_y if follower else q4_b_y)
-        ex, ey = row.emitter(k)
+        ex, ey = row.emitter(k, current="stack_unit")
         heads = place_resistor(drawing, passive(resistor_on(device.nodes[2])), ex, resistor_top)
-        drawing.wire(3, ex, ey, ex, heads[-1][1])
-        head_via(drawing, heads[-1], 3)
+        drawing.wire(3, ex, ey, ex, heads[-1][1], current="stack_unit")
+        head_via(drawing, heads[-1], 3, current="stack_unit")
         bottoms.append((follower, heads[0]))
+        if not follower:
+            q4_x.append(ex)
+    ground_taps(drawing, ground_row_y, [x + PITCH / 2 for x in row.x[:-1]])
 
     # Return R5 to x and R3 to ground below the resistor row
-    x_bottom_y = snap(min(head[1] for _, head in bottoms) - CHANNEL_MARGIN)
-    ground_y = x_bottom_y - TRACK - 0.2
-    drawing.wire(2, left, x_bottom_y, right, x_bottom_y)
-    drawing.wire(2, left, ground_y, right, ground_y, width=1.2)
+    # The ground rail is stacked and fed from its centre like the core's, so R3 sees no more than 0.5 mV of it
+    x_bottom_y = snap(min(head[1] for _, head in bottoms) - CHANNEL_MARGIN - (stack_width - WIRE) / 2)
+    ground_y = snap(x_bottom_y - stack_width / 2 - gap - RAIL_WIDTH / 2)
+    drawing.wire(2, left, x_bottom_y, right, x_bottom_y, current="stack")
+    for metal in RAIL_METALS:
+        drawing.wire(metal, ground_tie_x + RAIL_WIDTH / 2 - WIRE / 2, ground_y, right - RAIL_WIDTH / 2, ground_y,
+                     width=RAIL_WIDTH, current="stack")
+    for x in row.x[:-1]:
+        drawing.via(x + PITCH / 4, ground_y, 1, 3, columns=3, rows=rows_in(RAIL_WIDTH))
     for follower, head in bottoms:
         target = x_bottom_y if follower else ground_y
-        drawing.wire(1, head[0], head[1], head[0], target - WIRE / 2)
-        drawing.via(head[0], target, 1, 2)
-    ground_taps(drawing, ground_y, [x + PITCH / 2 for x in row.x[:-1:2]])
+        drawing.wire(1, head[0], head[1], head[0], target, current="stack_unit")
+        drawing.via(head[0], target, 1, 2, current="stack_unit")
+    ground_taps(drawing, ground_y - RAIL_WIDTH / 2 + 0.8, [x + PITCH / 2 for x in row.x[:-1]])
+    rail_drop([(x, FAST_HOT_MA["stack_unit"]) for x in q4_x], 0.0, RAIL_WIDTH, RAIL_METALS, "output balun ground rail")
+
+    # Tie the ground track under the row to the ground rail at the Q5 end
+    drawing.wire(3, ground_tie_x, ground_y, ground_tie_x, ground_row_y)
+    for y in (ground_y, ground_row_y):
+        drawing.via(ground_tie_x, y, 2, 3)
 
     # Join the two x tracks at the Q4 end
-    join_x = right + 1.0
-    drawing.wire(2, right, x_top_y, join_x, x_top_y)
-    drawing.wire(2, right, x_bottom_y, join_x, x_bottom_y)
-    drawing.via(join_x, x_top_y, 2, 3)
-    drawing.via(join_x, x_bottom_y, 2, 3)
-    drawing.wire(3, join_x, x_top_y, join_x, x_bottom_y)
+    join_x = right + stack_width / 2 + 0.2
+    drawing.wire(2, right, x_top_y, join_x, x_top_y, current="stack")
+    drawing.wire(2, right, x_bottom_y, join_x, x_bottom_y, current="stack")
+    drawing.via(join_x, x_top_y, 2, 3, rows=rows_in(stack_width), current="stack")
+    drawing.via(join_x, x_bottom_y, 2, 3, rows=rows_in(stack_width), current="stack")
+    drawing.wire(3, join_x, x_top_y, join_x, x_bottom_y, current="stack")
 
     # Series resistors from x to ob_out stacked right of the join, their far heads tied on the right
     series_device = passive(series[0])
@@ -380,7 +499,7 @@ def output_balun():
     # Label the ports
     drawing.port("vcc", 2, left + 0.5, vcc_y)
     drawing.port("mix_p", 2, left + 0.5, mix_p_y)
-    drawing.port("gnd", 2, left + 0.5, ground_y)
+    drawing.port("gnd", 2, 0.0, ground_y)
     drawing.write()
 
 
@@ -401,11 +520,6 @@ def mirrored(left, swap):
 def interleaved(count):
     """count units of the left half in the order p n n p p n n p and so on."""
     return [("p", "n", "n", "p")[k % 4] for k in range(count)]
-
-
-def channel(top, names):
-    """Tracks of a channel from top down, PAIR_TRACK apart, by name."""
-    return {name: snap(top - k * PAIR_TRACK) for k, name in enumerate(names)}
 
 
 def gilbert_core():
@@ -460,40 +574,47 @@ def gilbert_core():
     width = max(if_count, tail_count, quad_count) * PITCH
     end_x = width / 2 + 1.5
     grounds = []
+    side_width = carrying_width(2, "core_side")
+    supply_width = carrying_width(2, "core_supply")
+    tail_width = carrying_width(2, "core_tail")
 
     # Plan the rows and channels from vcc down
     vcc_y = 0.0
     load_step = snap((load.y1 - load.y0) + 0.6)
-    load_top = vcc_y - CHANNEL_MARGIN
+    load_top = vcc_y - supply_width / 2 - CHANNEL_MARGIN
     chain_length = len(strings["p"][0])
-    mix = channel(load_top - chain_length * load_step - CHANNEL_MARGIN, ["gnd_mix_top", "mix_p", "mix_n", "gnd_mix_bottom"])
+    mix = channel(load_top - chain_length * load_step - CHANNEL_MARGIN + WIRE / 2,
+                  [("gnd_mix_top", WIRE), ("mix_p", side_width), ("mix_n", side_width), ("gnd_mix_bottom", WIRE)])
     quad_y = mix["gnd_mix_bottom"] - CHANNEL_MARGIN - UNIT_TOP
-    lo = channel(quad_y + UNIT_BOTTOM - CHANNEL_MARGIN, ["gnd_lo_top", "lo_p", "lo_n", "gnd_lo_bottom"])
-    pair = channel(lo["gnd_lo_bottom"] - TRACK - CHANNEL_MARGIN, ["gnd_pair_top", "pair_p", "pair_n", "gnd_pair_bottom"])
+    lo = channel(quad_y + UNIT_BOTTOM - CHANNEL_MARGIN + WIRE / 2,
+                 [("gnd_lo_top", WIRE), ("lo_p", WIRE), ("lo_n", WIRE), ("gnd_lo_bottom", WIRE)])
+    pair = channel(lo["gnd_lo_bottom"] - TRACK - CHANNEL_MARGIN + WIRE / 2,
+                   [("gnd_pair_top", WIRE), ("pair_p", side_width), ("pair_n", side_width), ("gnd_pair_bottom", WIRE)])
     if_y = pair["gnd_pair_bottom"] - CHANNEL_MARGIN - UNIT_TOP
-    inputs = channel(if_y + UNIT_BOTTOM - CHANNEL_MARGIN, ["gnd_if_top", "if_p", "if_n", "gnd_if_bottom"])
+    inputs = channel(if_y + UNIT_BOTTOM - CHANNEL_MARGIN + WIRE / 2,
+                     [("gnd_if_top", WIRE), ("if_p", WIRE), ("if_n", WIRE), ("gnd_if_bottom", WIRE)])
     degeneration_top = inputs["gnd_if_bottom"] - CHANNEL_MARGIN
     degeneration = passive(resistor_on(if_pair["p"][0].nodes[2]))
-    tail_track = snap(degeneration_top - (degeneration.y1 - degeneration.y0) - CHANNEL_MARGIN)
-    tail_y = tail_track - CHANNEL_MARGIN - UNIT_TOP
-    bias = channel(tail_y + UNIT_BOTTOM - CHANNEL_MARGIN, ["gnd_bias", bias_net])
+    tail_track = snap(degeneration_top - (degeneration.y1 - degeneration.y0) - CHANNEL_MARGIN - (tail_width - WIRE) / 2)
+    tail_y = tail_track - (tail_width - WIRE) / 2 - CHANNEL_MARGIN - UNIT_TOP
+    bias = channel(tail_y + UNIT_BOTTOM - CHANNEL_MARGIN + WIRE / 2, [("gnd_bias", WIRE), (bias_net, WIRE)])
     tail_resistor = passive(resistor_on(tails[0].nodes[2]))
     tail_resistor_top = bias[bias_net] - CHANNEL_MARGIN
-    ground_y = snap(tail_resistor_top - (tail_resistor.y1 - tail_resistor.y0) - CHANNEL_MARGIN)
+    ground_y = snap(tail_resistor_top - (tail_resistor.y1 - tail_resistor.y0) - CHANNEL_MARGIN + WIRE / 2 - RAIL_WIDTH / 2)
 
-    def track(y, half_width, name):
+    def track(y, half_width, name, current=None):
         if name.startswith("gnd"):
             drawing.wire(2, -end_x, y, end_x, y)
             grounds.append(y)
         else:
-            drawing.wire(2, -half_width, y, half_width, y)
+            drawing.wire(2, -half_width, y, half_width, y, current=current)
 
     # Loads: strings interleaved p n, stacked from vcc down to the mix tracks
     # Loads sit on whole pitches and quad units on half pitches, so their stubs never meet in the mix channel
     order = [("p", "n")[k % 2] for k in range(2 * len(strings["p"]))]
     count = len(strings["p"])
     load_x = [snap(-(count - k) * PITCH) for k in range(count)] + [snap((k + 1) * PITCH) for k in range(count)]
-    drawing.wire(2, load_x[0] - PITCH / 2, vcc_y, load_x[-1] + PITCH / 2, vcc_y)
+    drawing.wire(2, load_x[0] - PITCH / 2, vcc_y, load_x[-1] + PITCH / 2, vcc_y, current="core_supply")
     taken = {"p": 0, "n": 0}
     for x, side in zip(load_x, order):
         chain = strings[side][taken[side]]
@@ -502,15 +623,15 @@ def gilbert_core():
         for j, resistor in enumerate(chain):
             heads = place_resistor(drawing, passive(resistor), x, load_top - j * load_step)
             if previous is None:
-                drawing.wire(1, x, heads[-1][1], x, vcc_y + WIRE / 2)
-                drawing.via(x, vcc_y, 1, 2)
+                drawing.wire(1, x, heads[-1][1], x, vcc_y, current="load_string")
+                drawing.via(x, vcc_y, 1, 2, current="load_string")
             else:
-                drawing.wire(1, x, previous[1], x, heads[-1][1])
+                drawing.wire(1, x, previous[1], x, heads[-1][1], current="load_string")
             previous = heads[0]
-        drawing.wire(1, x, previous[1], x, mix["mix_n"] - WIRE / 2)
-        drawing.via(x, mix[f"mix_{side}"], 1, 2)
+        drawing.wire(1, x, previous[1], x, mix["mix_n"] - WIRE / 2, current="load_string")
+        drawing.via(x, mix[f"mix_{side}"], 1, 2, current="load_string")
     for name, y in mix.items():
-        track(y, quad_count * PITCH / 2, name)
+        track(y, quad_count * PITCH / 2, name, current="core_side")
 
     # Quad: a b b a | d c c d with a dummy at each end, each half's emitters on one strap
     left = []
@@ -525,18 +646,19 @@ def gilbert_core():
             continue
         device = quad[role][taken[role]]
         taken[role] += 1
-        row.collector(k, mix[device.nodes[0]], reach_y=mix["mix_p"])
+        row.collector(k, mix[device.nodes[0]], reach_y=mix["mix_p"], current="quad_unit")
         row.base(k, lo[device.nodes[1]], reach_y=lo["lo_n"])
     for name, y in lo.items():
         track(y, quad_count * PITCH / 2, name)
+    ground_taps(drawing, lo["gnd_lo_top"], [x + PITCH / 2 for x in row.x[:-1]])
     half = 2 * per_device
     for side, units in (("p", range(1, 1 + half)), ("n", range(1 + half, 1 + 2 * half))):
         x0, x1 = row.x[units[0]], row.x[units[-1]]
-        drawing.wire(2, x0, quad_y, x1, quad_y)
+        drawing.wire(2, x0, quad_y, x1, quad_y, current="core_side")
         middle = snap((x0 + x1) / 2)
-        drawing.via(middle, quad_y, 2, 3)
-        drawing.wire(3, middle, quad_y, middle, pair["pair_n"] - WIRE / 2)
-        drawing.via(middle, pair[f"pair_{side}"], 2, 3)
+        drawing.via(middle, quad_y, 2, 3, rows=rows_in(side_width), current="core_side")
+        drawing.wire(3, middle, quad_y, middle, pair["pair_n"] - WIRE / 2, current="core_side")
+        drawing.via(middle, pair[f"pair_{side}"], 2, 3, rows=rows_in(side_width), current="core_side")
 
     # IF pair: p n n p ... mirrored, a dummy at each end, each unit over its own degeneration resistor
     sides = ["dummy"] + mirrored(interleaved(len(if_pair["p"])), {"p": "n", "n": "p"}) + ["dummy"]
@@ -549,19 +671,22 @@ def gilbert_core():
             continue
         device = if_pair[side][taken[side]]
         taken[side] += 1
-        row.collector(k, pair[f"pair_{side}"], reach_y=pair["pair_p"])
+        row.collector(k, pair[f"pair_{side}"], reach_y=pair["pair_p"], current="if_unit")
         row.base(k, inputs[f"if_{side}"], reach_y=inputs["if_n"])
-        ex, ey = row.emitter(k)
+        ex, ey = row.emitter(k, current="if_unit")
         heads = place_resistor(drawing, passive(resistor_on(device.nodes[2])), ex, degeneration_top)
-        drawing.wire(3, ex, ey, ex, heads[-1][1])
-        head_via(drawing, heads[-1], 3)
+        drawing.wire(3, ex, ey, ex, heads[-1][1], current="if_unit")
+        head_via(drawing, heads[-1], 3, current="if_unit")
         bottoms.append(heads[0])
-    for name, y in list(pair.items()) + list(inputs.items()):
+    for name, y in pair.items():
+        track(y, if_count * PITCH / 2, name, current="core_side")
+    for name, y in inputs.items():
         track(y, if_count * PITCH / 2, name)
+    ground_taps(drawing, inputs["gnd_if_top"], [x + PITCH / 2 for x in row.x[:-1]])
     for head in bottoms:
-        drawing.wire(1, head[0], head[1], head[0], tail_track - WIRE / 2)
-        drawing.via(head[0], tail_track, 1, 2)
-    track(tail_track, max(if_count, tail_count) * PITCH / 2, "tail")
+        drawing.wire(1, head[0], head[1], head[0], tail_track, current="if_unit")
+        drawing.via(head[0], tail_track, 1, 2, current="if_unit")
+    track(tail_track, max(if_count, tail_count) * PITCH / 2, "tail", current="core_tail")
 
     # Tail: one row with end dummies, each unit over its own emitter resistor
     row = Row(drawing, unit, tail_y, tail_count)
@@ -571,32 +696,43 @@ def gilbert_core():
             row.dummy(k, bias["gnd_bias"])
             continue
         device = tails[k - 1]
-        row.collector(k, tail_track)
+        row.collector(k, tail_track, current="tail_unit")
         row.base(k, bias[bias_net])
-        ex, ey = row.emitter(k)
+        ex, ey = row.emitter(k, current="tail_unit")
         heads = place_resistor(drawing, passive(resistor_on(device.nodes[2])), ex, tail_resistor_top)
-        drawing.wire(3, ex, ey, ex, heads[-1][1])
-        head_via(drawing, heads[-1], 3)
+        drawing.wire(3, ex, ey, ex, heads[-1][1], current="tail_unit")
+        head_via(drawing, heads[-1], 3, current="tail_unit")
         bottoms.append(heads[0])
     for name, y in bias.items():
         track(y, tail_count * PITCH / 2, name)
+    ground_taps(drawing, bias["gnd_bias"], [x + PITCH / 2 for x in row.x[:-1]])
+
+    # Tail ground rail: Metal1 to Metal3 stacked, fed from its centre, each resistor strapped straight in on Metal1
     for head in bottoms:
-        drawing.wire(1, head[0], head[1], head[0], ground_y - WIRE / 2)
-        drawing.via(head[0], ground_y, 1, 2)
-    drawing.wire(2, -end_x, ground_y, end_x, ground_y, width=1.2)
-    ground_taps(drawing, ground_y, [x + PITCH / 2 for x in row.x[:-1:2]])
+        drawing.wire(1, head[0], head[1], head[0], ground_y, current="tail_unit")
+    rail_end = end_x + WIRE / 2 - RAIL_WIDTH / 2
+    for metal in RAIL_METALS:
+        drawing.wire(metal, -rail_end, ground_y, rail_end, ground_y, width=RAIL_WIDTH, current="core_tail")
+    stitches = sorted(set(row.x) | {snap(x + PITCH / 2) for x in row.x[:-1]})
+    for x in stitches:
+        drawing.via(x, ground_y, 1, 3, columns=3, rows=rows_in(RAIL_WIDTH))
+    ground_taps(drawing, ground_y - RAIL_WIDTH / 2 + 0.8, [x + PITCH / 4 for x in row.x[:-1]])
+    drop = rail_drop([(row.x[k], FAST_HOT_MA["tail_unit"]) for k in range(1, tail_count - 1)], 0.0, RAIL_WIDTH,
+                     RAIL_METALS, "tail ground rail")
+    if drop[0] > RAIL_DROP_LIMIT_MV:
+        sys.exit(f"core: the tail ground rail drops {drop[0]:.3f} mV, over {RAIL_DROP_LIMIT_MV} mV")
 
     # Tie every ground track at both ends
     for x in (-end_x, end_x):
         drawing.wire(3, x, ground_y, x, max(grounds))
-        for y in grounds + [ground_y]:
+        for y in grounds:
             drawing.via(x, y, 2, 3)
 
     # Label the ports, p nets at the left end and n nets at the right end
     quad_half = quad_count * PITCH / 2 - 0.5
     if_half = if_count * PITCH / 2 - 0.5
     drawing.port("vcc", 2, load_x[0], vcc_y)
-    drawing.port("gnd", 2, -end_x + 1.0, ground_y)
+    drawing.port("gnd", 2, 0.0, ground_y)
     drawing.port("mix_p", 2, -quad_half, mix["mix_p"])
     drawing.port("mix_n", 2, quad_half, mix["mix_n"])
     drawing.port("lo_p", 2, -quad_half, lo["lo_p"])

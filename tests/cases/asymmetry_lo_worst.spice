@@ -6,4 +6,6 @@ Cw2 lo_p mix_p 0.1f
 Cw3 lo_p mix_n 0.4f
 Cw4 lo_n mix_p 0.5f
 Cw5 lo_n mix_n 0.1f
+Cw6 if_p gnd 1f
+Cw7 if_n gnd 1f
 .ends gilbert_core

@@ -6,4 +6,6 @@ Cw2 lo_p mix_p 0.1f
 Cw3 lo_p mix_n 0.1f
 Cw4 mix_p gnd 3f
 Cw5 mix_n gnd 3f
+Cw6 if_p gnd 1f
+Cw7 if_n gnd 1f
 .ends gilbert_core

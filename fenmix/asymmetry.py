@@ -6,7 +6,7 @@ import os
 import re
 import sys
 
-from fenmix.netlist import logical_lines
+from fenmix.netlist import PIECE, logical_lines
 
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
 NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkgt])?[a-z]*$", re.I)
@@ -25,6 +25,12 @@ def value(word):
     return float(match.group(1)) * SCALE.get((match.group(2) or "").lower(), 1.0)
 
 
+def net_of(node):
+    """A node's net, with the pieces that an extraction with wire resistance names NET__* folded into NET."""
+    piece = PIECE.match(node.lower())
+    return piece.group(1) if piece else node.lower()
+
+
 def capacitors(text, cell):
     """Every two-terminal capacitor of one subcircuit, as (net, net, farads)."""
     found, inside = [], False
@@ -39,7 +45,7 @@ def capacitors(text, cell):
             plain = [word for word in words[1:] if "=" not in word]
             if len(plain) != 3:
                 raise AsymmetryError(f"capacitor line not of the form 'C a b value': {line!r}")
-            found.append((plain[0].lower(), plain[1].lower(), value(plain[2])))
+            found.append((net_of(plain[0]), net_of(plain[1]), value(plain[2])))
     return found
 
 

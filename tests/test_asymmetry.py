@@ -56,6 +56,17 @@ def test_pair_is_the_worst_when_the_roles_are_exchanged():
     assert figures["worst"] == "pair_diff_ff"
 
 
+def test_pieces_of_a_net_are_summed():
+    figures = read("asymmetry_pieces.spice")
+    assert figures["mix_p_ff"] == pytest.approx(3.3)
+    assert figures["mix_n_ff"] == pytest.approx(3.0)
+    assert figures["lo_p_mix_p_ff"] == pytest.approx(0.2)
+    assert figures["lo_p_mix_n_ff"] == pytest.approx(0.1)
+    assert figures["lo_diff_ff"] == pytest.approx(0.0, abs=1e-9)
+    assert figures["asymmetry_ff"] == pytest.approx(0.3)
+    assert figures["worst"] == "mix_diff_ff"
+
+
 @pytest.mark.parametrize("name, worst, value, runner_up, second", [
     ("asymmetry_lo_pair_worst.spice", "lo_n_pair_diff_ff", -0.45, "if_diff_ff", 0.35),
     ("asymmetry_if_worst.spice", "if_diff_ff", -0.45, "lo_n_pair_diff_ff", 0.35),

@@ -437,3 +437,46 @@ model, each kept as a strict expected failure until it was mended at commit b3e5
 Two open points of the noise estimate came up in the same tests. The load's own noise at 290 MHz is converted with
 the rest, and the converted noise counts only the LO's fundamental. Both are described under "Output noise with the
 switching counted" above.
+
+Drawn tracks over the kit's current density
+-------------------------------------------
+
+Every track of the first drawing was 0.8 um wide with 2 x 2 vias, whatever it carried. At fast_hot the output balun's x
+join (one Metal3 track) carried 5.09 mA, 3.2 times the 2 mA/um of the kit's table, and its vcc and gnd rails, the core's
+vcc rail, the tail track and the emitter-node drops were also over it. The cause was a script that drew geometry without
+any current. layout/core.py now holds a table of the DC current of every kind of track at fast_hot and sizes each wire and
+via array from it with a margin of 1.25, and tests/test_current_density.py reads the drawn widths and cuts from the GDS
+against a fast_hot operating point. The load strings' Metal1 straps (0.86 mA) were over their 1 mA/um as well and are now
+1.2 um wide.
+
+Output balun ground rail dropped 10.7 mV
+----------------------------------------
+
+The first sized output balun returned R3 through a 3.2 um Metal2 ground rail labelled at its Q5 end. The script's own
+rail estimate gave 10.7 mV from the port to the farthest Q4 unit at fast_hot, about 8% of the 0.135 V across R3, which would
+weight the Q4 units unevenly and add about 2 ohm to R3 against R5. The rail is now the same Metal1 to Metal3 stack, 7 um wide
+and fed from its centre, as the core's tail rail, and the estimate is 0.42 mV.
+
+Overlapping via arrays in the output balun rail
+-----------------------------------------------
+
+The first stacked output balun rail put its stitching vias at the same x as the substrate taps under it, and DRC reported
+384 Via1 spacing errors (V1.b). The stitches now sit a quarter pitch from each unit, clear of the taps and of the R3
+straps.
+
+Planted layout fault no longer applied
+--------------------------------------
+
+After the quad's collector straps took their current, the context line of tests/faults/quad_base_on_wrong_lo.patch no
+longer matched layout/core.py, and signoff reported the fault as an error ("1 out of 1 hunk FAILED"). The patch was made
+again from the new script with the same slip (the base of quad unit a1 on lo_n), and LVS catches it.
+
+The trimmed bench stopped on an extraction with wire resistance
+---------------------------------------------------------------
+
+``signoff sim build/fenmix_rc.toml trimmed --corner fast_hot --samples 3`` (both cells at ``parasitics = "rc"``) ended
+every sample with "gilbert_core has no capacitance on mix_p, mix_n". An extraction with wire resistance splits each net
+into pieces named NET__*, and fenmix/asymmetry.py, which the model's parameters read, summed only the capacitors on the
+net's own name. The reader now folds the pieces into their net, as fenmix/netlist.py already did for the trim probes, and
+tests/cases/asymmetry_pieces.spice holds a split netlist with known sums. On the capacitance extraction the figures are
+unchanged.

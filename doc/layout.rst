@@ -3,8 +3,9 @@ Layout of the drawn core
 
 The Gilbert core and the output balun are the two drawn cells of Fenmix. layout/core.py draws both with gdstk into
 build/gds/gilbert_core.gds and build/gds/output_balun.gds. It reads the unit counts, the device kinds and every resistor's
-and capacitor's w and l from ip/gilbert_core.spice and ip/output_balun.spice, so a resize needs only a rebuild. The other
-blocks stay schematics.
+and capacitor's w and l from ip/gilbert_core.spice and ip/output_balun.spice, so a resize needs only a rebuild. The load
+strings, for example, are stacked at the height of the load PCell that the schematic's l gives, so a new R_L needs no
+change to the script. The other blocks stay schematics.
 
 Building
 --------
@@ -12,7 +13,8 @@ Building
 =====================================  ==========================================================================
 Command                                Result
 =====================================  ==========================================================================
-``make layout``                        both GDS files, with the kit PCells under build/pcells/ (part of ``make build``)
+``make layout``                        both GDS files, each with its record of current-carrying shapes
+                                       (build/gds/<cell>.currents.json), and the kit PCells under build/pcells/
 ``make extract``                       build/extracted/gilbert_core.spice, the flat extraction that the probe tests read
 ``make layout-probe``                  the one-device kit probe through DRC, LVS and extraction
 ``signoff run signoff/<cell>.toml``    DRC, LVS, extraction and the cell's own row at the three corners
@@ -29,12 +31,14 @@ Metal3 at the unit centre. The rppd, rsil and cap_cmim devices and the substrate
 made one at a time by layout/pcells.py with the kit's PCell library. A length off the 5 nm grid is drawn at the nearest grid
 value, and the script prints a note.
 
-Horizontal tracks run on Metal2 in channels between the rows, 0.8 um wide. The two tracks of a p and n pair and their
-ground tracks sit 2.4 um apart, because the mutual capacitance of a pair counts twice for a differential signal. Other
-tracks sit 1.2 um apart, and the output balun's mix_p and q4_b tracks 3.6 um apart. Vertical straps are Metal1
-from collectors, bases and resistor heads, and Metal3 from emitters. Each cell has one ground, which taps the substrate
-through a row of ptap1 under the bottom ground track. Dummy units have their collector, base and emitter shorted and tied
-to a ground track, so LVS drops them and the schematics need no dummy devices.
+Horizontal tracks run on Metal2 in channels between the rows, and vertical straps are Metal1 from collectors, bases and
+resistor heads, and Metal3 from emitters. Each track is drawn at least 0.8 um wide and as wide as its current needs (see
+"Current density" below). The two tracks of a p and n pair and their ground tracks sit 1.6 um apart edge to edge, because
+the mutual capacitance of a pair counts twice for a differential signal. Other tracks sit 0.4 um apart.
+
+Each cell has one ground. A row of substrate taps (ptap1) lies under the ground track next to every row of HBTs, and
+another under the ground rail. Dummy units have their collector, base and emitter shorted and tied to a ground track, so
+LVS drops them and the schematics need no dummy devices.
 
 Ports are labelled in the top cell with the schematic's names, as text on the metal's text purpose over a pin shape on
 drawn metal of that net.
@@ -42,37 +46,41 @@ drawn metal of that net.
 ==============  =====================================================  ===========================================
 Cell            Port                                                    Layer
 ==============  =====================================================  ===========================================
-gilbert_core    vcc, gnd, if_p, if_n, lo_p, lo_n, mix_p, mix_n, vbp     Metal2 tracks, p nets at the left end, n nets
+gilbert_core    vcc, if_p, if_n, lo_p, lo_n, mix_p, mix_n, vbp          Metal2 tracks, p nets at the left end, n nets
                                                                         at the right end
-output_balun    vcc, gnd, mix_p                                         Metal2 tracks at the left end
+gilbert_core    gnd                                                     Metal2, the centre of the tail ground rail
+output_balun    vcc, mix_p                                              Metal2 tracks at the left end
+output_balun    gnd                                                     Metal2, the centre of the ground rail
 output_balun    mix_n                                                   TopMetal1, the coupling cap's top plate
 output_balun    ob_out, vb_ob                                           Metal1, the resistor heads
 ==============  =====================================================  ===========================================
 
-The core's tail bias port takes its name from the schematic's tail units (vbp).
+The core's tail bias port takes its name from the schematic's tail units (vbp). Each ground port sits at the centre of
+its rail, so the rail's drop is shared by the two halves. Connect gnd there at the top level.
 
 Gilbert core
 ------------
 
 .. image:: gilbert_core.png
 
-The core is drawn as rows under the vcc track, mirrored about the vertical centre line with p and n exchanged. From the top
+The core is drawn as rows under the vcc rail, mirrored about the vertical centre line with p and n exchanged. From the top
 down it contains:
 
+#. the vcc rail,
 #. the load strings, each a column of its series rppd units, interleaved p n and placed on whole pitches,
 #. the mix channel (ground, mix_p, mix_n, ground),
 #. the switching quad, one row of ten units,
-#. the LO channel (ground, lo_p, lo_n, ground),
+#. the LO channel (ground with substrate taps, lo_p, lo_n, ground),
 #. the emitter-node channel (ground, pair_p, pair_n, ground),
 #. the IF pair, one row with a dummy at each end,
-#. the IF input channel (ground, if_p, if_n, ground),
+#. the IF input channel (ground with substrate taps, if_p, if_n, ground),
 #. one degeneration resistor under each IF-pair unit,
 #. the tail track,
 #. the tail row with a dummy at each end,
-#. the bias channel (ground, vbp),
-#. one emitter resistor under each tail unit, and the ground track with its substrate taps.
+#. the bias channel (ground with substrate taps, vbp),
+#. one emitter resistor under each tail unit, and the tail ground rail with its substrate taps.
 
-Metal3 straps at both ends tie every ground track to the bottom one.
+Metal3 straps at both ends tie every ground track to the rail.
 
 The quad row is dummy, a b b a, d c c d, dummy, where a and b switch pair_p and c and d switch pair_n. Each LO pair (a with
 b, c with d) shares one centroid, and the units on pair_p are the mirror image of those on pair_n, so the two emitter-node
@@ -87,8 +95,29 @@ dummy at each end, each over its own emitter resistor.
 Every p net and its n net lie on two adjacent tracks of one channel, between ground tracks at the same spacing. Every
 strap into such a channel spans both of its tracks and has its via on its own track, so the p and n nets see the same
 strap lengths and the same crossings. The LO tracks lie below the quad and the mix tracks above it, with a ground track on
-each side of the row, so lo_p and lo_n cross neither output (zero crossings of each). The emitter-node straps cross the LO
+each side of the row, so lo_p and lo_n cross neither output (zero crossings of each). The emitter-node drops cross the LO
 channel once each.
+
+Tail ground rail
+~~~~~~~~~~~~~~~~
+
+The sixteen tail units return their current (5.2 mA at fast_hot) through a rail of Metal1, Metal2 and Metal3 stacked,
+7 um wide, stitched by via arrays at every half pitch and labelled gnd at its centre. Each emitter resistor is strapped
+straight into the rail's Metal1, so no via lies in a unit's own return. A drop along the rail moves the far units'
+currents against the near ones, and 1% of a tail unit's current is about 0.7 mV against its 101 mV of degeneration at
+fast_hot. The script computes the drop from the sheet resistance at 85 C and the unit currents and stops if it exceeds
+0.7 mV:
+
+==================================================  ==================  ============================
+Rail                                                Typical sheet       Highest sheet
+==================================================  ==================  ============================
+gilbert_core tail rail, port to the farthest unit   0.405 mV            0.481 mV
+output_balun ground rail, port to the farthest Q4   0.417 mV            0.494 mV
+==================================================  ==================  ============================
+
+The sheet resistances are those of the SG13G2 process specification ("Sheet Resistance", typical and highest values,
+with 3500 ppm/K). The same rail was drawn 1.2 um wide on Metal2 with its port at one end before, which gave about 10 to
+24 mV.
 
 Output balun
 ------------
@@ -96,47 +125,153 @@ Output balun
 .. image:: output_balun.png
 
 The Q5 and Q4 units alternate in one row, each with its own emitter resistor (R5 or R3) directly under it, so the two
-paths see one gradient. Collectors go up to the vcc and x tracks, and bases go down to the mix_p and q4_b tracks. Under
-the resistor row, R5 returns to a second x track and R3 to the ground track. The two x tracks are joined at the Q4 end,
-where R4 (its parallel units stacked) leads to ob_out. The bias resistor and the coupling cap sit at the Q4 end on the
-q4_b track.
+paths see one gradient, and a shorted dummy unit stands at each end of the row. Collectors go up to the vcc and x tracks,
+and bases go down through a ground track with substrate taps to the mix_p and q4_b tracks. Under the resistor row, R5
+returns to a second x track and R3 to the ground rail, which is the same stack of Metal1 to Metal3 as the core's, fed
+from its centre. A Metal3 strap at the Q5 end ties the ground track under the row to the rail. The two x tracks are joined
+at the Q4 end by a Metal3 track, where R4 (its parallel units stacked) leads to ob_out. The bias resistor and the coupling
+cap sit at the Q4 end on the q4_b track.
 
 The coupling cap's Metal5 bottom plate adds about 20 fF from q4_b to the substrate, which the schematic's cap_cmim does not
 carry, and which lags the Q4 path at 5.51 GHz. A shorted dummy cap_cmim, drawn exactly like the coupling cap, therefore
 sits on mix_p beside the Q5 end, so the follower's input carries the same plate. LVS drops it. Without it the
 rejection falls to about 20 dB.
 
+Current density
+---------------
+
+The kit's limits are those of the SG13G2 process specification, "Maximum Current Densities", given for 11 years at
+105 C: 1 mA/um on Metal1 wider than 0.36 um, 2 mA/um on Metal2 to Metal5 wider than 0.3 um, and 0.4 mA a cut on Via1 to
+Via4. layout/core.py holds a table of the DC current at fast_hot of every kind of current-carrying track and sizes each
+wire and via array for 1.25 times that current. A track is sized for the whole current of its net, which no segment of
+it exceeds, and each layer of a stacked rail is sized to carry the whole rail current alone.
+
+=================  ==============================================================  =============  ========================
+Current (fast_hot) Tracks                                                          Table          Drawn
+=================  ==============================================================  =============  ========================
+core side          mix_p, mix_n, pair_p, pair_n, the quad's emitter straps and      2.73 mA        1.8 um, 12 cuts
+                   drops
+core supply        core vcc rail                                                    5.46 mA        3.5 um
+core tail          tail track, tail ground rail                                     5.46 mA        3.5 um, rail 7 um
+load string        Metal1 of one load string                                        0.91 mA        1.2 um, 4 cuts
+quad unit          quad collector strap                                             0.70 mA        0.9 um, 4 cuts
+IF or tail unit    collector, emitter and resistor straps                           0.35 mA        0.8 um, 2 to 4 cuts
+stack              output balun vcc, both x tracks, the x join, ground rail          5.09 mA        3.2 um, 21 cuts, rail 7 um
+stack unit         Q5 or Q4 collector, emitter and resistor straps                  0.64 mA        0.8 um, 2 to 4 cuts
+=================  ==============================================================  =============  ========================
+
+``make layout`` writes, beside each GDS file, the script's record of every current-carrying wire and via stack with the
+kind of current it carries. tests/test_current_density.py runs the whole mixer's operating point at fast_hot on the
+schematic netlist of the blocks, sums the unit currents into the same kinds, measures each recorded wire's narrowest
+cross-section and each via stack's cuts in the GDS, and fails where a current exceeds the kit's limit. It also checks
+that the script's table is not below the simulated currents, and it narrows one wire in a copy of each cell's GDS (the
+x join, a core side track, a load string, the tail rail's Metal1) to show that such a copy fails.
+
+The worst ratios of current to limit at fast_hot, from ``python3 -m pytest -s tests/test_current_density.py`` at commit
+84de7fb:
+
+==============  =========  =========  =========  ===================  =============
+Cell            Metal1     Metal2     Metal3     Via1                 Via2
+==============  =========  =========  =========  ===================  =============
+gilbert_core    0.74       0.74       0.72       0.54                 0.54
+output_balun    0.79       0.79       0.79       0.79                 0.79
+==============  =========  =========  =========  ===================  =============
+
 Results
 -------
 
 Each figure comes from ``signoff run signoff/gilbert_core.toml`` or ``signoff run signoff/output_balun.toml`` on commit
-713110e, which holds the settled schematics (gilbert_core with 8 IF-pair units a side, 126 ohm loads and 144 ohm
-degeneration units, output_balun with R3, R5 and R4 in rppd). Extraction is capacitance only.
+84de7fb. Extraction is capacitance only.
 
 ======================================================  =====================  ===============================
 Figure                                                  Value                  Limit
 ======================================================  =====================  ===============================
-gilbert_core size                                       124.8 x 77.9 um
-gilbert_core area                                       9723 um2
-gilbert_core wiring capacitance                         267.3 fF
-pair_p total wiring capacitance                         29.405 fF
-pair_n total wiring capacitance                         29.260 fF
-pair_p minus pair_n                                     0.146 fF               0.3 fF
-lo_p to mix_p minus lo_p to mix_n                       -0.00002 fF            0.3 fF
-lo_n to mix_p minus lo_n to mix_n                       -0.00002 fF            0.3 fF
-output_balun size                                       218.7 x 40.8 um
-output_balun area                                       8923 um2
-output_balun wiring capacitance                         209.9 fF
-output_balun common-mode rejection at 5.51 GHz          27.1 dB (fast_hot)     20 dB or more
+gilbert_core size                                       124.4 x 93.7 um
+gilbert_core area                                       11657 um2
+output_balun size                                       232.9 x 40.8 um
+output_balun area                                       9502 um2
+output_balun wiring capacitance                         268.8 fF
+output_balun common-mode rejection at 5.51 GHz          29.6 dB (fast_hot)     20 dB or more
 ======================================================  =====================  ===============================
 
-The rejection reads 28.1 dB at tt and 27.9 dB at slow_cold on the extracted balun, biased from the bias block of that
-commit and loaded with rf_match and 50 ohm from the bench's 160 ohm sources. The same run on a copy with the bias block of
-the settled schematics (vb_ob held over temperature) and 126 ohm sources read 30.5, 29.4 and 30.1 dB at tt, slow_cold and
-fast_hot. signoff reports the row as met on the schematic and fails it, because the bench also instantiates bias and
-rf_match, which have no layout. The core's degeneration (l=0.842u) and tail (l=0.874u) resistors are drawn at 0.840u and
-0.875u on the 5 nm grid. Both cells pass DRC with zero errors and match their schematics in LVS. The planted layout fault
-(tests/faults/quad_base_on_wrong_lo.patch, a quad unit's base on lo_n) is caught by LVS.
+The rejection reads 33.2 dB at tt and 38.2 dB at slow_cold on the extracted balun, biased from the bias block and loaded
+with rf_match and 50 ohm. signoff reports the row as met on the schematic and fails it, because the bench also
+instantiates bias and rf_match, which have no layout. The core's degeneration (l=0.842u) and tail (l=0.874u) resistors
+are drawn at 0.840u and 0.875u on the 5 nm grid. Both cells pass DRC with zero errors and match their schematics in LVS.
+The planted layout fault (tests/faults/quad_base_on_wrong_lo.patch, a quad unit's base on lo_n) is caught by LVS.
+
+A copy of the project with the twelve load units at l=1.135u (about 120 ohm a side) builds and passes
+``signoff run signoff/gilbert_core.toml`` as well.
+
+Wiring asymmetry
+~~~~~~~~~~~~~~~~
+
+The core's own row (wiring_asymmetry) is the largest of eight capacitance differences read from the extracted core by
+fenmix/asymmetry.py. Each must be 0.3 fF or less:
+
+=========================================================  ==========  ==========  ============
+Difference                                                 p net       n net       p minus n
+=========================================================  ==========  ==========  ============
+pair_p against pair_n, total                               36.075 fF   35.826 fF   0.248 fF
+if_p against if_n, total                                   26.384 fF   26.514 fF   -0.130 fF
+lo_p against lo_n, total                                   12.693 fF   12.847 fF   -0.154 fF
+mix_p against mix_n, total                                 21.190 fF   21.195 fF   -0.005 fF
+lo_p coupling to mix_p against mix_n                       0.0337 fF   0.0338 fF   -0.00002 fF
+lo_n coupling to mix_p against mix_n                       0.0337 fF   0.0338 fF   -0.00002 fF
+lo_p coupling to pair_p against pair_n                     0.6249 fF   0.6243 fF   0.0006 fF
+lo_n coupling to pair_p against pair_n                     0.7183 fF   0.7178 fF   0.0006 fF
+=========================================================  ==========  ==========  ============
+
+The row reads 0.248 fF (pair_p against pair_n). pair_p lies next to the LO channel and pair_n next to the IF row, and
+the IF collectors' straps end on pair_p and cross pair_n, so the two tracks' surroundings differ slightly. The difference
+grew from 0.146 fF when the two tracks were widened from 0.8 to 1.8 um.
+
+Wire resistance
+~~~~~~~~~~~~~~~
+
+The signed-off configuration simulates both cells from their capacitance extraction. To see what the wiring's resistance
+does, build/fenmix_rc.toml was made as a copy of signoff/fenmix.toml with ``parasitics = "rc"`` on gilbert_core and
+output_balun, and the conversion and trimmed benches were run once at fast_hot on both configurations:
+
+.. code-block:: none
+
+   signoff sim signoff/fenmix.toml conversion --corner fast_hot -j 1
+   signoff sim build/fenmix_rc.toml conversion --corner fast_hot -j 1
+   signoff sim signoff/fenmix.toml trimmed --corner fast_hot --samples 3 -j 1
+   signoff sim build/fenmix_rc.toml trimmed --corner fast_hot --samples 3 -j 1
+
+The conversion runs are on commit 84de7fb. The trimmed runs are on commit 83caae8, which lets the asymmetry reader fold
+the net pieces of an rc extraction (the model in the trimmed bench reads it). The first c sample ran before that
+commit, whose reader gives the same figures on a capacitance extraction. Both commits draw the same GDS.
+
+======================================================  ========================  ========================
+Figure at fast_hot                                      Capacitance only (c)      With wire resistance (rc)
+======================================================  ========================  ========================
+Wanted sideband, -25 dBm IF                             -13.21 dBm                -14.05 dBm
+Conversion gain                                         11.79 dB                  10.95 dB
+LO feedthrough at code 0 without mismatch               -71.76 dBc                -72.10 dBc
+Supply current                                          14.59 mA                  14.16 mA
+Conversion gain at -20 C (fast_hot process)             13.03 dB                  12.15 dB
+LO feedthrough after trim, samples 1, 2, 3              -40.89, -44.87,           -40.61, -44.83,
+                                                        -43.73 dBc                -43.85 dBc
+LO feedthrough before trim, samples 1, 2, 3             -10.90, -16.24,           -10.91, -16.24,
+                                                        -11.49 dBc                -11.49 dBc
+Trim code, samples 1, 2, 3                              -14, +7, -13              -14, +7, -13
+Model less transistors, trimmed LO, samples 1, 2, 3     +0.27, +1.36, -0.55 dB    +0.22, +1.37, -0.50 dB
+======================================================  ========================  ========================
+
+With wire resistance the gain falls 0.83 dB and the supply current 0.43 mA, while the trimmed LO feedthrough moves by
+0.3 dB at most and every trim code stays the same. The gain's fall was not taken apart. On the rc netlist, signoff marks
+some rppd units postsim=1 (the loads, the tail units, R3 and the bias resistor), so the kit's model drops its own share
+of their head resistance for the extraction to add, and leaves the others (the degeneration units, R5 and R4) unmarked.
+The unequal marking of R3 and R5 was not taken further.
+
+An operating point of the same rc netlist at fast_hot (the cells of the rc conversion run, with the fixture at rest, run
+by hand through fenmix/kit.py) puts the bottom of every tail resistor 1.74 to 2.00 mV above the gnd port, and the ground
+end of every R3 unit 1.43 to 1.70 mV above it. The 0.25 mV spread between the tail units is the rail's share, below the
+script's estimate of 0.405 mV. The common 1.74 mV lies mostly between each resistor's terminal and the rail (11.7 ohm on
+that path for one tail unit in the extraction). It is the same for every unit, so it moves every tail current alike, by
+about 1.3%.
 
 Probes on the extracted core
 ----------------------------

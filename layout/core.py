@@ -45,8 +45,8 @@ METAL_MA_PER_UM = {1: 1.0, 2: 2.0, 3: 2.0, 4: 2.0, 5: 2.0}
 VIA_MA = {1: 0.4, 2: 0.4, 3: 0.4, 4: 0.4}
 CURRENT_MARGIN = 1.25
 
-# DC currents at fast_hot in mA, the highest of the corners, from the whole-mixer operating point and the average
-# under full LO drive. Every track is sized for the whole current of its net, which no segment of it exceeds.
+# DC currents at fast_hot, the highest corner, in mA. They lie at or above the whole-mixer operating point, which
+# tests/test_current_density.py prints beside them. Every track is sized for the whole current of its net.
 FAST_HOT_MA = {
     "core_side": 2.73,      # pair_p, pair_n, mix_p, mix_n and each half of the quad
     "core_supply": 5.46,    # core vcc, both sides
@@ -76,10 +76,10 @@ def carrying_width(metal, current):
     return math.ceil(needed * 10 - 1e-6) / 10
 
 
-def cuts_needed(current, cut_layer=1):
+def cuts_needed(current):
     if current is None:
         return 1
-    return math.ceil(FAST_HOT_MA[current] * CURRENT_MARGIN / VIA_MA[cut_layer] - 1e-6)
+    return math.ceil(FAST_HOT_MA[current] * CURRENT_MARGIN / min(VIA_MA.values()) - 1e-6)
 
 
 def rows_in(width):

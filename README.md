@@ -75,12 +75,14 @@ about 12 dB above the .noise estimate at rest that the stretch row names.
 
 The drawn cells pass the kit's DRC with zero errors and match LVS in their own configurations (`signoff run
 signoff/gilbert_core.toml`, SIGNOFF PASS, and `signoff run signoff/output_balun.toml`, SIGNOFF OPEN on a tool item
-described in `signoff/pending`). doc/layout.rst describes the floorplan and the matching.
+described in `signoff/pending`). Every drawn track and via array carries its fast_hot current within the kit's current
+density limits, which tests/test_current_density.py checks on the GDS. doc/layout.rst describes the floorplan, the
+matching, the track sizes and the tail ground rail.
 
 | Cell | Size | Own row | Layout |
 |---|---|---|---|
-| gilbert_core | 124.8 x 77.9 um (9723 um2) | wiring asymmetry 0.146 fF against 0.3 fF | doc/gilbert_core.png |
-| output_balun | 218.7 x 40.8 um (8923 um2) | common-mode rejection, 30.5 dB at tt and 29.4 dB worst (whole-mixer configuration) | doc/output_balun.png |
+| gilbert_core | 124.4 x 93.7 um (11657 um2) | wiring asymmetry 0.248 fF against 0.3 fF, the largest of eight differences | doc/gilbert_core.png |
+| output_balun | 232.9 x 40.8 um (9502 um2) | common-mode rejection, 29.6 dB worst (fast_hot, its own configuration) | doc/output_balun.png |
 
 ![gilbert_core](doc/gilbert_core.png)
 
@@ -159,7 +161,7 @@ Every npn13G2 stays between 0.4 V and 1.5 V of VCE at both supply ends and every
 | fenmix/ | Spectrum extraction, the production trim search, the headroom, trimmed, offset and stability benches, loop-gain analysis, the extracted-netlist readers, sizing, the error budget, the behavioural model (model.py), its parameter runs on the fixture (parameters.py) and the model and model_trim benches |
 | tools/ | The device-table generator (data/npn13g2_tables.csv), the layout PNG maker, the long runs (offset Monte Carlo, crossings, trim yield, trim drift), the datasheet records (record_s22.py, record_conversion.py, record_two_tone.py, record_trimmed.py, with records.py), the plots (plots.py) and the datasheet figure table (datasheet_table.py) |
 | signoff/ | The sign-off configurations (fenmix, gilbert_core, output_balun), the locked limits, and the pending list |
-| tests/ | Tests of the spectrum extraction, the trim search, the loop gain, the asymmetry reader, the extracted netlist, the model and its parameter parsing, and the datasheet figure table; test inputs in tests/cases/, planted faults in tests/faults/ |
+| tests/ | Tests of the spectrum extraction, the trim search, the loop gain, the asymmetry reader, the drawn core's current density, the extracted netlist, the model and its parameter parsing, and the datasheet figure table; test inputs in tests/cases/, planted faults in tests/faults/ |
 | doc/ | The datasheet with its figure table and plots, the design review table, design notes, layout description with its PNGs, the records of the long runs, and the datasheet's records under doc/data/ |
 | fenmix/ | Spectrum extraction, the production trim search, the headroom, trimmed, offset and stability benches, loop-gain analysis, the extracted-netlist readers, sizing and the error budget |
 | tools/ | The device-table generator (data/npn13g2_tables.csv), the layout PNG maker and the long runs (offset Monte Carlo, crossings, trim yield, trim drift, model sweeps) |

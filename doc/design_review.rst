@@ -166,7 +166,7 @@ sign-off run.
      - A one-row a b c d d c b a quad puts 2.4 to 3.1 fF more on pair_p than on pair_n.
      - serious
      - The quad is drawn a b b a | d c c d, with pair_p the mirror image of pair_n (doc/layout.rst).
-     - wiring_asymmetry row of the core's own configuration (0.146 fF against 0.3 fF), and the lo_feedthrough row on the
+     - wiring_asymmetry row of the core's own configuration (0.248 fF against 0.3 fF, the largest of eight differences), and the lo_feedthrough row on the
        extracted core.
    * - P3
      - A block deck gives the core another part's mismatch draw.

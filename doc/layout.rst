@@ -36,8 +36,9 @@ resistor heads, and Metal3 from emitters. Each track is drawn at least 0.8 um wi
 "Current density" below). The two tracks of a p and n pair and their ground tracks sit 1.6 um apart edge to edge, because
 the mutual capacitance of a pair counts twice for a differential signal. Other tracks sit 0.4 um apart.
 
-Each cell has one ground. A row of substrate taps (ptap1) lies under the ground track next to every row of HBTs, and
-another under the ground rail. Dummy units have their collector, base and emitter shorted and tied to a ground track, so
+Each cell has one ground. A row of substrate taps (ptap1), one between every two units, lies under the ground track next
+to every row of HBTs, centred 1 um outside the units' outline and 4.3 um from their centres, and another row lies
+under the ground rail. Dummy units have their collector, base and emitter shorted and tied to a ground track, so
 LVS drops them and the schematics need no dummy devices.
 
 Ports are labelled in the top cell with the schematic's names, as text on the metal's text purpose over a pin shape on

@@ -15,9 +15,9 @@ iiref vcc iref dc 100u
 riref vcc iref 10meg
 
 * tone envelope
-* Each tone rises as a raised cosine over the 6.9 ns of settling. The IF balun's vb_if
-* decoupling holds IF-frequency charge with a time constant near 0.5 us, and a tone
-* that starts at full amplitude leaves a DC step there that reads as LO feedthrough.
+* Each tone rises as a raised cosine over the 6.9 ns of settling, because a tone that
+* starts at full amplitude leaves a DC step on the coupling capacitors and the bias
+* decoupling, which reads as LO feedthrough.
 .param ramp_s=6.8966e-9
 .func envelope(t) {t < ramp_s ? 0.5*(1 - cos(pi*t/ramp_s)) : 1}
 

@@ -96,7 +96,8 @@ class Parameters:
     lo_pole: float                # LO balun gain at lo_hz against its gain at low frequency
     # LO leakage
     imbalance_a: float            # I_p - I_n at rest at the code applied
-    tone_shift_a: float           # change of I_p - I_n that an IF tone of if_dbm makes, LO at rest
+    tone_shift_a: float           # change of I_p - I_n that an IF tone of if_dbm makes, LO at rest, in the record window
+    tone_shift_settled_a: float   # the same change long after the tone's start
     if_dbm: float                 # the IF tone of tone_shift_a
     emitter_cap_diff_f: float     # C(pair_p) - C(pair_n) at rest, at 2 lo_hz
     quad_cbc_diff_f: float        # C(lo_p, mix_p) + C(lo_n, mix_n) - C(lo_n, mix_p) - C(lo_p, mix_n)
@@ -127,7 +128,7 @@ class Parameters:
             if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
                 raise ParameterError(f"{field.name} = {value!r} is not a finite number")
         positive = [field.name for field in dataclasses.fields(self) if field.type is not Table
-                    and field.name not in ("temp_c", "if_dbm", "imbalance_a", "tone_shift_a", "emitter_cap_diff_f", "quad_cbc_diff_f",
+                    and field.name not in ("temp_c", "if_dbm", "imbalance_a", "tone_shift_a", "tone_shift_settled_a", "emitter_cap_diff_f", "quad_cbc_diff_f",
                                        "ripple_coupling_re", "ripple_coupling_im")]
         if bad := [name for name in positive if getattr(self, name) <= 0]:
             raise ParameterError(f"{', '.join(bad)} must be positive")
@@ -301,6 +302,8 @@ def lo_current(parameters, lo_dbm=0.0):
     lo_range = (parameters.quad_offset_table.x[0], parameters.quad_offset_table.x[-1])
     unequal = parameters.quad_offset_table(numpy.clip(lo, *lo_range))
 
+    # Take the tone's shift in the record window, because the transistor record that the model is
+    # judged against is read there.
     imbalance = parameters.imbalance_a + parameters.tone_shift_a
     return {
         "in_phase": fundamental(imbalance * steer) / reference,

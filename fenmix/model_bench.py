@@ -49,6 +49,8 @@ def main():
     print(f"transistor_gain_db = {measured['conv_gain_db']:.4f}")
     print(f"gain_error_db = {abs(gain['gain_db'] - measured['conv_gain_db']):.4f}")
     print(f"trim_residual_dbc = {residual:.3f}")
+    print(f"tone_shift_record_ua = {found.tone_shift_a * 1e6:.4f}")
+    print(f"tone_shift_settled_ua = {found.tone_shift_settled_a * 1e6:.4f}")
     print(f"oip3_dbm = {intercept:.3f}")
     print(f"out_noise_dbm_hz = {noise:.3f}")
     return 0

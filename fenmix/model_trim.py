@@ -29,6 +29,7 @@ def main():
     print(f"trim_code = {trim.signed(code)}")
     print(f"trim_imbalance_ua = {imbalance * 1e6:.5f}")
     print(f"tone_shift_ua = {found.tone_shift_a * 1e6:.4f}")
+    print(f"tone_shift_settled_ua = {found.tone_shift_settled_a * 1e6:.4f}")
     print(f"emitter_cap_diff_ff = {found.emitter_cap_diff_f * 1e15:.4f}")
     return 0
 

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy
 
-from fenmix import asymmetry, benches, kit, model, netlist, trim
+from fenmix import asymmetry, benches, kit, model, netlist, spectrum, trim
 
 NETS = ["vcc", "0", "if_in", "lo_in", "rf_out", "iref", "trim_sign", *(f"trim_mag{bit}" for bit in range(6))]
 STEER_A = 10e-3        # into the 50 ohm LO termination, 0.5 V, so the quad is fully steered
@@ -16,7 +16,11 @@ LO_SWEEP_A = 12e-3     # +-0.6 V at lo_in, twice the 0 dBm crest
 OUTPUT_SWEEP_A = 4e-3  # +-1 V at the mix outputs
 SWEEP_POINTS = 48
 TONE_AGREEMENT_A = 5e-9
-TONE_STEP_S = 10e-12   # the LO is at rest, so nothing faster than the IF harmonics moves
+TONE_POINTS = 70          # simulator steps an IF period; the LO is at rest, so nothing faster than the IF harmonics moves
+TONE_RESAMPLE = 128       # resampled points an IF period, at least half the simulator's step
+TONE_SETTLED_S = 186e-9   # vb_if's follower settles in a few ns, so four IF periods from here are long settled
+TONE_MIDWAY_S = 93e-9     # the same four periods halfway, to show how far the settled window still moves
+TONE_PERIODS = 4
 SCALAR = re.compile(r"^model (\w+) (\S+)\s*$", re.M)
 
 # probes added to the fixture
@@ -186,19 +190,49 @@ def noise_deck(header_path, netlist_path, code, vdd, if_hz=benches.IF_HZ, lo_hz=
     return "\n".join(lines) + "\n"
 
 
+def tone_windows(if_hz=benches.IF_HZ):
+    """Record, midway and settled windows of the IF-tone transient, each in whole IF periods.
+
+    At 290 MHz the record window is exactly the conversion record's.
+    """
+    def periods_from(start, periods):
+        first = math.ceil(start * if_hz - 1e-6) / if_hz
+        return first, first + periods / if_hz
+
+    return {"record": periods_from(benches.SETTLE_S, max(1, round(benches.RECORD_S * if_hz))),
+            "midway": periods_from(TONE_MIDWAY_S, TONE_PERIODS), "settled": periods_from(TONE_SETTLED_S, TONE_PERIODS)}
+
+
 def tone_deck(header_path, netlist_path, sides, code, vdd, if_dbm=benches.IF_DBM, if_hz=benches.IF_HZ):
-    """The IF-pair balance under the IF tone with the LO at rest, over the window of the conversion record."""
+    """The IF-pair balance under the IF tone with the LO at rest, written out to the end of the settled window."""
+    step = 1 / (TONE_POINTS * if_hz)
+    stop = max(end for _, end in tone_windows(if_hz).values())
     lines = ["Fenmix model IF-tone shift", f".include {header_path}", f".include {netlist_path}", trim.SOLVER,
              trim.bench_params(if_dbm=if_dbm).rstrip().replace("if_hz=290e6", f"if_hz={if_hz:.6e}"),
              f".include {trim.FIXTURE}", ".control", "set noaskquit"]
     lines += trim.apply_code(code, vdd)
     lines += ["save " + " ".join(sides["p"] + sides["n"]), "op", *echo("tone_side_p", " + ".join(sides["p"])),
               *echo("tone_side_n", " + ".join(sides["n"])), "destroy all",
-              f"tran {TONE_STEP_S:.3e} {benches.SETTLE_S + benches.RECORD_S:.6e} 0 {TONE_STEP_S:.3e}",
+              f"tran {step:.6e} {stop:.6e} 0 {step:.6e}",
               f"let balance = {' + '.join(sides['p'])} - ({' + '.join(sides['n'])})",
-              f"meas tran tone_balance avg balance from={benches.SETTLE_S:.6e} to={benches.SETTLE_S + benches.RECORD_S:.6e}",
-              *echo("tone_balance", "tone_balance"), ".endc", ".end"]
+              "wrdata tone_balance.txt balance", ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def tone_balances(folder, if_hz=benches.IF_HZ):
+    """The IF-pair balance averaged over each window of the tone record.
+
+    The balance carries the IF tone at about a thousand times the shift, so each window is resampled
+    on a uniform grid with its exact edges. ngspice's meas avg moves an edge to the nearest time point,
+    which put up to 2 uA of the tone into a four-period average.
+    """
+    try:
+        time, value = spectrum.read_wrdata(Path(folder) / "tone_balance.txt")
+        return {name: float(numpy.mean(spectrum.resample(time, value, start, stop,
+                                                         max(1, round((stop - start) * if_hz * TONE_RESAMPLE)))))
+                for name, (start, stop) in tone_windows(if_hz).items()}
+    except spectrum.RecordError as error:
+        raise MeasureError(f"IF-tone record: {error}") from None
 
 
 def scalars(text):
@@ -248,10 +282,12 @@ def collect(folder, figures, wires, temp_c, if_hz, lo_hz):
     needed = ["side_p", "side_n", "quad_cbc", "input_per_emf", "if_half", "load_rf", "output_rf", "match_rf", "load_lo",
               "output_lo", "match_lo", "output_cm_gain", "lo_input_per_emf", "lo_gain_high", "cm_lo_per_emf",
               "emitter_cap_p", "emitter_cap_n", "core_voltage_gain", "load_if", "core_noise_if", "ripple_p_re", "ripple_p_im", "ripple_n_re", "ripple_n_im",
-              "output_noise_rf", "tone_balance", "tone_side_p", "tone_side_n"]
+              "output_noise_rf", "tone_side_p", "tone_side_n"]
     if missing := [name for name in needed if name not in figures]:
         raise MeasureError(f"the fixture runs printed no {', '.join(missing)}")
     drive, core_in, balance = joined(folder, "if_sweep", 3)
+    tone = tone_balances(folder, if_hz)
+    rest = figures["tone_side_p"] - figures["tone_side_n"]
     lo = {label: joined(folder, f"lo_sweep_{label}", 6) for label in ("minus", "plus")}
     lo_drive = (lo["minus"][0] + lo["plus"][0]) / 2
     lo_out = (lo["minus"][1] + lo["plus"][1]) / 2
@@ -276,7 +312,8 @@ def collect(folder, figures, wires, temp_c, if_hz, lo_hz):
         "lo_pole": figures["lo_gain_high"] / lo_table.slope(),
         "imbalance_a": figures["side_p"] - figures["side_n"],
         "if_dbm": benches.IF_DBM,
-        "tone_shift_a": figures["tone_balance"] - (figures["tone_side_p"] - figures["tone_side_n"]),
+        "tone_shift_a": tone["record"] - rest,
+        "tone_shift_settled_a": tone["settled"] - rest,
         "emitter_cap_diff_f": figures["emitter_cap_p"] - figures["emitter_cap_n"] + wires[0],
         "quad_cbc_diff_f": figures["quad_cbc"] + wires[1],
         "ripple_coupling_re": figures["ripple_p_re"] + figures["ripple_n_re"],

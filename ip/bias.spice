@@ -106,19 +106,80 @@ xqob_sink vb_ob ref_base ob_sink_emitter gnd npn13G2    $ one unit, the follower
 xrob_sink ob_sink_emitter gnd gnd rppd w=1u l=45.9u    $ 13 uA, plus 7 uA of Q4 base current
 xcob vb_ob gnd cap_cmim w=40u l=40u    $ decouples vb_ob
 
-* vb_if sink
-* Six units against the reference give a current that is part iref x R and
-* part PTAT, so the drop on the load holds over the res and temperature corners.
-xqif1 if_cascode ref_base if_emitter gnd npn13G2    $ 6 units against the reference, for a part-PTAT current
-xqif2 if_cascode ref_base if_emitter gnd npn13G2
-xqif3 if_cascode ref_base if_emitter gnd npn13G2
-xqif4 if_cascode ref_base if_emitter gnd npn13G2
-xqif5 if_cascode ref_base if_emitter gnd npn13G2
-xqif6 if_cascode ref_base if_emitter gnd npn13G2
-xrif_emitter if_emitter gnd gnd rppd w=1u l=11.3u    $ sets the vb_if sink current
-xqif_cas vb_if iref if_cascode gnd npn13G2    $ one unit, cascodes the sink
-xrif_load vcc vb_if gnd rppd w=1u l=41.6u    $ its 0.61 V drop below vcc sets vb_if, so the IF balun keeps 0.4 V of VCE when its PTAT tail is hot
-xcif vb_if gnd cap_cmim w=20u l=20u    $ decouples vb_if
+* vb_if follower
+* vb_if sits one VBE under vcc. The follower settles the IF balun's 100 pF in about
+* 1.3 ns, where a load resistor alone took 0.5 us and was still moving after the IF
+* tone's start. The IF termination's ripple on vb_if is rectified by the follower's
+* VBE and steps vb_if by its square when a tone starts, which the source's coupling
+* capacitor then holds across the termination. The follower runs at 2 mA against
+* 100 pF to keep that step near 30 uV.
+xqiff1 vcc if_follower_base vb_if gnd npn13G2    $ 20 units at 100 uA, 13 ohm out against the IF balun's 100 pF
+xqiff2 vcc if_follower_base vb_if gnd npn13G2
+xqiff3 vcc if_follower_base vb_if gnd npn13G2
+xqiff4 vcc if_follower_base vb_if gnd npn13G2
+xqiff5 vcc if_follower_base vb_if gnd npn13G2
+xqiff6 vcc if_follower_base vb_if gnd npn13G2
+xqiff7 vcc if_follower_base vb_if gnd npn13G2
+xqiff8 vcc if_follower_base vb_if gnd npn13G2
+xqiff9 vcc if_follower_base vb_if gnd npn13G2
+xqiff10 vcc if_follower_base vb_if gnd npn13G2
+xqiff11 vcc if_follower_base vb_if gnd npn13G2
+xqiff12 vcc if_follower_base vb_if gnd npn13G2
+xqiff13 vcc if_follower_base vb_if gnd npn13G2
+xqiff14 vcc if_follower_base vb_if gnd npn13G2
+xqiff15 vcc if_follower_base vb_if gnd npn13G2
+xqiff16 vcc if_follower_base vb_if gnd npn13G2
+xqiff17 vcc if_follower_base vb_if gnd npn13G2
+xqiff18 vcc if_follower_base vb_if gnd npn13G2
+xqiff19 vcc if_follower_base vb_if gnd npn13G2
+xqiff20 vcc if_follower_base vb_if gnd npn13G2
+xrif_base vcc if_follower_base gnd rppd w=1u l=7.47u    $ 2 kohm, damps the supply lead against the 100 pF for a 6 mV drop
+xcif vb_if gnd cap_cmim w=20u l=20u    $ decouples vb_if at the bias block
+
+* vb_if follower sink
+* The collector resistor takes 0.45 V off the sink's VCE, so it stays under 1.5 V
+* at the high supply end, without a cascode that would load iref.
+xrif_drop vb_if if_sink gnd rppd w=8u l=6.66u    $ 225 ohm, 0.45 V at 2 mA, 8 um wide for the current
+xqif_sink1 if_sink ref_base if_sink_emitter1 gnd npn13G2    $ a reference copy each, 2 mA in all
+xrif_sink1 if_sink_emitter1 gnd gnd rppd w=1u l=3.65u    $ the reference's 1014 ohm, so each copy carries iref
+xqif_sink2 if_sink ref_base if_sink_emitter2 gnd npn13G2
+xrif_sink2 if_sink_emitter2 gnd gnd rppd w=1u l=3.65u
+xqif_sink3 if_sink ref_base if_sink_emitter3 gnd npn13G2
+xrif_sink3 if_sink_emitter3 gnd gnd rppd w=1u l=3.65u
+xqif_sink4 if_sink ref_base if_sink_emitter4 gnd npn13G2
+xrif_sink4 if_sink_emitter4 gnd gnd rppd w=1u l=3.65u
+xqif_sink5 if_sink ref_base if_sink_emitter5 gnd npn13G2
+xrif_sink5 if_sink_emitter5 gnd gnd rppd w=1u l=3.65u
+xqif_sink6 if_sink ref_base if_sink_emitter6 gnd npn13G2
+xrif_sink6 if_sink_emitter6 gnd gnd rppd w=1u l=3.65u
+xqif_sink7 if_sink ref_base if_sink_emitter7 gnd npn13G2
+xrif_sink7 if_sink_emitter7 gnd gnd rppd w=1u l=3.65u
+xqif_sink8 if_sink ref_base if_sink_emitter8 gnd npn13G2
+xrif_sink8 if_sink_emitter8 gnd gnd rppd w=1u l=3.65u
+xqif_sink9 if_sink ref_base if_sink_emitter9 gnd npn13G2
+xrif_sink9 if_sink_emitter9 gnd gnd rppd w=1u l=3.65u
+xqif_sink10 if_sink ref_base if_sink_emitter10 gnd npn13G2
+xrif_sink10 if_sink_emitter10 gnd gnd rppd w=1u l=3.65u
+xqif_sink11 if_sink ref_base if_sink_emitter11 gnd npn13G2
+xrif_sink11 if_sink_emitter11 gnd gnd rppd w=1u l=3.65u
+xqif_sink12 if_sink ref_base if_sink_emitter12 gnd npn13G2
+xrif_sink12 if_sink_emitter12 gnd gnd rppd w=1u l=3.65u
+xqif_sink13 if_sink ref_base if_sink_emitter13 gnd npn13G2
+xrif_sink13 if_sink_emitter13 gnd gnd rppd w=1u l=3.65u
+xqif_sink14 if_sink ref_base if_sink_emitter14 gnd npn13G2
+xrif_sink14 if_sink_emitter14 gnd gnd rppd w=1u l=3.65u
+xqif_sink15 if_sink ref_base if_sink_emitter15 gnd npn13G2
+xrif_sink15 if_sink_emitter15 gnd gnd rppd w=1u l=3.65u
+xqif_sink16 if_sink ref_base if_sink_emitter16 gnd npn13G2
+xrif_sink16 if_sink_emitter16 gnd gnd rppd w=1u l=3.65u
+xqif_sink17 if_sink ref_base if_sink_emitter17 gnd npn13G2
+xrif_sink17 if_sink_emitter17 gnd gnd rppd w=1u l=3.65u
+xqif_sink18 if_sink ref_base if_sink_emitter18 gnd npn13G2
+xrif_sink18 if_sink_emitter18 gnd gnd rppd w=1u l=3.65u
+xqif_sink19 if_sink ref_base if_sink_emitter19 gnd npn13G2
+xrif_sink19 if_sink_emitter19 gnd gnd rppd w=1u l=3.65u
+xqif_sink20 if_sink ref_base if_sink_emitter20 gnd npn13G2
+xrif_sink20 if_sink_emitter20 gnd gnd rppd w=1u l=3.65u
 
 * vb_lo sink
 * Four units against the anchor give a PTAT current, so the drop falls

@@ -6,14 +6,21 @@
 xrterm if_in vb_if gnd rppd w=20u l=3.6u    $ 50 ohm input termination
 
 * vb_if decoupling
-* 50 pF keeps vb_if within 11 ohm of ground at 290 MHz, because the
-* termination current returns through this node and moves the second base.
-xcd1 vb_if gnd cap_cmim w=75u l=75u    $ 6 in parallel for 50 pF
+* 100 pF keeps vb_if within 5.5 ohm of ground at 290 MHz, because the
+* termination current returns through this node and moves the second base,
+* and the bias block's follower rectifies what ripple is left.
+xcd1 vb_if gnd cap_cmim w=75u l=75u    $ 12 in parallel for 100 pF
 xcd2 vb_if gnd cap_cmim w=75u l=75u
 xcd3 vb_if gnd cap_cmim w=75u l=75u
 xcd4 vb_if gnd cap_cmim w=75u l=75u
 xcd5 vb_if gnd cap_cmim w=75u l=75u
 xcd6 vb_if gnd cap_cmim w=75u l=75u
+xcd7 vb_if gnd cap_cmim w=75u l=75u
+xcd8 vb_if gnd cap_cmim w=75u l=75u
+xcd9 vb_if gnd cap_cmim w=75u l=75u
+xcd10 vb_if gnd cap_cmim w=75u l=75u
+xcd11 vb_if gnd cap_cmim w=75u l=75u
+xcd12 vb_if gnd cap_cmim w=75u l=75u
 
 * collector loads
 * R_c and R_e share one width so their ratio tracks over the res corners.

@@ -48,7 +48,7 @@ def values(**changes):
         "load_if_ohm": LOAD_IF, "load_rf_ohm": LOAD_RF, "load_lo_ohm": LOAD_LO,
         "output_rf": OUTPUT_RF, "output_lo": OUTPUT_LO, "match_rf": MATCH_RF, "match_lo": MATCH_LO,
         "lo_input_per_emf": LO_PER_EMF, "lo_pole": 1.0,
-        "imbalance_a": 1e-6, "tone_shift_a": 0.0, "if_dbm": -60.0,
+        "imbalance_a": 1e-6, "tone_shift_a": 0.0, "tone_shift_settled_a": 0.0, "if_dbm": -60.0,
         "emitter_cap_diff_f": 0.0, "quad_cbc_diff_f": 0.0, "ripple_coupling_re": 0.0, "ripple_coupling_im": 0.0,
         "cm_lo_per_emf": 1e-9, "output_cm_gain": 1e-9,
         "core_noise_if": 10e-9, "output_noise_rf": 2e-9,
@@ -320,6 +320,13 @@ def test_tone_shift_of_the_same_sign_adds():
     alone = model.lo_feedthrough(synthetic(imbalance_a=1e-6))["in_phase_dbc"]
     doubled = model.lo_feedthrough(synthetic(imbalance_a=1e-6, tone_shift_a=1e-6))["in_phase_dbc"]
     assert doubled - alone == pytest.approx(20 * math.log10(2), abs=1e-6)
+
+
+def test_settled_tone_shift_leaves_the_lo_term():
+    record = model.lo_feedthrough(synthetic(imbalance_a=1e-6, tone_shift_a=1e-6))
+    settled = model.lo_feedthrough(synthetic(imbalance_a=1e-6, tone_shift_a=1e-6, tone_shift_settled_a=-5e-6))
+    print(f"record window only: {record['in_phase_dbc']:.3f} dBc, with a settled shift of -5 uA: {settled['in_phase_dbc']:.3f} dBc")
+    assert settled == record
 
 
 def quad_lo_volts(capacitance, lo_hz=5.51e9):

@@ -20,7 +20,7 @@ FIGURES = {
     "ripple_p_re": -0.0125, "ripple_p_im": 0.004, "ripple_n_re": 0.0105, "ripple_n_im": -0.001,
     "core_voltage_gain": 8.0, "load_if": 400.0,
     "core_noise_if": 10e-9, "output_noise_rf": 2e-9,
-    "tone_balance": 1.2e-6, "tone_side_p": 1.0005e-3, "tone_side_n": 0.9995e-3,
+    "tone_side_p": 1.0005e-3, "tone_side_n": 0.9995e-3,
 }
 WIRES = (0.1e-15, 0.05e-15)
 
@@ -40,7 +40,9 @@ def write_both(folder, name, stop, vectors):
 
 
 def write_fixture_sweeps(folder, mix_plus=None):
-    """Sweep files of a part with linear baluns, a tanh IF pair and a quad that steers a tanh of the LO."""
+    """Sweep files of a part with linear baluns, a tanh IF pair and a quad that steers a tanh of the LO, and its tone record."""
+    write_tone_record(folder)
+
     # the IF termination turns 4 mA into 0.2 V at if_in
     write_both(folder, "if_sweep", parameters.IF_SWEEP_A, [
         lambda amps: 50 * amps,
@@ -60,6 +62,18 @@ def write_fixture_sweeps(folder, mix_plus=None):
 
     # the output balun moves ob_out 0.6 V a volt of mix differential
     write_both(folder, "output_sweep", parameters.OUTPUT_SWEEP_A, [lambda amps: 250 * amps, lambda amps: 0.6 * 250 * amps])
+
+
+def write_tone_record(folder, record_a=1.2e-6, settled_a=1.1e-6, step=None, stop=None):
+    """A tone record whose balance carries a 2 mA IF tone and its second harmonic on top of a DC level
+    that steps from record_a to settled_a halfway to the settled window."""
+    windows = parameters.tone_windows()
+    step = step or 1 / (parameters.TONE_POINTS * benches.IF_HZ)
+    stop = stop or windows["settled"][1]
+    time = numpy.arange(0.0, stop + step / 2, step)
+    tone = 2e-3 * numpy.sin(2 * math.pi * benches.IF_HZ * time) + 0.1e-3 * numpy.cos(4 * math.pi * benches.IF_HZ * time)
+    level = numpy.where(time < windows["midway"][0], record_a, settled_a)
+    numpy.savetxt(folder / "tone_balance.txt", numpy.column_stack([time, level + tone]), fmt="% .12e")
 
 
 def collect(folder, figures=None):
@@ -143,7 +157,8 @@ def test_collect_turns_figures_into_parameters(tmp_path):
     assert found.core_gm_s == pytest.approx(8.0 / 400.0)
     assert found.core_side_a == pytest.approx(1e-3)
     assert found.imbalance_a == pytest.approx(1e-6)
-    assert found.tone_shift_a == pytest.approx(0.2e-6)
+    assert found.tone_shift_a == pytest.approx(0.2e-6, abs=2e-9)
+    assert found.tone_shift_settled_a == pytest.approx(0.1e-6, abs=2e-9)
     assert found.emitter_cap_diff_f == pytest.approx(1.1e-15)
     assert found.quad_cbc_diff_f == pytest.approx(0.55e-15)
     assert found.ripple_coupling_re == pytest.approx(-0.002)
@@ -216,3 +231,88 @@ def test_negative_load_is_refused(tmp_path):
     write_fixture_sweeps(tmp_path)
     with pytest.raises(parameters.MeasureError, match="load_rf_ohm must be positive"):
         collect(tmp_path, {**FIGURES, "load_rf": -300.0})
+
+
+# IF-tone windows
+
+def test_tone_windows_are_the_record_and_whole_periods_later():
+    windows = parameters.tone_windows()
+    print({name: (start * 1e9, stop * 1e9) for name, (start, stop) in windows.items()})
+    assert windows["record"] == pytest.approx((benches.SETTLE_S, benches.SETTLE_S + benches.RECORD_S), rel=1e-12)
+    for name in ("midway", "settled"):
+        start, stop = windows[name]
+        assert start * benches.IF_HZ == pytest.approx(round(start * benches.IF_HZ), abs=1e-6)
+        assert (stop - start) * benches.IF_HZ == pytest.approx(parameters.TONE_PERIODS)
+    assert windows["settled"][0] >= parameters.TONE_SETTLED_S
+    assert windows["midway"][1] < windows["settled"][0]
+
+
+def test_tone_windows_follow_the_if_frequency():
+    windows = parameters.tone_windows(400e6)
+    print({name: (start * 1e9, stop * 1e9) for name, (start, stop) in windows.items()})
+    for start, stop in windows.values():
+        assert start * 400e6 == pytest.approx(round(start * 400e6), abs=1e-6)
+        assert stop * 400e6 == pytest.approx(round(stop * 400e6), abs=1e-6)
+    assert windows["settled"] == pytest.approx((187.5e-9, 197.5e-9))
+
+
+def test_tone_deck_writes_the_balance_to_the_settled_window():
+    sides = {"p": ["@q.a[ic]"], "n": ["@q.b[ic]"]}
+    text = parameters.tone_deck("header.spice", "cells.spice", sides, (0, 0), 2.5)
+    step, stop = 1 / (parameters.TONE_POINTS * benches.IF_HZ), parameters.tone_windows()["settled"][1]
+    print(text)
+    assert f"tran {step:.6e} {stop:.6e} 0 {step:.6e}" in text
+    assert "let balance = @q.a[ic] - (@q.b[ic])" in text
+    assert "wrdata tone_balance.txt balance" in text
+    assert "meas" not in text
+
+
+@pytest.mark.parametrize("step", [None, 10e-12, 33e-12])
+def test_tone_balances_hold_the_dc_under_a_large_tone(tmp_path, step):
+    # A 2 mA tone over a 1 uA level: an edge moved by one 10 ps step would add about 1.5 uA.
+    write_tone_record(tmp_path, record_a=1.2e-6, settled_a=1.1e-6, step=step)
+    found = parameters.tone_balances(tmp_path)
+    print({name: value * 1e6 for name, value in found.items()})
+    assert found["record"] == pytest.approx(1.2e-6, abs=2e-9)
+    assert found["midway"] == pytest.approx(1.1e-6, abs=2e-9)
+    assert found["settled"] == pytest.approx(1.1e-6, abs=2e-9)
+
+
+def test_collect_reads_both_tone_windows(tmp_path):
+    write_fixture_sweeps(tmp_path)
+    write_tone_record(tmp_path, record_a=3.5e-6, settled_a=0.5e-6)
+    found = collect(tmp_path)
+    print(f"record {found.tone_shift_a * 1e6:.4f} uA, settled {found.tone_shift_settled_a * 1e6:.4f} uA")
+    assert found.tone_shift_a == pytest.approx(2.5e-6, abs=2e-9)
+    assert found.tone_shift_settled_a == pytest.approx(-0.5e-6, abs=2e-9)
+
+
+def test_missing_tone_record_is_refused(tmp_path):
+    write_fixture_sweeps(tmp_path)
+    (tmp_path / "tone_balance.txt").unlink()
+    with pytest.raises(parameters.MeasureError, match="IF-tone record.*no such record"):
+        collect(tmp_path)
+
+
+def test_short_tone_record_is_refused(tmp_path):
+    write_fixture_sweeps(tmp_path)
+    write_tone_record(tmp_path, stop=150e-9)
+    with pytest.raises(parameters.MeasureError, match="IF-tone record.*does not cover"):
+        collect(tmp_path)
+
+
+def test_coarse_tone_record_is_refused(tmp_path):
+    write_fixture_sweeps(tmp_path)
+    write_tone_record(tmp_path, step=100e-12)
+    with pytest.raises(parameters.MeasureError, match="IF-tone record.*coarser"):
+        collect(tmp_path)
+
+
+def test_garbled_tone_record_is_refused(tmp_path):
+    write_fixture_sweeps(tmp_path)
+    path = tmp_path / "tone_balance.txt"
+    lines = path.read_text().splitlines()
+    lines[100] = "1.0e-9 nan-ish"
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(parameters.MeasureError, match="IF-tone record.*not a row of numbers"):
+        collect(tmp_path)

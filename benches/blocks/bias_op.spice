@@ -147,8 +147,8 @@ let vce_vbn = v(xdut.vbn_collector) - v(vbn)
 let vce_vbn_sink = v(vbn) - v(xdut.vbn_sink_emitter)
 let vce_ob = v(xdut.ob_collector) - v(vb_ob)
 let vce_ob_sink = v(vb_ob) - v(xdut.ob_sink_emitter)
-let vce_if = v(xdut.if_cascode) - v(xdut.if_emitter)
-let vce_if_cas = v(vb_if) - v(xdut.if_cascode)
+let vce_if = v(xdut.if_sink) - v(xdut.if_sink_emitter1)
+let vce_if_cas = v(vcc) - v(vb_if)
 let vce_lo = v(xdut.lo_cascode) - v(xdut.lo_emitter)
 let vce_lo_cas = v(vb_lo) - v(xdut.lo_cascode)
 let vce_dac = v(xdut.dac_collector) - v(xdut.dac_emitter)

@@ -7,7 +7,7 @@ riref vcc iref 10meg
 xdut vcc 0 iref vbn vbp vb_if vb_lo vb_ob vb_dac bias
 
 * decoupling that the IF and LO baluns hang on their bias lines
-cvb_if vb_if 0 50p
+cvb_if vb_if 0 100p
 cvb_lo vb_lo 0 17p
 
 * LO balun tail units on vbn, 10 of them

@@ -20,6 +20,7 @@ lo_input_per_emf = 0.5
 lo_pole = 0.9
 imbalance_a = 0.0
 tone_shift_a = 0.0
+tone_shift_settled_a = 0.0
 if_dbm = -25.0
 emitter_cap_diff_f = 0.0
 quad_cbc_diff_f = 0.0

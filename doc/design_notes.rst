@@ -437,3 +437,178 @@ model, each kept as a strict expected failure until it was mended at commit b3e5
 Two open points of the noise estimate came up in the same tests. The load's own noise at 290 MHz is converted with
 the rest, and the converted noise counts only the LO's fundamental. Both are described under "Output noise with the
 switching counted" above.
+
+Quad VCE at the passive crossing, R_L at 120 ohm
+------------------------------------------------
+
+The core's loads went from 126 to 120 ohm a side (the rppd units from 1.19 to 1.12 um, still three strings of two at 2 um
+wide, so R_L / R_e holds over the res corners). ``signoff sim benches/crossings.toml headroom --corner
+passives_slow_hbt_fast --at temp=85`` at commit 6755b8f reads 0.4196 V at xq_quad_a1 (schematic), against 0.3966 V
+before. The locked corners read 0.4415 V lowest at slow_cold and 0.4392 V at fast_hot (both supply ends, extracted core,
+vce_max 1.4527 V). The conversion gain fell by about 0.34 dB, to 11.667, 11.349 and 11.663 dB at tt, slow_cold and
+fast_hot (``signoff sim signoff/fenmix.toml conversion``, extracted core), against 12.007 dB at tt in the conversion
+record. ``make crossings`` was not run again.
+
+The IF-tone average was moved by the window edges
+-------------------------------------------------
+
+The balance of the IF-pair units carries the IF tone at about 2 mA peak, against a shift of a few microamps. The model's
+tone transient averaged it with ``meas tran ... avg``, which moves the end of the window to the nearest time point. On the
+follower design at tt the record-window shift read -0.80, -2.03 and -2.28 uA with 50, 25 and 10 ps steps, and the window
+at 93 ns wandered by 0.7 uA from the one at 186 ns at 10 ps. The same records resampled on the exact whole-period windows
+agree within 0.01 uA at every step. The tone transient now writes the balance with ``wrdata`` and
+fenmix/parameters.py averages it on a uniform grid with the exact window edges, and it runs at 70 steps an IF period
+(49 ps), about 20 CPU seconds for 200 ns. The tone shifts that the model read before this change carry up to 1.5 uA of
+this error.
+
+vb_if from a follower
+---------------------
+
+vb_if was set by a 10.9 kohm load from vcc and decoupled by 50 pF, a time constant near 0.5 us. On the IF-tone bench
+(``signoff sim signoff/fenmix.toml if_shift --corner tt``, schematic, R_L at 120 ohm) the IF-pair balance moved by
++3.93 uA in the record window and +0.37 uA at 186 to 200 ns, so if_shift_ua read +3.56 uA against the +-1 uA row.
+
+A follower now holds vb_if one VBE under vcc. Its first form, 10 units at 1 mA from ten reference copies against the
+50 pF, settled the node (if_shift_ua -0.01 uA at tt) but left a shift of -2.87 uA in both windows, and the LO at code 0
+without mismatch rose from -75.8 to -43.2 dBc at tt and -42.7 dBc at fast_hot. The follower's VBE rectifies the 3.6 mV of
+IF ripple that the termination current puts on vb_if, so vb_if steps by an estimated 100 uV when the tone starts. The fixture's
+10 nF coupling capacitor then holds if_in and the step sits across the termination for about 1 us. A scratch copy with
+1 nF coupling let the shift decay from -2.45 to -0.61 uA by 186 ns, and one with 200 pF at vb_if cut it to -0.09 uA.
+The step goes as the square of the ripple, so the decoupling went to 100 pF (12 cap_cmim of 75 x 75 um) and the follower
+to 2 mA (20 units), which halves the ripple and keeps the time constant near 1.3 ns.
+
+The final form holds every row that it touches. Figures are from ``signoff sim signoff/fenmix.toml BENCH --corner
+CORNER`` at commit 184d2b4, extracted core, both supply ends where the row names them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow_cold
+     - fast_hot
+   * - if_shift_ua (row +-1 uA)
+     - +0.245
+     - +0.361
+     - +0.143
+   * - Record-window shift from rest, uA
+     - -0.19
+     - +0.27
+     - -0.69
+   * - Settled-window shift from rest, uA
+     - -0.43
+     - -0.09
+     - -0.83
+   * - Conversion gain, dB
+     - 11.611
+     - 11.309
+     - 11.581
+   * - LO at code 0 without mismatch, dBc (row -40 dBc)
+     - -47.54
+     - -48.14
+     - -47.79
+   * - Supply current, mA
+     - 14.72
+     - 13.27
+     - 16.59
+   * - Lowest and highest VCE, V
+     - 0.538 and 1.439
+     - 0.443 and 1.425
+     - 0.445 and 1.450
+   * - Bias loop phase margin, deg
+     - 74.6
+     - 72.8
+     - 76.6
+   * - Tail unit 8 us after start-up, uA
+     - 254.9 to 255.1
+     - 254.4 to 254.6
+     - 253.7 to 254.2
+
+The IF balun keeps 0.55 V of VCE at fast_hot (0.44 V with the resistive sink) and its tail 0.52 V at slow_cold and
+2.375 V. The sink's collector resistor keeps its units at 1.39 V at fast_hot and 2.625 V. The LO at code 0 without
+mismatch was -69 to -78 dBc before, because the +3.9 uA record shift of the old vb_if happened to cancel most of the
+-4.4 uA that the IF pair carries at rest at code 0. It now reads the rest imbalance. The supply current is bounded at tt
+only.
+
+The stability bench breaks the new follower at its 20 bases like the others, but its base is fed from vcc through
+2 kohm, so no path leads back from the emitter to the break, and its loop gain reads -319 dB, a numerical zero. The
+follower's output is inductive (about 2 kohm over its f_T, near 3 nH) against 100 pF, a Q well under 1 at its 13 ohm.
+
+The settled window runs from 186.2 to 200.0 ns, four whole IF periods. The follower settles vb_if within a few
+nanoseconds, and the window then moves by 0.04 to 0.09 uA against the same four periods at 93 ns (settled_drift_ua).
+The drift that is left comes from the fixture's 10 nF source coupling through 100 ohm, a 1 us time constant.
+
+Trimmed LO at fast_hot with the follower
+----------------------------------------
+
+``signoff sim signoff/fenmix.toml trimmed --corner fast_hot --samples 10 -j 2`` at commit 184d2b4 (extracted core) reads
+-55.14 to -34.76 dBc, so the -35 dBc row is missed by 0.24 dB at sample 9. The draws are not those of earlier runs,
+because the added units move every later unit's draw (sample 1 read -7.34 dBc untrimmed before and -25.39 dBc now), so
+no sample compares one for one with commit a821dba, whose worst was -35.43 dBc.
+
+The model's terms for sample 9, rebuilt from the run's own parameter files, are -42.9 dBc from the steering difference
+of the two quad pairs and -43.7 dBc in phase from the -6.18 uA that the trim leaves at rest plus a -0.58 uA IF-tone shift
+(-0.77 uA settled). The emitter-node and Cbc terms are -51.2 and -53.4 dBc. The trim at rest can't reach the quad term,
+which is the term that set fast_hot sample 8 in earlier runs. The model reads -37.27 dBc for this sample, 2.5 dB
+optimistic and inside the -3 dB row. Over the ten samples the record-window shift lies between -0.43 and -1.24 uA and within 0.20 uA
+of the settled window, where the resistive vb_if left +3.3 to +4.5 uA.
+
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - Code
+     - Residual at rest, uA
+     - LO after trim, dBc
+     - Model, dBc
+   * - 1
+     - -2
+     - -8.16
+     - -41.84
+     - -42.22
+   * - 2
+     - -6
+     - +8.14
+     - -45.26
+     - -45.62
+   * - 3
+     - -11
+     - +3.93
+     - -52.63
+     - -51.25
+   * - 4
+     - +12
+     - -9.26
+     - -44.07
+     - -44.29
+   * - 5
+     - +1
+     - -10.38
+     - -40.51
+     - -40.79
+   * - 6
+     - -2
+     - -1.88
+     - -50.99
+     - -53.42
+   * - 7
+     - +11
+     - +7.93
+     - -38.65
+     - -39.57
+   * - 8
+     - 0
+     - -4.38
+     - -55.14
+     - -51.59
+   * - 9
+     - +3
+     - -6.18
+     - -34.76
+     - -37.27
+   * - 10
+     - -21
+     - +12.44
+     - -42.40
+     - -42.96

@@ -58,11 +58,11 @@ NODE_2FF_DBC = quad_figures.NODE_2FF_DBC
 PAIR_NODE_UNIT_F = 2.45e-15  # IF-pair Cbc, Cbep and Ccs of one unit at its operating point
 
 # The search nulls the IF-pair imbalance at rest, with no IF tone. Over the record window the
-# -25 dBm tone moves the DC imbalance by +3.7 uA at tt, mostly because vb_if is still settling
-# from the tone's start (with the tone off it stays at its rest value), so a part trimmed to
-# zero at rest keeps that LO term in the bench. It
-# is in phase with the trim residual and adds to the half step in amplitude. It is read as
-# the LO of the conversion deck without mismatch, its rest imbalance nulled by an ideal source.
+# -25 dBm tone moves the DC imbalance, so a part trimmed to zero at rest keeps that LO term in
+# the bench. It is in phase with the trim residual and adds to the half step in amplitude. It is
+# read as the LO of the conversion deck without mismatch, its rest imbalance nulled by an ideal
+# source. The recorded figures date from the resistive vb_if sink, whose settling moved the
+# imbalance by +3.7 uA at tt; the follower moves it by -0.2 uA, and they have not been read again.
 REST_NULL_DBC = quad_figures.REST_NULL_DBC
 
 # DAC reach at if_in over 63 LSB, the mean of the ten samples of the measured trimmed run

@@ -437,3 +437,51 @@ model, each kept as a strict expected failure until it was mended at commit b3e5
 Two open points of the noise estimate came up in the same tests. The load's own noise at 290 MHz is converted with
 the rest, and the converted noise counts only the LO's fundamental. Both are described under "Output noise with the
 switching counted" above.
+
+Trim DAC step 1.6 to 2 times 0.1 mV at fast_hot
+-----------------------------------------------
+
+The DAC cell current was about 7.5 VT over an rppd resistor, so the step was PTAT, while the IF balun's R_e + r_e, which
+refers it to the IF input, is rppd and nearly flat over temperature. The step sized for the reach at slow_cold was
+0.161 to 0.198 mV at fast_hot, and half a step alone read about -39.5 dBc of LO.
+
+The cell current is now a temperature-flat voltage over rppd. A VBE multiplier of 16 units sets vb_dac at 1.18 times its
+own VBE, so each cell resistor sees 0.18 of that VBE plus VT times the log of the multiplier's density over a cell unit's
+(about four). The first falls with temperature and the second rises, and the two are balanced so that the cell drop holds
+near 0.145 V. The multiplier takes its current from the old vb_dac follower on iref through a 9 kohm rppd feed, so the
+current holds over the supply, and it scales with rppd like the cell current, so the density ratio holds over the res
+corners. With the cell current set as a flat voltage over rppd and R_e + r_e scaling with rppd, the step at the IF input
+holds over temperature and the res corners.
+
+The multiplier's resistor ratio and feed were set from the reach without mismatch on the schematic at the three corners,
+then checked on ten mismatch samples at slow_cold and fast_hot. The reach without mismatch is 6.64, 6.64 and 6.67 mV at
+tt, slow_cold and fast_hot. At tt alone it is 6.49 mV at -20 C and 6.75 mV at 85 C, because the multiplier's 0.18 VBE
+share carries the HBT process corner as well, and the locked corners pair the slow HBT with the cold end. The res corners
+alone at tt read 6.63 (wcs) and 6.59 mV (bcs), and 2.375 and 2.625 V read 6.605 and 6.607 mV. The new loop, the
+multiplier's own shunt feedback, is in the stability bench with 80.8 to 85.2 degrees of phase margin, and vb_dac reaches
+its final value within 0.1 mV by 8 us in the bias start-up bench from zero supply.
+
+DAC cells kept drawing current after their switch opened
+--------------------------------------------------------
+
+The first step-response bench of the DAC into the IF balun (slow_cold, 2.375 V, schematic) read 2.0 to 2.5 LSB of error
+8 ns after a step from +3 to +1, and still 0.65 LSB after 40 ns. Each cell had its switch under its resistor. An open
+switch left the cell's emitter, resistor and switch node floating, and the cell units went on charging them with a
+current that decayed as 1/t. The emitters of the bit-5 cells switched off at 45 ns were still rising 200 ns later.
+
+Every cell now conducts whatever the code, and a pair of nmos switches at each bit's collectors steers its current to sum
+or to the dump, driven by the pin and by a CMOS inverter of it on vcc. Nothing under the collectors moves when a bit
+changes. Each cascode also carries two cells of keep-alive current, so sum never rests on a cascode at zero or one LSB.
+Alone, before the steering, that keep-alive moved the +3 to +1 error only from 2.5 to 2.0 LSB. The sign path's 400 kohm
+pull-up is now a CMOS inverter on vcc. The small steps then settle within 0.1 LSB in 2.4 to 4.6 ns.
+
+The hardest step settles on the IF pair's self-heating
+------------------------------------------------------
+
+From -32 to +32 the IF-pair imbalance swings by about 64 LSB, and 8 ns after the step it is still 0.34 LSB from its
+settled value. It is within 0.1 LSB after 22.5 ns. The DAC and the IF lines have settled by then: a rerun of the same
+deck with selft=0 on every npn13G2 is within 0.02 LSB of its value at 40 ns after 8 ns. The tail is the self-heating of the Gilbert IF pair and
+the IF balun, whose units change dissipation with the step (about 5 ns a unit in the kit's thermal network, with the
+two blocks pulling in opposite directions). It is a property of the signal path, not of the DAC, and no change was made
+for it. The dac_settling row is therefore missed and listed in signoff/pending, and the calibration's wait after a
+large step must be sized from settling_time_ns.

@@ -30,7 +30,7 @@ SOURCE_OHM = 50.0
 STEP_AT_INPUT_V = 0.1e-3
 STEP_MARGIN = 1.2
 DAC_CELL_LSB = 4
-DAC_CELL_DROP_VT = 7.5
+DAC_CELL_DROP_V = 0.145
 MATCH_HZ = 5.8e9
 MATCH_Q = 10.0
 MATCH_L_H = 0.4e-9
@@ -90,14 +90,11 @@ def sizes(tables):
     found["output_balun R4"] = (SOURCE_OHM - r3 - r_e_stack - r_l / beta, "ohm", "50 ohm - (R5 + r_e5 + R_L/beta)")
 
     # trim DAC
-    cold = tables["slow_cold"]
-    lsb_cold = STEP_MARGIN * STEP_AT_INPUT_V * IF_GAIN / r_c
-    lsb = lsb_cold * devices.thermal_voltage(tt.temp_c) / devices.thermal_voltage(cold.temp_c)
+    lsb = STEP_MARGIN * STEP_AT_INPUT_V * IF_GAIN / r_c
     cell_a = DAC_CELL_LSB * lsb
-    cell_drop = DAC_CELL_DROP_VT * devices.thermal_voltage(tt.temp_c)
-    found["trim_dac LSB"] = (lsb * 1e9, "nA", f"{STEP_AT_INPUT_V * 1e3} mV at the IF input x {STEP_MARGIN} at slow_cold, PTAT to 27 C")
-    found["trim_dac cell R length"] = (devices.length_for("rppd", cell_drop / cell_a, 1e-6) * 1e6, "um",
-                                       f"{DAC_CELL_DROP_VT} VT across it at {DAC_CELL_LSB} LSB, rppd w=1u")
+    found["trim_dac LSB"] = (lsb * 1e9, "nA", f"{STEP_AT_INPUT_V * 1e3} mV at the IF input x {STEP_MARGIN}, flat over temperature")
+    found["trim_dac cell R length"] = (devices.length_for("rppd", DAC_CELL_DROP_V / cell_a, 1e-6) * 1e6, "um",
+                                       f"{DAC_CELL_DROP_V} V across it at {DAC_CELL_LSB} LSB, rppd w=1u")
 
     # bias and match
     found["bias reference R"] = (TAIL_UNIT_DROP_V / IREF_A, "ohm", "the tail unit's drop at iref")
@@ -121,7 +118,7 @@ CHECKS = [
     ("gilbert_core R_e unit length", "gilbert_core", "xr_degen_p1", "l", 1e6),
     ("gilbert_core R_L unit length", "gilbert_core", "xr_load_p1a", "l", 1e6),
     ("output_balun R3 unit length", "output_balun", "xr3_1", "l", 1e6),
-    ("trim_dac cell R length", "trim_dac", "xrbit0", "l", 1e6),
+    ("trim_dac cell R length", "trim_dac", "xrbit0_1", "l", 1e6),
     ("trim_dac cell R length", "trim_dac", "xrbit5_8", "l", 1e6),
 ]
 

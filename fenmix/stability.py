@@ -17,6 +17,7 @@ LOOPS = {
     "vbp_follower": ("ref_tap", [(f"xqvbp{unit}", 1) for unit in range(1, 33)]),
     "vb_ob_follower": ("iref", [(f"xqob{unit}", 1) for unit in range(1, 13)]),
     "vb_dac_follower": ("iref", [(f"xqdac{unit}", 1) for unit in range(1, 17)]),
+    "vb_dac_multiplier": ("mul_base", [(f"xqmul{unit}", 1) for unit in range(1, 17)]),
 }
 BIAS_PATH = "xdut.xbias"
 SWEEP = "ac dec 20 1e3 1e11"

@@ -59,6 +59,7 @@ def main():
     print(f"trim_imbalance_ua = {imbalance * 1e6:.5f}")
     print(f"trim_step_ua = {step * 1e6:.5f}")
     print(f"dac_reach_mv = {reach:.4f}")
+    print(f"dac_step_mv = {reach / trim.FULL_SCALE:.5f}")
     print(f"dac_worst_step_lsb = {worst:.4f}")
     print(f"model_lo_ft_dbc = {terms['lo_ft_dbc']:.3f}")
     print(f"model_lo_ft_error_db = {terms['lo_ft_dbc'] - after['lo_ft_dbc']:.3f}")

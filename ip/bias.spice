@@ -132,12 +132,12 @@ xqlo_cas vb_lo iref lo_cascode gnd npn13G2    $ one unit, cascodes the sink
 xrlo_load vcc vb_lo gnd rppd w=1u l=37.2u    $ drop falls as VBE rises, so LO VCE holds
 xclo vb_lo gnd cap_cmim w=20u l=20u    $ decouples vb_lo
 
-* vb_dac follower
-* Sixteen follower units against two sink units, with equal resistor drops,
-* put vb_dac VT ln 8 above the helper's VBE. A DAC cell unit near 0.5 uA then
-* has about 7.5 VT across its cell resistor, which keeps the VBE draw of
-* each cell small against the drop that sets its current.
-xqdac1 dac_collector iref dac_emitter gnd npn13G2    $ 16 units at 1 uA, for VT ln 8 against the sink
+* vb_dac generator
+* A VBE multiplier at about four times a DAC cell unit's density sets
+* vb_dac, so each cell resistor sees 0.18 of the multiplier's VBE plus the
+* VT ln of the density ratio. The two cancel over temperature, so the cell
+* current is a flat voltage over rppd and tracks the IF balun's R_e.
+xqdac1 dac_collector iref dac_emitter gnd npn13G2    $ 16 units at about 1.5 uA, feeding the multiplier from iref
 xqdac2 dac_collector iref dac_emitter gnd npn13G2
 xqdac3 dac_collector iref dac_emitter gnd npn13G2
 xqdac4 dac_collector iref dac_emitter gnd npn13G2
@@ -153,11 +153,26 @@ xqdac13 dac_collector iref dac_emitter gnd npn13G2
 xqdac14 dac_collector iref dac_emitter gnd npn13G2
 xqdac15 dac_collector iref dac_emitter gnd npn13G2
 xqdac16 dac_collector iref dac_emitter gnd npn13G2
-xrdac_col vcc dac_collector gnd rppd w=1u l=130u    $ 0.5 V drop for VCE under 1.5 V
-xrdac_shift dac_emitter vb_dac gnd rppd w=1u l=40u    $ equals the sink resistor, so the drops cancel
-xqdac_sink1 vb_dac ref_base dac_sink_emitter gnd npn13G2    $ 2 units at 8 times a follower unit's current
-xqdac_sink2 vb_dac ref_base dac_sink_emitter gnd npn13G2
-xrdac_sink dac_sink_emitter gnd gnd rppd w=1u l=40u    $ about 15 uA, so the cells' base current is a small share
+xrdac_col vcc dac_collector gnd rppd w=1u l=53u    $ about 0.3 V drop, so the follower stays under 1.5 V of VCE at 2.625 V
+xrdac_feed dac_emitter vb_dac gnd rppd w=1u l=36u    $ sets the multiplier current from a drop that holds with vcc
+xqmul1 vb_dac mul_base gnd gnd npn13G2    $ 16 units, the density ratio sets the PTAT share
+xqmul2 vb_dac mul_base gnd gnd npn13G2
+xqmul3 vb_dac mul_base gnd gnd npn13G2
+xqmul4 vb_dac mul_base gnd gnd npn13G2
+xqmul5 vb_dac mul_base gnd gnd npn13G2
+xqmul6 vb_dac mul_base gnd gnd npn13G2
+xqmul7 vb_dac mul_base gnd gnd npn13G2
+xqmul8 vb_dac mul_base gnd gnd npn13G2
+xqmul9 vb_dac mul_base gnd gnd npn13G2
+xqmul10 vb_dac mul_base gnd gnd npn13G2
+xqmul11 vb_dac mul_base gnd gnd npn13G2
+xqmul12 vb_dac mul_base gnd gnd npn13G2
+xqmul13 vb_dac mul_base gnd gnd npn13G2
+xqmul14 vb_dac mul_base gnd gnd npn13G2
+xqmul15 vb_dac mul_base gnd gnd npn13G2
+xqmul16 vb_dac mul_base gnd gnd npn13G2
+xrmul_top vb_dac mul_base gnd rppd w=1u l=55.6u    $ 0.18 of the bottom resistor, the VBE share of the cell drop
+xrmul_bottom mul_base gnd gnd rppd w=1u l=310u    $ about 8 uA, so base current moves the ratio little
 xcdac vb_dac gnd cap_cmim w=20u l=20u    $ decouples vb_dac
 
 .ends bias

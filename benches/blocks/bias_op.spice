@@ -152,7 +152,7 @@ let vce_if_cas = v(vb_if) - v(xdut.if_cascode)
 let vce_lo = v(xdut.lo_cascode) - v(xdut.lo_emitter)
 let vce_lo_cas = v(vb_lo) - v(xdut.lo_cascode)
 let vce_dac = v(xdut.dac_collector) - v(xdut.dac_emitter)
-let vce_dac_sink = v(vb_dac) - v(xdut.dac_sink_emitter)
+let vce_dac_mul = v(vb_dac)
 let vce_all = vector(15)
 let vce_all[0] = vce_ref
 let vce_all[1] = vce_help
@@ -166,7 +166,7 @@ let vce_all[8] = vce_if_cas
 let vce_all[9] = vce_lo
 let vce_all[10] = vce_lo_cas
 let vce_all[11] = vce_dac
-let vce_all[12] = vce_dac_sink
+let vce_all[12] = vce_dac_mul
 let vce_all[13] = vce_vbp
 let vce_all[14] = vce_vbp_sink
 let vce_max_v = vecmax(vce_all)

@@ -146,11 +146,14 @@ meas tran vbp_start_v find v(vbp) at=8u
 meas tran vb_if_start_drop find if_drop at=8u
 meas tran vb_lo_start_drop find lo_drop at=8u
 meas tran q4_start_ma find q4_stack at=8u
+meas tran vb_dac_start_v find v(vb_dac) at=8u
+meas tran vb_dac_late_v find v(vb_dac) at=16u
 meas tran vbn_max max v(vbn)
 meas tran vbn_settle_s when v(vbn)=0.98*vbn_start_v cross=last
 meas tran vb_if_settle_s when if_drop=1.02*vb_if_start_drop cross=last
 let vbn_overshoot_mv = (vbn_max - vbn_start_v) * 1e3
 let ptat_tail_settled_pct = 100 * ptat_tail_start_ua / ptat_tail_late_ua
-print vbn_overshoot_mv ptat_tail_settled_pct
+let vb_dac_start_error_mv = (vb_dac_start_v - vb_dac_late_v) * 1e3
+print vbn_overshoot_mv ptat_tail_settled_pct vb_dac_start_error_mv
 .endc
 .end

@@ -117,9 +117,9 @@ alter vmag3 dc = $vdd_value
 alter vmag4 dc = $vdd_value
 alter vmag5 dc = $vdd_value
 op
-let vce_dac[0] = v(xdut.sum) - v(xdut.bit5_emitter)
-let vce_dac[1] = v(xdut.sum) - v(xdut.bit2_emitter)
-let vce_dac[2] = v(xdut.dump) - v(xdut.bit0_emitter)
+let vce_dac[0] = v(xdut.bit5) - v(xdut.bit5_emitter_1)
+let vce_dac[1] = v(xdut.bit2) - v(xdut.bit2_emitter_1)
+let vce_dac[2] = v(xdut.dump) - v(xdut.bit0_emitter_1)
 let vce_dac[3] = v(dac_p) - v(xdut.cascode_p)
 let vce_dac[4] = v(xdut.dump_collector) - v(xdut.dump)
 let vce_off[0] = v(dac_n) - v(xdut.cascode_n)

@@ -472,8 +472,9 @@ current that decayed as 1/t. The emitters of the bit-5 cells switched off at 45 
 Every cell now conducts whatever the code, and a pair of nmos switches at each bit's collectors steers its current to sum
 or to the dump, driven by the pin and by a CMOS inverter of it on vcc. Nothing under the collectors moves when a bit
 changes. Each cascode also carries two cells of keep-alive current, so sum never rests on a cascode at zero or one LSB.
-Alone, before the steering, that keep-alive moved the +3 to +1 error only from 2.5 to 2.0 LSB. The sign path's 400 kohm
-pull-up is now a CMOS inverter on vcc. The small steps then settle within 0.1 LSB in 2.4 to 4.6 ns.
+Alone, before the steering, that keep-alive moved the +3 to +1 error only from 2.5 to 2.0 LSB, and the steered DAC
+without it read 0.40 and 1.09 LSB 8 ns after 0 to +1 and 0 to -1. The sign path's 400 kohm pull-up is now a CMOS
+inverter on vcc. With all three, the small steps settle within 0.1 LSB in 2.4 to 4.6 ns.
 
 The hardest step settles on the IF pair's self-heating
 ------------------------------------------------------

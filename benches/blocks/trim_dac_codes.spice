@@ -128,10 +128,9 @@ let vce_dac[6] = v(xdut.cascode_middle) - v(xdut.cascode_foot)
 let dac_sum_v = v(xdut.sum)
 let dac_tap_v = v(xdut.cascode_p)
 let dac_cascode_base_v = v(xdut.cascode_base)
-let dac_emitter_mv = v(xdut.bit5_emitter) * 1e3
-let dac_switch_mv = v(xdut.bit5_switch) * 1e3
+let dac_emitter_mv = v(xdut.bit5_emitter_1) * 1e3
 let supply[0] = -i(vcc)
-print dac_sum_v dac_tap_v dac_cascode_base_v dac_emitter_mv dac_switch_mv
+print dac_sum_v dac_tap_v dac_cascode_base_v dac_emitter_mv
 destroy op2
 alter vmag1 dc = 0
 alter vmag2 dc = 0
@@ -139,8 +138,8 @@ alter vmag3 dc = 0
 alter vmag4 dc = 0
 alter vmag5 dc = 0
 op
-let vce_dac[7] = v(xdut.sum) - v(xdut.bit0_emitter)
-let vce_dac[8] = v(xdut.dump) - v(xdut.bit0_emitter)
+let vce_dac[7] = v(xdut.bit0) - v(xdut.bit0_emitter_1)
+let vce_dac[8] = v(xdut.dump) - v(xdut.bit0_emitter_1)
 let vce_dac[9] = v(xdut.dump_collector) - v(xdut.dump)
 destroy op2
 alter vmag0 dc = 0

@@ -89,7 +89,9 @@ described in `signoff/pending`). doc/layout.rst describes the floorplan and the 
 The long runs outside CI are recorded in doc/ with their commands and commits. `make crossings` met every row at every
 crossing except the lowest VCE, 0.397 V at a quad unit with the passives at wcs, the transistors at bcs and 85 C
 (doc/crossings.rst). `make trim-drift` holds ten tt samples, trimmed at 27 C, at -35.87 dBc worst at -20 C and
--33.02 dBc worst at 85 C (doc/trim_drift.rst). Both are open items in `signoff/pending`.
+-33.02 dBc worst at 85 C (doc/trim_drift.rst). Both are open items in `signoff/pending`. Both records were made
+before the DAC step was made flat (commit 1142057) and have not been run again. With a flat step a code held from
+27 C moves by several codes at the temperature ends, so a part must be trimmed again at its temperature.
 
 The offset Monte Carlo (`make offset-mc`, recorded in doc/offset_mc.rst) was run on the first cut, commit 88787d6, before
 the PTAT tails and the drawn core. It gave 3 sigma of 5.6 mV or less at the IF input against the +-6.3 mV trim range. The
@@ -145,7 +147,7 @@ write their curves and check points to doc/data/ for `make plots`, and `JOBS=N` 
 | lo_in | input | 5.510 GHz, 0 dBm, 50 ohm on chip (two 25 ohm halves) to vb_lo. Drive it AC-coupled |
 | rf_out | output | 5.800 GHz into 50 ohm, AC-coupled by rf_match |
 | iref | input | 100 uA into the pin. The pin sits at 1.5 to 1.8 V over the corners, so a source from vcc needs about 0.6 V of compliance |
-| trim_sign, trim_mag0 to trim_mag5 | input | Static CMOS levels, 0 or vcc. Code = (-1)^sign x magnitude. trim_sign low pulls the DAC current from if_p, high from if_n. About 0.14 mV a step referred to if_in at tt and PTAT. In the whole mixer the full scale reaches 7.50 mV or more at slow_cold, 8.58 mV at tt and 9.89 mV at fast_hot (dac_reach row, 30 trimmed samples on the extracted core, commit 44e1c72) |
+| trim_sign, trim_mag0 to trim_mag5 | input | Static CMOS levels, 0 or vcc. Code = (-1)^sign x magnitude. trim_sign low pulls the DAC current from if_p, high from if_n. About 0.105 mV a step referred to if_in, flat over temperature. In the whole mixer the full scale of the smaller sign lies between 6.40 and 6.87 mV over 30 trimmed samples at tt, slow_cold and fast_hot, so every step is 0.102 to 0.109 mV (dac_reach and dac_step rows, `signoff sim signoff/fenmix.toml trimmed --corner CORNER --samples 10` on the extracted core, commit 1142057) |
 
 Every npn13G2 stays between 0.4 V and 1.5 V of VCE at both supply ends and every corner under full drive. The headroom bench reports both extremes over all 257 units, the extracted core's shorted dummies included.
 

@@ -186,3 +186,118 @@ sign-off run.
      - tests/test_trim.py shows the short search picks the full sweep's code on both planted cores. The model fault is
        aimed at model_trim_residual, a row of the model bench without samples. The sign-off time is measured again in the
        README.
+
+Review of the drawn core, the model and the plan for the margins
+----------------------------------------------------------------
+
+Findings D1 to D10 come from a reading of the drawn and extracted design with its model, trim search and tests. Findings
+K1 to K5 come from a reading of the plan for the margins and the start-up calibration. K2, K4 and K5 concern the
+calibration, which is not built yet, so they wait.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - Every drawn track was 0.8 um wide with 2 x 2 vias. At fast_hot the output balun's x join carried 3.2 times the
+       kit's 2 mA/um, and its rails and the core's vcc rail 2 to 3 times.
+     - serious
+     - layout/core.py sizes every track and via array for 1.25 times its fast_hot current against the kit's limits
+       (SG13G2 process specification, "Maximum Current Densities"), and records what each shape carries.
+     - tests/test_current_density.py reads every recorded wire's narrowest section and every via stack in the GDS against
+       the fast_hot operating point, and fails four planted copies with one track narrowed.
+   * - D2
+     - The DAC step at the IF input was 0.161 to 0.198 mV at fast_hot, because the LSB was VT over rppd while the IF
+       balun's R_e + r_e is not PTAT. Half a step alone read about -39.5 dBc.
+     - serious
+     - vb_dac comes from a VBE multiplier, so each cell resistor sees 0.18 VBE plus VT ln of a density ratio, a flat
+       voltage over rppd that tracks R_e.
+     - dac_step project row (reach / 63, 0.11 mV or less, 10 samples at every corner) beside the dac_reach row (6.3 mV or
+       more), both from the trim search's own operating points.
+   * - D3
+     - vb_if settled with a 0.5 us time constant, so the IF-pair balance shifted +3.3 to +4.5 uA in the record window
+       against +0.5 uA settled.
+     - serious
+     - vb_if is driven by a 2 mA emitter follower into 100 pF (about 1.3 ns). The model reads the shift in the record
+       window and in a settled window, and the model bench prints both.
+     - if_balance_shift project row (within +-1 uA at every corner, fenmix/if_shift.py), and the model bench's
+       tone_shift_record_ua and tone_shift_settled_ua.
+   * - D4
+     - The block benches set vb_if and the tails from E sources and replicas, so the crossings closed on stale benches
+       and listed three figures under 0.4 V with no verdict.
+     - serious
+     - Every block bench takes its biases from the bias block and is loaded by its real next stages. The crossing record
+       gives every figure a verdict: a row's, the bound it stands for in a block bench, or "reported".
+     - ``make crossings`` (doc/crossings.rst).
+   * - D5
+     - A failed operating point could pass silently, because no error line matched a gmin or source stepping failure or a
+       fall-back to a transient operating point.
+     - serious
+     - fenmix/kit.py refuses a run whose operating point fell back to a transient one, whose true gmin, spice3 gmin or
+       source stepping failed, or whose dynamic gmin failed with no true gmin after it.
+     - tests/test_kit.py on recorded log lines, through kit.run with a stand-in ngspice.
+   * - D6
+     - Flipping the sign of the quad Cbc, quad-offset or emitter-capacitance term, halving the quad-offset term, or taking
+       the two quad pairs' difference for their sum passed every model test.
+     - moderate
+     - Known-answer tests on an unequal quad pin each term's phasor against the in-phase term and its size.
+     - tests/test_model.py (quad Cbc, emitter node and unequal quad phasors) and tests/test_parameters.py (the quad
+       offset table as the mean of both pairs). Each of the five slips above fails two or three of them.
+   * - D7
+     - The trim tests used cores from an early commit, allowed a whole step of residual and never checked the code's
+       sign.
+     - moderate
+     - The unbalanced cores are derived from ip/gilbert_core.spice at test time, on either side. The residual must be
+       within 0.55 step and the code's sign must match the weak side.
+     - tests/test_trim.py, with the short search against the full sweep at tt on both sides, at slow_cold and at
+       fast_hot.
+   * - D8
+     - The core's only tap row was 57 um from the quad, and the tails returned through one 1.2 um rail fed at one end.
+     - moderate
+     - Substrate taps run beside every row of HBTs. The tail and balun ground rails are stacked Metal1 to Metal3, 7 um
+       wide and fed at their centre, and the script stops when the tail rail drops more than 0.7 mV.
+     - The fast_hot conversion and trimmed runs with wire resistance recorded in doc/layout.rst.
+   * - D9
+     - The core's own row compared only pair_p with pair_n and each LO net's coupling to mix_p with mix_n.
+     - moderate
+     - fenmix/asymmetry.py holds eight differences: pair, IF, LO and mix totals, and each LO net's coupling to the mix and
+       to the pair nodes.
+     - wiring_asymmetry row of the core's own configuration, and tests/test_asymmetry.py.
+   * - D10
+     - The quad read 0.3966 V of VCE at passives wcs, hbt bcs and 85 C.
+     - minor
+     - R_L is 120 ohm a side.
+     - vce_min row, and the crossing record.
+   * - K1
+     - The DAC's sign path settled through a 400 kohm pull-up in about 50 ns.
+     - serious
+     - sign_bar and every bit are driven by CMOS inverters on vcc, and each cell is steered between the sum and the dump,
+       so no cell turns off.
+     - dac_settling project row (settling bench at slow_cold and 2.375 V). The hardest step is still 0.34 LSB off at 8 ns
+       because of the IF pair's self-heating, which stands in the pending list.
+   * - K2
+     - Integer thresholds of the calibration's search leave three candidate codes.
+     - serious
+     - The search bisects on half codes.
+     - Waits for the calibration logic and its testbench.
+   * - K3
+     - A flat DAC step moves a held code about 4 codes from 27 to 85 C.
+     - serious
+     - The flat step is kept. The pin mode's held code is reported, and a part that changes temperature is calibrated
+       again by the start-up calibration.
+     - ``make trim-drift`` (doc/trim_drift.rst), reported.
+   * - K4
+     - The calibration transients would overrun CI's time.
+     - moderate
+     - A one-IF-period record, the three corners in CI and the temperature ends as a make target.
+     - Waits for the calibration bench.
+   * - K5
+     - A calibration from reset starts before the analog side is up.
+     - serious
+     - The calibration starts only on cal_start, and cal_en reads low without vdd_dig.
+     - Waits for the calibration blocks and the supply-order benches.

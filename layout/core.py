@@ -38,6 +38,12 @@ PAIR_GAP = PAIR_TRACK - WIRE
 CHANNEL_MARGIN = 1.0
 VIA_SIZE = 0.19
 VIA_PITCH = 0.41
+# Signal and bias current paths into an emitter resistor carry more cuts and wider straps than their current needs,
+# because Magic counts 9 ohm a cut on Via1 to Via4 and a 2-cut stack adds about 9 ohm to a 300 ohm tail resistor
+EMITTER_STRAP = 2.4
+EMITTER_CUTS = (6, 3)
+HEAD_ROWS = 3
+HEAD_ROOM = 0.6
 
 # Kit current limits at 105 C for 11 years (SG13G2 process specification, "Maximum Current Densities"), in mA/um of
 # width for Metal1 over 0.36 um and Metal2 to Metal5 over 0.3 um, and in mA a cut for Via1 to Via4
@@ -45,8 +51,9 @@ METAL_MA_PER_UM = {1: 1.0, 2: 2.0, 3: 2.0, 4: 2.0, 5: 2.0}
 VIA_MA = {1: 0.4, 2: 0.4, 3: 0.4, 4: 0.4}
 CURRENT_MARGIN = 1.25
 
-# DC currents at fast_hot, the highest corner, in mA. They lie at or above the whole-mixer operating point, which
-# tests/test_current_density.py prints beside them. Every track is sized for the whole current of its net.
+# DC currents at fast_hot, the highest corner, in mA. Each is the whole-mixer operating point that
+# tests/test_current_density.py prints beside it plus at least 5%, rounded up, so that a small change of the bias or
+# the DAC leaves the table above the circuit. Every track is sized for the whole current of its net.
 FAST_HOT_MA = {
     "core_side": 2.73,      # pair_p, pair_n, mix_p, mix_n and each half of the quad
     "core_supply": 5.46,    # core vcc, both sides
@@ -55,8 +62,8 @@ FAST_HOT_MA = {
     "if_unit": 0.35,
     "tail_unit": 0.35,
     "load_string": 0.91,    # one of the three load strings of a side
-    "stack": 5.09,          # output balun vcc, x and gnd
-    "stack_unit": 0.64,     # one Q5 or Q4 unit with its R5 or R3
+    "stack": 5.35,          # output balun vcc, x and gnd
+    "stack_unit": 0.67,     # one Q5 or Q4 unit with its R5 or R3
 }
 
 # Sheet resistance at 27 C in ohm (typical, highest) and its temperature coefficient, for the rail drop
@@ -277,7 +284,7 @@ class Row:
 
     def emitter(self, i, current=None):
         """Bring an emitter up to Metal3 at the unit centre."""
-        self.drawing.via(self.x[i], self.y, 2, 3, current=current)
+        self.drawing.via(self.x[i], self.y, 2, 3, columns=EMITTER_CUTS[0], rows=EMITTER_CUTS[1], current=current)
         return self.x[i], self.y
 
     def dummy(self, i, ground_y):
@@ -298,8 +305,15 @@ def place_resistor(drawing, device, x, top_y):
     return [((x0 + dx + x1 + dx) / 2, (y0 + dy + y1 + dy) / 2) for (x0, y0), (x1, y1) in device.heads]
 
 
-def head_via(drawing, head, high, columns=2, current=None):
-    drawing.via(head[0], head[1], 1, high, columns=columns, rows=1, current=current)
+def emitter_head(drawing, head, device, current=None):
+    """Land an emitter strap on a resistor's upper head through a pad of cuts that rises from the head; return its centre."""
+    body = device.heads[-1][1][0] - device.heads[-1][0][0]
+    columns = min(11, int((body + 2.0 - 0.2 + 0.22 + 1e-6) // VIA_PITCH))
+    pad = HEAD_ROWS * VIA_SIZE + (HEAD_ROWS - 1) * (VIA_PITCH - VIA_SIZE) + 0.2
+    head_height = device.heads[-1][1][1] - device.heads[-1][0][1]
+    y = snap(head[1] - head_height / 2 + pad / 2)
+    drawing.via(head[0], y, 1, 3, columns=columns, rows=HEAD_ROWS, current=current)
+    return head[0], y
 
 
 def ground_taps(drawing, y, xs):
@@ -382,7 +396,7 @@ def output_balun():
     ground_row_y = row_y + UNIT_BOTTOM - CHANNEL_MARGIN
     mix_p_y = ground_row_y - TRACK
     q4_b_y = mix_p_y - 3 * TRACK
-    resistor_top = q4_b_y - CHANNEL_MARGIN
+    resistor_top = q4_b_y - CHANNEL_MARGIN - HEAD_ROOM
 
     row = Row(drawing, unit, row_y, count + 2)
     left, right = row.x[0] - PITCH / 2, row.x[-1] + PITCH / 2
@@ -404,9 +418,10 @@ def output_balun():
         row.collector(k, vcc_y if follower else x_top_y, current="stack_unit")
         row.base(k, mix_p_y if follower else q4_b_y)
         ex, ey = row.emitter(k, current="stack_unit")
-        heads = place_resistor(drawing, passive(resistor_on(device.nodes[2])), ex, resistor_top)
-        drawing.wire(3, ex, ey, ex, heads[-1][1], current="stack_unit")
-        head_via(drawing, heads[-1], 3, current="stack_unit")
+        emitter_resistor = passive(resistor_on(device.nodes[2]))
+        heads = place_resistor(drawing, emitter_resistor, ex, resistor_top)
+        landing = emitter_head(drawing, heads[-1], emitter_resistor, current="stack_unit")
+        drawing.wire(3, ex, ey, ex, landing[1], width=EMITTER_STRAP, current="stack_unit")
         bottoms.append((follower, heads[0]))
         if not follower:
             q4_x.append(ex)
@@ -425,7 +440,7 @@ def output_balun():
     for follower, head in bottoms:
         target = x_bottom_y if follower else ground_y
         drawing.wire(1, head[0], head[1], head[0], target, current="stack_unit")
-        drawing.via(head[0], target, 1, 2, current="stack_unit")
+        drawing.via(head[0], target, 1, 2, rows=rows_in(stack_width), current="stack_unit")
     ground_taps(drawing, ground_y - RAIL_WIDTH / 2 + 0.8, [x + PITCH / 2 for x in row.x[:-1]])
     rail_drop([(x, FAST_HOT_MA["stack_unit"]) for x in q4_x], 0.0, RAIL_WIDTH, RAIL_METALS, "output balun ground rail")
 
@@ -449,13 +464,19 @@ def output_balun():
     series_x = snap(join_x + 2.0 + series_width / 2)
     tie_x = snap(series_x + series_width / 2 + 1.0)
     top = x_top_y + (series_device.y1 - series_device.heads[-1][1][1]) + 0.3
+    # Contact each head along its whole length, because the output current crosses them and a head is only 0.3 um tall
+    head_length = series_device.heads[-1][1][0] - series_device.heads[-1][0][0]
+    head_cuts = rows_in(head_length)
     far_heads = []
     for j, resistor in enumerate(series):
         heads = place_resistor(drawing, passive(resistor), series_x, top - j * series_step)
         near, far = heads[-1], heads[0]
-        drawing.via(near[0], near[1], 1, 3, columns=2, rows=1)
-        drawing.wire(3, join_x, near[1], near[0], near[1])
+        drawing.via(near[0], near[1], 1, 3, columns=head_cuts, rows=1)
+        drawing.wire(3, join_x, near[1], near[0] + head_length / 2, near[1])
+        drawing.via(far[0], far[1], 1, 2, columns=head_cuts, rows=1)
+        drawing.wire(2, far[0] - head_length / 2 + WIRE / 2, far[1], tie_x, far[1])
         drawing.wire(1, far[0], far[1], tie_x, far[1], width=0.3)
+        drawing.via(tie_x, far[1], 1, 2)
         far_heads.append(far)
     drawing.wire(3, join_x, x_top_y, join_x, top)
     drawing.wire(1, tie_x, far_heads[0][1] + 0.15, tie_x, far_heads[-1][1] - 0.15, width=0.6)
@@ -593,13 +614,13 @@ def gilbert_core():
     if_y = pair["gnd_pair_bottom"] - CHANNEL_MARGIN - UNIT_TOP
     inputs = channel(if_y + UNIT_BOTTOM - CHANNEL_MARGIN + WIRE / 2,
                      [("gnd_if_top", WIRE), ("if_p", WIRE), ("if_n", WIRE), ("gnd_if_bottom", WIRE)])
-    degeneration_top = inputs["gnd_if_bottom"] - CHANNEL_MARGIN
+    degeneration_top = inputs["gnd_if_bottom"] - CHANNEL_MARGIN - HEAD_ROOM
     degeneration = passive(resistor_on(if_pair["p"][0].nodes[2]))
     tail_track = snap(degeneration_top - (degeneration.y1 - degeneration.y0) - CHANNEL_MARGIN - (tail_width - WIRE) / 2)
     tail_y = tail_track - (tail_width - WIRE) / 2 - CHANNEL_MARGIN - UNIT_TOP
     bias = channel(tail_y + UNIT_BOTTOM - CHANNEL_MARGIN + WIRE / 2, [("gnd_bias", WIRE), (bias_net, WIRE)])
     tail_resistor = passive(resistor_on(tails[0].nodes[2]))
-    tail_resistor_top = bias[bias_net] - CHANNEL_MARGIN
+    tail_resistor_top = bias[bias_net] - CHANNEL_MARGIN - HEAD_ROOM
     ground_y = snap(tail_resistor_top - (tail_resistor.y1 - tail_resistor.y0) - CHANNEL_MARGIN + WIRE / 2 - RAIL_WIDTH / 2)
 
     def track(y, half_width, name, current=None):
@@ -624,12 +645,12 @@ def gilbert_core():
             heads = place_resistor(drawing, passive(resistor), x, load_top - j * load_step)
             if previous is None:
                 drawing.wire(1, x, heads[-1][1], x, vcc_y, current="load_string")
-                drawing.via(x, vcc_y, 1, 2, current="load_string")
+                drawing.via(x, vcc_y, 1, 2, rows=rows_in(supply_width), current="load_string")
             else:
                 drawing.wire(1, x, previous[1], x, heads[-1][1], current="load_string")
             previous = heads[0]
         drawing.wire(1, x, previous[1], x, mix["mix_n"] - WIRE / 2, current="load_string")
-        drawing.via(x, mix[f"mix_{side}"], 1, 2, current="load_string")
+        drawing.via(x, mix[f"mix_{side}"], 1, 2, rows=rows_in(side_width), current="load_string")
     for name, y in mix.items():
         track(y, quad_count * PITCH / 2, name, current="core_side")
 
@@ -674,9 +695,10 @@ def gilbert_core():
         row.collector(k, pair[f"pair_{side}"], reach_y=pair["pair_p"], current="if_unit")
         row.base(k, inputs[f"if_{side}"], reach_y=inputs["if_n"])
         ex, ey = row.emitter(k, current="if_unit")
-        heads = place_resistor(drawing, passive(resistor_on(device.nodes[2])), ex, degeneration_top)
-        drawing.wire(3, ex, ey, ex, heads[-1][1], current="if_unit")
-        head_via(drawing, heads[-1], 3, current="if_unit")
+        resistor = passive(resistor_on(device.nodes[2]))
+        heads = place_resistor(drawing, resistor, ex, degeneration_top)
+        landing = emitter_head(drawing, heads[-1], resistor, current="if_unit")
+        drawing.wire(3, ex, ey, ex, landing[1], width=EMITTER_STRAP, current="if_unit")
         bottoms.append(heads[0])
     for name, y in pair.items():
         track(y, if_count * PITCH / 2, name, current="core_side")
@@ -685,7 +707,7 @@ def gilbert_core():
     ground_taps(drawing, inputs["gnd_if_top"], [x + PITCH / 2 for x in row.x[:-1]])
     for head in bottoms:
         drawing.wire(1, head[0], head[1], head[0], tail_track, current="if_unit")
-        drawing.via(head[0], tail_track, 1, 2, current="if_unit")
+        drawing.via(head[0], tail_track, 1, 2, rows=rows_in(tail_width), current="if_unit")
     track(tail_track, max(if_count, tail_count) * PITCH / 2, "tail", current="core_tail")
 
     # Tail: one row with end dummies, each unit over its own emitter resistor
@@ -699,9 +721,10 @@ def gilbert_core():
         row.collector(k, tail_track, current="tail_unit")
         row.base(k, bias[bias_net])
         ex, ey = row.emitter(k, current="tail_unit")
-        heads = place_resistor(drawing, passive(resistor_on(device.nodes[2])), ex, tail_resistor_top)
-        drawing.wire(3, ex, ey, ex, heads[-1][1], current="tail_unit")
-        head_via(drawing, heads[-1], 3, current="tail_unit")
+        resistor = passive(resistor_on(device.nodes[2]))
+        heads = place_resistor(drawing, resistor, ex, tail_resistor_top)
+        landing = emitter_head(drawing, heads[-1], resistor, current="tail_unit")
+        drawing.wire(3, ex, ey, ex, landing[1], width=EMITTER_STRAP, current="tail_unit")
         bottoms.append(heads[0])
     for name, y in bias.items():
         track(y, tail_count * PITCH / 2, name)

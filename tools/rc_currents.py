@@ -65,10 +65,12 @@ def main():
     parser.add_argument("resistance", type=pathlib.Path, help="cells.spice of a fast_hot run with parasitics rc")
     parser.add_argument("--work", type=pathlib.Path, default=kit.ROOT / "build" / "rc_currents")
     arguments = parser.parse_args()
+    # Resolve the work folder, because ngspice runs in the deck's folder and reads SPICE_USERINIT_DIR from there
+    work = arguments.work.resolve()
 
     try:
-        c_tail, c_q5, c_q4, _ = operating_point(arguments.capacitance, arguments.work / "c")
-        rc_tail, rc_q5, rc_q4, ends = operating_point(arguments.resistance, arguments.work / "rc")
+        c_tail, c_q5, c_q4, _ = operating_point(arguments.capacitance, work / "c")
+        rc_tail, rc_q5, rc_q4, ends = operating_point(arguments.resistance, work / "rc")
     except kit.SimulationError as error:
         sys.exit(f"rc_currents: {error}")
     if len(c_tail) != len(rc_tail) or not ends:

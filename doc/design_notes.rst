@@ -480,3 +480,33 @@ into pieces named NET__*, and fenmix/asymmetry.py, which the model's parameters 
 net's own name. The reader now folds the pieces into their net, as fenmix/netlist.py already did for the trim probes, and
 tests/cases/asymmetry_pieces.spice holds a split netlist with known sums. On the capacitance extraction the figures are
 unchanged.
+
+Emitter paths through two-cut via stacks
+----------------------------------------
+
+With wire resistance extracted, the conversion gain at fast_hot fell 0.83 dB (11.79 to 10.95 dB) and every tail unit
+lost 3.6 to 3.8% of its current. Each emitter reached its resistor through a 2 x 2 Via2 array at the unit, a 0.8 um
+Metal3 strap and a two-cut Via1 and Via2 stack on the resistor head, because the script sized vias for current only and
+the extraction counts 9 ohm a cut. That made 18.3 ohm in series with each 300 ohm tail resistor, 16.3 ohm with each IF
+degeneration unit and 14.9 ohm with each R3 and R5 unit. Each emitter now rises through 18 Via2 cuts, runs on a 2.4 um
+strap and lands through a pad of three rows of cuts on the head, which gives 7.8, 5.2 and 3.9 ohm. The gain falls 0.25 dB
+with wire resistance (11.68 to 11.43 dB) and the tail units lose 1.17 to 1.37%. The ground end of the tail resistors was
+not the cause. Its 1.64 mV of common drop is the resistor's own contact row, which the kit's model hands to the extraction.
+
+The wider straps and pads cost capacitance. The output balun's wiring rose from 268.8 to 308.6 fF, its common-mode
+rejection at fast_hot from 29.6 to 28.6 dB, and the conversion gain on the capacitance extraction from 11.79 to 11.68 dB.
+The balun's emitter paths are now about 4 ohm against resistors of about 250 ohm, so narrower straps there are the lever
+if that rejection is needed back.
+
+Via2 arrays of four rows at the emitters
+----------------------------------------
+
+The first wider emitter array (5 x 4 Via2 cuts at each unit) gave 672 DRC errors in gilbert_core and 336 in output_balun
+under rule V2.b1, which asks for a wider spacing in arrays of more than three rows and three columns. The arrays are now
+6 x 3.
+
+Output resistor head beside the x track
+---------------------------------------
+
+The Metal2 that now runs along the far head of each R4 started half a track width before the head and came within
+0.1 um of the end of the x track (rule M2.b, 0.21 um). It now starts at the head's own end.

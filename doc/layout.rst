@@ -31,6 +31,12 @@ Metal3 at the unit centre. The rppd, rsil and cap_cmim devices and the substrate
 made one at a time by layout/pcells.py with the kit's PCell library. A length off the 5 nm grid is drawn at the nearest grid
 value, and the script prints a note.
 
+An emitter path carries more than its current needs, because each via cut adds about 9 ohm in the extraction and the
+path is in series with the emitter resistor. Each emitter rises to Metal3 through 18 Via2 cuts at the unit centre, runs
+down on a 2.4 um Metal3 strap and lands on the upper head of its resistor through a pad with three rows of Via1 and Via2
+cuts (21 cuts a level for a 1 um wide resistor) that rises from the head. Arrays of more than three rows and three
+columns would need the wider spacing of rule V2.b1, so every emitter array has three rows.
+
 Horizontal tracks run on Metal2 in channels between the rows, and vertical straps are Metal1 from collectors, bases and
 resistor heads, and Metal3 from emitters. Each track is drawn at least 0.8 um wide and as wide as its current needs (see
 "Current density" below). The two tracks of a p and n pair and their ground tracks sit 1.6 um apart edge to edge, because
@@ -113,12 +119,16 @@ fast_hot. The script computes the drop from the sheet resistance at 85 C and the
 Rail                                                Typical sheet       Highest sheet
 ==================================================  ==================  ============================
 gilbert_core tail rail, port to the farthest unit   0.405 mV            0.481 mV
-output_balun ground rail, port to the farthest Q4   0.417 mV            0.494 mV
+output_balun ground rail, port to the farthest Q4   0.436 mV            0.518 mV
 ==================================================  ==================  ============================
 
 The sheet resistances are those of the SG13G2 process specification ("Sheet Resistance", typical and highest values,
 with 3500 ppm/K). The same rail was drawn 1.2 um wide on Metal2 with its port at one end before, which gave about 10 to
 24 mV.
+
+With wire resistance extracted, the ground ends of the tail resistors sit 1.79 to 2.05 mV above the gnd port at
+fast_hot. 1.64 mV of that is each resistor's own contact row, which the model counts in the capacitance-only netlist as
+well, so the rail and its straps add 0.15 to 0.41 mV (see "Wire resistance" below).
 
 Output balun
 ------------
@@ -144,7 +154,8 @@ Current density
 The kit's limits are those of the SG13G2 process specification, "Maximum Current Densities", given for 11 years at
 105 C: 1 mA/um on Metal1 wider than 0.36 um, 2 mA/um on Metal2 to Metal5 wider than 0.3 um, and 0.4 mA a cut on Via1 to
 Via4. layout/core.py holds a table of the DC current at fast_hot of every kind of current-carrying track and sizes each
-wire and via array for 1.25 times that current. A track is sized for the whole current of its net, which no segment of
+wire and via array for 1.25 times that current. Each table entry is the simulated fast_hot current plus at least 5%,
+rounded up, so that a small change of the bias block or the DAC does not take a current above its entry. A track is sized for the whole current of its net, which no segment of
 it exceeds, and each layer of a stacked rail is sized to carry the whole rail current alone.
 
 =================  ==============================================================  =============  ========================
@@ -156,9 +167,11 @@ core supply        core vcc rail                                                
 core tail          tail track, tail ground rail                                     5.46 mA        3.5 um, rail 7 um
 load string        Metal1 of one load string                                        0.91 mA        1.2 um, 4 cuts
 quad unit          quad collector strap                                             0.70 mA        0.9 um, 4 cuts
-IF or tail unit    collector, emitter and resistor straps                           0.35 mA        0.8 um, 2 to 4 cuts
-stack              output balun vcc, both x tracks, the x join, ground rail          5.09 mA        3.2 um, 21 cuts, rail 7 um
-stack unit         Q5 or Q4 collector, emitter and resistor straps                  0.64 mA        0.8 um, 2 to 4 cuts
+IF or tail unit    collector, emitter and resistor straps                           0.35 mA        0.8 um, 4 to 27 cuts,
+                                                                                                   emitter straps 2.4 um
+stack              output balun vcc, both x tracks, the x join, ground rail          5.35 mA        3.4 um, 24 cuts, rail 7 um
+stack unit         Q5 or Q4 collector, emitter and resistor straps                  0.67 mA        0.9 um, 4 to 33 cuts,
+                                                                                                   emitter straps 2.4 um
 =================  ==============================================================  =============  ========================
 
 ``make layout`` writes, beside each GDS file, the script's record of every current-carrying wire and via stack with the
@@ -169,40 +182,41 @@ that the script's table is not below the simulated currents, and it narrows one 
 x join, a core side track, a load string, the tail rail's Metal1) to show that such a copy fails.
 
 The worst ratios of current to limit at fast_hot, from ``python3 -m pytest -s tests/test_current_density.py`` at commit
-84de7fb:
+bc1ebc4, where the simulated currents are 2.593 mA (core side) and 5.087 mA (stack):
 
 ==============  =========  =========  =========  ===================  =============
 Cell            Metal1     Metal2     Metal3     Via1                 Via2
 ==============  =========  =========  =========  ===================  =============
-gilbert_core    0.74       0.74       0.72       0.54                 0.54
-output_balun    0.79       0.79       0.79       0.79                 0.79
+gilbert_core    0.74       0.74       0.72       0.41                 0.54
+output_balun    0.73       0.75       0.75       0.40                 0.53
 ==============  =========  =========  =========  ===================  =============
 
 Results
 -------
 
 Each figure comes from ``signoff run signoff/gilbert_core.toml`` or ``signoff run signoff/output_balun.toml`` on commit
-84de7fb. Extraction is capacitance only.
+bc1ebc4. Extraction is capacitance only.
 
 ======================================================  =====================  ===============================
 Figure                                                  Value                  Limit
 ======================================================  =====================  ===============================
-gilbert_core size                                       124.4 x 93.7 um
-gilbert_core area                                       11657 um2
-output_balun size                                       232.9 x 40.8 um
-output_balun area                                       9502 um2
-output_balun wiring capacitance                         268.8 fF
-output_balun common-mode rejection at 5.51 GHz          29.6 dB (fast_hot)     20 dB or more
+gilbert_core size                                       124.4 x 94.9 um
+gilbert_core area                                       11806 um2
+gilbert_core wiring capacitance                         350.6 fF
+output_balun size                                       233.0 x 40.8 um
+output_balun area                                       9506 um2
+output_balun wiring capacitance                         308.6 fF
+output_balun common-mode rejection at 5.51 GHz          28.6 dB (fast_hot)     20 dB or more
 ======================================================  =====================  ===============================
 
-The rejection reads 33.2 dB at tt and 38.2 dB at slow_cold on the extracted balun, biased from the bias block and loaded
+The rejection reads 31.4 dB at tt and 34.8 dB at slow_cold on the extracted balun, biased from the bias block and loaded
 with rf_match and 50 ohm. signoff reports the row as met on the schematic and fails it, because the bench also
 instantiates bias and rf_match, which have no layout. The core's degeneration (l=0.842u) and tail (l=0.874u) resistors
 are drawn at 0.840u and 0.875u on the 5 nm grid. Both cells pass DRC with zero errors and match their schematics in LVS.
 The planted layout fault (tests/faults/quad_base_on_wrong_lo.patch, a quad unit's base on lo_n) is caught by LVS.
 
-A copy of the project with the twelve load units at l=1.135u (about 120 ohm a side) builds and passes
-``signoff run signoff/gilbert_core.toml`` as well.
+A copy of the project with the twelve load units at l=1.135u (about 120 ohm a side) built and passed
+``signoff run signoff/gilbert_core.toml`` as well on commit 84de7fb. It was not run again on the present drawing.
 
 Wiring asymmetry
 ~~~~~~~~~~~~~~~~
@@ -213,66 +227,84 @@ fenmix/asymmetry.py. Each must be 0.3 fF or less:
 =========================================================  ==========  ==========  ============
 Difference                                                 p net       n net       p minus n
 =========================================================  ==========  ==========  ============
-pair_p against pair_n, total                               36.075 fF   35.826 fF   0.248 fF
-if_p against if_n, total                                   26.384 fF   26.514 fF   -0.130 fF
+pair_p against pair_n, total                               36.115 fF   35.895 fF   0.220 fF
+if_p against if_n, total                                   29.693 fF   29.865 fF   -0.172 fF
 lo_p against lo_n, total                                   12.693 fF   12.847 fF   -0.154 fF
-mix_p against mix_n, total                                 21.190 fF   21.195 fF   -0.005 fF
+mix_p against mix_n, total                                 21.187 fF   21.271 fF   -0.083 fF
 lo_p coupling to mix_p against mix_n                       0.0337 fF   0.0338 fF   -0.00002 fF
 lo_n coupling to mix_p against mix_n                       0.0337 fF   0.0338 fF   -0.00002 fF
 lo_p coupling to pair_p against pair_n                     0.6249 fF   0.6243 fF   0.0006 fF
 lo_n coupling to pair_p against pair_n                     0.7183 fF   0.7178 fF   0.0006 fF
 =========================================================  ==========  ==========  ============
 
-The row reads 0.248 fF (pair_p against pair_n). pair_p lies next to the LO channel and pair_n next to the IF row, and
+The row reads 0.220 fF (pair_p against pair_n) at commit bc1ebc4. pair_p lies next to the LO channel and pair_n next to the IF row, and
 the IF collectors' straps end on pair_p and cross pair_n, so the two tracks' surroundings differ slightly. The difference
-grew from 0.146 fF when the two tracks were widened from 0.8 to 1.8 um.
+grew from 0.146 to 0.248 fF when the two tracks were widened from 0.8 to 1.8 um. The wider emitter straps of the IF pair
+cross if_p and if_n, which raised both totals by about 3.3 fF.
 
 Wire resistance
 ~~~~~~~~~~~~~~~
 
 The signed-off configuration simulates both cells from their capacitance extraction. To see what the wiring's resistance
-does, build/fenmix_rc.toml was made as a copy of signoff/fenmix.toml with ``parasitics = "rc"`` on gilbert_core and
-output_balun, and the conversion and trimmed benches were run once at fast_hot on both configurations:
+does, build/fenmix_rc.toml is made as a copy of signoff/fenmix.toml with ``parasitics = "rc"`` on gilbert_core and
+output_balun, and the conversion bench is run at fast_hot on both configurations. tools/rc_currents.py then runs the
+whole mixer's operating point at fast_hot on the cells of each run and prints the tail and output-stack unit currents and
+the voltage at the ground end of every tail resistor:
 
 .. code-block:: none
 
    signoff sim signoff/fenmix.toml conversion --corner fast_hot -j 1
    signoff sim build/fenmix_rc.toml conversion --corner fast_hot -j 1
-   signoff sim signoff/fenmix.toml trimmed --corner fast_hot --samples 3 -j 1
-   signoff sim build/fenmix_rc.toml trimmed --corner fast_hot --samples 3 -j 1
+   python3 tools/rc_currents.py <cells.spice of the c run> <cells.spice of the rc run>
 
-The conversion runs are on commit 84de7fb. The trimmed runs are on commit 83caae8, which lets the asymmetry reader fold
-the net pieces of an rc extraction (the model in the trimmed bench reads it). The first c sample ran before that
-commit, whose reader gives the same figures on a capacitance extraction. Both commits draw the same GDS.
+The first drawing is that of commit 0d5001f (the GDS of 84de7fb), and the present one that of commit bc1ebc4. The
+conversion runs of the first drawing reproduce the figures recorded at 84de7fb. tools/rc_currents.py ran at commit
+3248b46. A c netlist has no resistance, so its DC currents do not depend on the drawing, and the present c run is the
+reference for both rc columns.
 
-======================================================  ========================  ========================
-Figure at fast_hot                                      Capacitance only (c)      With wire resistance (rc)
-======================================================  ========================  ========================
-Wanted sideband, -25 dBm IF                             -13.21 dBm                -14.05 dBm
-Conversion gain                                         11.79 dB                  10.95 dB
-LO feedthrough at code 0 without mismatch               -71.76 dBc                -72.10 dBc
-Supply current                                          14.59 mA                  14.16 mA
-Conversion gain at -20 C (fast_hot process)             13.03 dB                  12.15 dB
-LO feedthrough after trim, samples 1, 2, 3              -40.89, -44.87,           -40.61, -44.83,
-                                                        -43.73 dBc                -43.85 dBc
-LO feedthrough before trim, samples 1, 2, 3             -10.90, -16.24,           -10.91, -16.24,
-                                                        -11.49 dBc                -11.49 dBc
-Trim code, samples 1, 2, 3                              -14, +7, -13              -14, +7, -13
-Model less transistors, trimmed LO, samples 1, 2, 3     +0.27, +1.36, -0.55 dB    +0.22, +1.37, -0.50 dB
-======================================================  ========================  ========================
+======================================================  ===========  ===========  ===========  ===========
+Figure at fast_hot                                      First, c     First, rc    Now, c       Now, rc
+======================================================  ===========  ===========  ===========  ===========
+Wanted sideband, -25 dBm IF                             -13.21 dBm   -14.05 dBm   -13.32 dBm   -13.57 dBm
+Conversion gain                                         11.79 dB     10.95 dB     11.68 dB     11.43 dB
+LO feedthrough at code 0 without mismatch               -71.76 dBc   -72.10 dBc   -73.65 dBc   -74.09 dBc
+Supply current                                          14.59 mA     14.16 mA     14.59 mA     14.45 mA
+Conversion gain at -20 C (fast_hot process)             13.03 dB     12.15 dB     12.93 dB     12.65 dB
+Tail unit current, rc against c                                      -3.59 to                  -1.17 to
+                                                                     -3.78%                    -1.37%
+Output-stack unit current, rc against c                              -4.50%                    -1.33%
+Tail resistor ground ends above the gnd port                         1.75 to                   1.79 to
+                                                                     2.00 mV                   2.05 mV
+======================================================  ===========  ===========  ===========  ===========
 
-With wire resistance the gain falls 0.83 dB and the supply current 0.43 mA, while the trimmed LO feedthrough moves by
-0.3 dB at most and every trim code stays the same. The gain's fall was not taken apart. On the rc netlist, signoff marks
-some rppd units postsim=1 (the loads, the tail units, R3 and the bias resistor), so the kit's model drops its own share
-of their head resistance for the extraction to add, and leaves the others (the degeneration units, R5 and R4) unmarked.
-The unequal marking of R3 and R5 was not taken further.
+The resistance that moved the currents and the gain lies in the emitter paths. In the first drawing each emitter reached
+its resistor through a 2 x 2 Via2 array at the unit, a 0.8 um Metal3 strap and a Via1 and Via2 stack of two cuts on the
+resistor head. The extraction counts 9 ohm a via cut, so the path from the npn13G2 emitter to its resistor's terminal was
+18.3 ohm for a tail unit, 16.3 ohm for an IF-pair unit and 14.9 ohm for a Q5 or Q4 unit. Against a tail resistor of
+about 300 ohm this took 3.6 to 3.8% from every tail current, the output stage lost 4.5% of its current the same way,
+and the IF pair's degeneration grew. The present drawing (see "Devices") reads 7.8, 5.2 and 3.9 ohm on the same paths,
+and the loss with wire resistance fell from 0.83 to 0.25 dB, so these paths were most of it. The wider straps and pads
+add capacitance, which costs 0.11 dB on the capacitance extraction (11.79 to 11.68 dB) and 1 dB of the output balun's
+rejection at fast_hot.
 
-An operating point of the same rc netlist at fast_hot (the cells of the rc conversion run, with the fixture at rest, run
-by hand through fenmix/kit.py) puts the bottom of every tail resistor 1.74 to 2.00 mV above the gnd port, and the ground
-end of every R3 unit 1.43 to 1.70 mV above it. The 0.25 mV spread between the tail units is the rail's share, below the
-script's estimate of 0.405 mV. The common 1.74 mV lies mostly between each resistor's terminal and the rail (11.7 ohm on
-that path for one tail unit in the extraction). It is the same for every unit, so it moves every tail current alike, by
-about 1.3%.
+The ground end of a tail resistor sits 1.79 to 2.05 mV above the gnd port. Of this, 1.64 mV is the resistor's own
+contact row, 5.13 ohm between its terminal and the head's Metal1 in the extraction (Magic counts 15 ohm a contact, three
+on a 1 um head). The kit's rppd model leaves 4.5 ohm um / w of each head out when the unit is marked postsim=1 and the
+extraction is expected to add it, so this is the model's head resistance handed to the extraction, not a wire, and it
+was in the c netlist as well. The wiring from the contact row to the port adds 0.15 to 0.41 mV, against the 0.7 mV that
+1% of a tail unit's current needs, and the spread of the shift between the units (0.2%) is the rail's. The rail
+therefore meets its 1%. The whole path of a tail unit does not: its current moves 1.17 to 1.37%, from the emitter path's
+wiring (about 2.6 ohm, of which 1.1 ohm is the Via1 inside the kit's fixed npn13G2 cell), the excess of the extracted
+contacts over the model's 4.5 ohm at both heads (1.3 ohm) and the ground path.
+
+Two effects of the tool remain in the rc figures. Magic's resistance extraction fails on the tail net of the core and on
+the x net of the output balun ("Error in extracting node" in its log), so both nets carry no wire resistance in the rc
+netlist, although the drawn x join and tail track have some. signoff marks an rppd unit postsim=1 only where both of its
+terminals have wire resistance, so the degeneration units (on tail), R5 and R4 (on x) keep their whole head resistance in
+the model while the extraction adds the contact at their other end once more. At the emitter end of a degeneration unit
+this counts about 2.5 ohm twice. At the ob_out end of each R4 the extraction puts 2.0 to 2.3 ohm between the terminal
+and the port, beside the model's own 1.75 ohm head, and that share was not taken apart. These are listed in
+signoff/pending.
 
 Probes on the extracted core
 ----------------------------

@@ -297,6 +297,30 @@ therefore meets its 1%. The whole path of a tail unit does not: its current move
 wiring (about 2.6 ohm, of which 1.1 ohm is the Via1 inside the kit's fixed npn13G2 cell), the excess of the extracted
 contacts over the model's 4.5 ohm at both heads (1.3 ohm) and the ground path.
 
+The trimmed bench was run on three samples at fast_hot on the present drawing (commit c9c8403, which draws the GDS of
+bc1ebc4) with both configurations:
+
+.. code-block:: none
+
+   signoff sim signoff/fenmix.toml trimmed --corner fast_hot --samples 3 -j 1
+   signoff sim build/fenmix_rc.toml trimmed --corner fast_hot --samples 3 -j 1
+
+======================================================  ========================  ========================
+Figure at fast_hot, samples 1, 2, 3                     Capacitance only (c)      With wire resistance (rc)
+======================================================  ========================  ========================
+LO feedthrough after trim                               -48.31, -38.17,           -47.82, -38.15,
+                                                        -37.04 dBc                -37.12 dBc
+LO feedthrough before trim                              -13.33, -17.22,           -13.32, -17.22,
+                                                        -12.21 dBc                -12.22 dBc
+Trim code                                               -10, +6, -11              -10, +6, -11
+DAC reach at the IF input                               10.29, 10.21, 10.35 mV    10.29, 10.21, 10.35 mV
+Model less transistors, trimmed LO                      -4.17, -0.03, -2.76 dB    -4.11, -0.04, -2.81 dB
+======================================================  ========================  ========================
+
+Wire resistance moves the trimmed LO feedthrough by 0.5 dB at most and leaves every trim code. The earlier trimmed
+record of the first drawing (commit 83caae8) did not contain the DAC of commit edc6fb2, so it is not compared with these
+figures.
+
 Two effects of the tool remain in the rc figures. Magic's resistance extraction fails on the tail net of the core and on
 the x net of the output balun ("Error in extracting node" in its log), so both nets carry no wire resistance in the rc
 netlist, although the drawn x join and tail track have some. signoff marks an rppd unit postsim=1 only where both of its

@@ -38,8 +38,9 @@ PAIR_GAP = PAIR_TRACK - WIRE
 CHANNEL_MARGIN = 1.0
 VIA_SIZE = 0.19
 VIA_PITCH = 0.41
-# Signal and bias current paths into an emitter resistor carry more cuts and wider straps than their current needs,
-# because Magic counts 9 ohm a cut on Via1 to Via4 and a 2-cut stack adds about 9 ohm to a 300 ohm tail resistor
+# Emitter paths carry more cuts and wider straps than their current needs, because the extraction counts 9 ohm a cut
+# on Via1 to Via4 and the path is in series with the emitter resistor. Their arrays keep three rows, because an array
+# of more than three rows and three columns needs the wider spacing of rule V2.b1.
 EMITTER_STRAP = 2.4
 EMITTER_CUTS = (6, 3)
 HEAD_ROWS = 3

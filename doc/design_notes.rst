@@ -734,3 +734,23 @@ Output resistor head beside the x track
 
 The Metal2 that now runs along the far head of each R4 started half a track width before the head and came within
 0.1 um of the end of the x track (rule M2.b, 0.21 um). It now starts at the head's own end.
+
+The headline LO row missed at fast_hot once the in-phase term fell
+------------------------------------------------------------------
+
+With the vb_if follower and the flat DAC step merged, ``signoff sim signoff/fenmix.toml trimmed --corner fast_hot --samples
+10`` at commit 0e1fa6c read -34.38 dBc at sample 7, over the -35 dBc row. Its trim residual was 5.31 uA, a third of a
+step, so the in-phase term was no longer the largest. The model, rebuilt from that run's parameter logs, put the sample at
+-36.4 dBc as the sum of three terms of similar size and phase: the emitter-node term at -42.9 dBc (a 3.48 fF difference
+between pair_p and pair_n, mostly the IF-pair units' collector capacitance, with the ripple coupled to the IF-pair bases),
+the quad pairs' steering difference at -44.4 dBc and the in-phase term at -48.1 dBc. A trim at rest sees none of the
+first two.
+
+Every LO term that the trim does not reach is a fixed current at the mix outputs, so it falls in dBc as the IF signal
+current at the core rises. The IF balun's R_e went from 226 to 165 ohm (gain 4.5 to about 6), and the DAC's cell
+resistors from 375 to 283 um to keep its reach near 6.6 mV through the smaller R_e. The wanted sideband rose 1.8 dB at
+tt, the gain spreads 1.28 dB from -20 to 85 C, supply current is unchanged and OIP3 reads -0.34 dBm at slow_cold
+(``signoff sim signoff/fenmix.toml two_tone --corner slow_cold``). On the same ten fast_hot draws the worst trimmed
+sample became -36.65 dBc (sample 4), and sample 7 -39.33 dBc, both on the core drawn before the emitter paths were
+widened for wire resistance. The remaining levers are a start-up calibration that trims with the LO on, and fewer
+IF-pair units on the emitter nodes, which the offset budget does not allow today.

@@ -217,13 +217,11 @@ def test_unbalanced_core_is_nulled_within_half_a_step(tmp_path, side):
 
 # Both sides at tt, and one side at each end of the corners, where the DAC's weights move most. On the core with a
 # weak if_p side the bit weights read at code 0 miss the swept imbalance near +63 by 0.65 to 0.70 LSB, where the IF
-# pair carries about 1.2 mA of imbalance and compresses, so those two cases are listed misses of the 0.5 LSB check.
-SUPERPOSITION_MISS = pytest.mark.xfail(strict=True, reason="superposition misses the swept imbalance near +63 by about "
-                                       "0.7 LSB on the core with a weak if_p side, where the IF pair compresses")
+# pair carries about 1.2 mA of imbalance and compresses, so the superposition check of those two cases is a listed miss.
+SUPERPOSITION_MISSES = {("p", "tt"), ("p", "slow_cold")}
 
 
-@pytest.mark.parametrize("side, corner", [pytest.param("p", "tt", marks=SUPERPOSITION_MISS), ("n", "tt"),
-                                          pytest.param("p", "slow_cold", marks=SUPERPOSITION_MISS), ("n", "fast_hot")])
+@pytest.mark.parametrize("side, corner", [("p", "tt"), ("n", "tt"), ("p", "slow_cold"), ("n", "fast_hot")])
 def test_short_search_picks_the_code_of_the_full_sweep(tmp_path, side, corner):
     print(f"short search and full sweep on the core unbalanced on the if_{side} side at {corner}")
     core = unbalanced_core(tmp_path, side)
@@ -243,9 +241,12 @@ def test_short_search_picks_the_code_of_the_full_sweep(tmp_path, side, corner):
     measured = {trim.signed(other): trim.imbalance(everything, other) for other in everything}
     swept_worst = min((measured[value + 1] - measured[value]) / lsb for value in range(-63, 63))
     print(f"superposition within {error:.3f} LSB, worst step {worst:.3f} LSB against {swept_worst:.3f} swept, reach {reach:.3f} mV")
-    assert error < 0.5
     assert worst == pytest.approx(swept_worst, abs=0.1)
     assert worst > 0
+    if (side, corner) in SUPERPOSITION_MISSES:
+        assert error >= 0.5, "the listed superposition miss now passes: take it off the list"
+        pytest.xfail(f"superposition misses the swept imbalance by {error:.3f} LSB, over 0.5 LSB")
+    assert error < 0.5
 
 
 def test_missing_probe_exits_non_zero(tmp_path, monkeypatch, capsys):

@@ -25,7 +25,7 @@ PTAT_SHARE = sizing.PTAT_SHARE
 STACK_RES_LAW = True       # vb_ob and R3 are both rppd, so the stack current goes as 1/R and holds over temperature
 
 # gain elements
-CORE_R_L = 120.0           # three strings of two 180 ohm rppd units
+CORE_R_L = 112.0           # three strings of two 168 ohm rppd units
 CORE_R_E = 18.0            # eight 144 ohm rppd units
 IF_R_C = 1400.0
 IF_R_E = 229.0

@@ -2,21 +2,22 @@
 .subckt gilbert_core vcc gnd if_p if_n lo_p lo_n mix_p mix_n vbp
 
 * Loads
-* 120 ohm a side, three strings of two units at the degeneration's width, so R_L / R_e holds over
-* the res corners. D_L is 0.24 V at 27 C and rises with the PTAT tail to 0.30 V at fast hot. The quad
-* keeps 0.42 V of VCE at the LO peak with the passives slow, the HBTs fast and 85 C.
-xr_load_p1a vcc load_p1 gnd rppd w=2u l=1.12u    $ 120 ohm a side, three strings of two units
-xr_load_p1b load_p1 mix_p gnd rppd w=2u l=1.12u
-xr_load_p2a vcc load_p2 gnd rppd w=2u l=1.12u
-xr_load_p2b load_p2 mix_p gnd rppd w=2u l=1.12u
-xr_load_p3a vcc load_p3 gnd rppd w=2u l=1.12u
-xr_load_p3b load_p3 mix_p gnd rppd w=2u l=1.12u
-xr_load_n1a vcc load_n1 gnd rppd w=2u l=1.12u    $ 120 ohm a side, three strings of two units
-xr_load_n1b load_n1 mix_n gnd rppd w=2u l=1.12u
-xr_load_n2a vcc load_n2 gnd rppd w=2u l=1.12u
-xr_load_n2b load_n2 mix_n gnd rppd w=2u l=1.12u
-xr_load_n3a vcc load_n3 gnd rppd w=2u l=1.12u
-xr_load_n3b load_n3 mix_n gnd rppd w=2u l=1.12u
+* 112 ohm a side, three strings of two units at the degeneration's width, so R_L / R_e holds over
+* the res corners. D_L is 0.23 V at 27 C and rises with the PTAT tail to 0.28 V at fast hot. The IF
+* balun's gain of 6 swings the side currents further than its gain of 4.5 did, and at 120 ohm the
+* quad fell to 0.391 V of VCE with the passives slow, the HBTs fast and 85 C.
+xr_load_p1a vcc load_p1 gnd rppd w=2u l=1.025u    $ 112 ohm a side, three strings of two units
+xr_load_p1b load_p1 mix_p gnd rppd w=2u l=1.025u
+xr_load_p2a vcc load_p2 gnd rppd w=2u l=1.025u
+xr_load_p2b load_p2 mix_p gnd rppd w=2u l=1.025u
+xr_load_p3a vcc load_p3 gnd rppd w=2u l=1.025u
+xr_load_p3b load_p3 mix_p gnd rppd w=2u l=1.025u
+xr_load_n1a vcc load_n1 gnd rppd w=2u l=1.025u    $ 112 ohm a side, three strings of two units
+xr_load_n1b load_n1 mix_n gnd rppd w=2u l=1.025u
+xr_load_n2a vcc load_n2 gnd rppd w=2u l=1.025u
+xr_load_n2b load_n2 mix_n gnd rppd w=2u l=1.025u
+xr_load_n3a vcc load_n3 gnd rppd w=2u l=1.025u
+xr_load_n3b load_n3 mix_n gnd rppd w=2u l=1.025u
 
 * Switching quad
 * 2 units a device, 1 mA a unit near peak fT, and no more because C_bc mismatch leaks LO.

@@ -4,7 +4,7 @@ output balun common-mode rejection at 5.51 GHz
 * The balun copies take their own supply source, so their stack current reads apart from the bias.
 * The core outputs are modelled by their DC level and their load resistance, because the balun
 * alone is judged here. r_load and d_load follow the core's R_L and D_L.
-.param r_load=120 d_load=0.25
+.param r_load=112 d_load=0.23
 vcc vcc 0 {vdd}
 vstack stack_vcc 0 {vdd}
 vmix mix_dc 0 {vdd - d_load}

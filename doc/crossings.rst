@@ -3,7 +3,9 @@ Crossings
 
 This file is written by ``make crossings`` (tools/crossings.py) and lists every figure that the benches printed
 at the crossings of the supply, temperature and process ranges that the locked corners do not pair. The
-verdict column compares a figure with the project's rows on the same figure, where there is one. Runs from
+verdict column compares a figure with the project's rows on the same figure, else with the bound that the
+figure stands for in a block bench (every VCE within 0.4 to 1.5 V, the block's own S22, LO and DAC figures), and
+says where a figure is only reported. Runs from
 signoff/fenmix.toml simulate gilbert_core and output_balun from their capacitance extraction and the other
 blocks from their schematics. Runs from benches/blocks/blocks.toml and benches/crossings.toml are schematic.
 
@@ -18,658 +20,658 @@ blocks from their schematics. Runs from benches/blocks/blocks.toml and benches/c
    * - ss, -20 C, 2.625 V
      - temp=-20 vdd=2.625
      - conversion.supply_a
-     - -0.01131
-     - -
+     - -0.01337
+     - reported, no row or bound
    * - ss, -20 C, 2.625 V
      - temp=-20 vdd=2.625
      - conversion.supply_ma
-     - 11.31
+     - 13.37
      - supply_current met
    * - ss, -20 C, 2.625 V
      - temp=-20 vdd=2.625
      - conversion.usb_dbm
-     - -13.29
+     - -12.19
      - upconversion_tt met, upconversion met
    * - ss, -20 C, 2.625 V
      - temp=-20 vdd=2.625
      - conversion.lo_dbm
-     - -82.45
-     - -
+     - -60.69
+     - reported, no row or bound
    * - ss, -20 C, 2.625 V
      - temp=-20 vdd=2.625
      - conversion.image_dbm
-     - -13.11
-     - -
+     - -11.96
+     - reported, no row or bound
    * - ss, -20 C, 2.625 V
      - temp=-20 vdd=2.625
      - conversion.conv_gain_db
-     - 11.71
+     - 12.81
      - conv_gain met, conv_gain_temp met
    * - ss, -20 C, 2.625 V
      - temp=-20 vdd=2.625
      - conversion.lo_ft_dbc
-     - -69.16
+     - -48.51
      - lo_ft_coupling met
    * - ss, -20 C, 2.625 V
      - temp=-20 vdd=2.625
      - conversion.image_dbc
-     - 0.1833
-     - -
+     - 0.2229
+     - reported, no row or bound
    * - ss, -20 C, 2.625 V
      - temp=85 vdd=2.625
      - conversion.supply_a
-     - -0.012
-     - -
+     - -0.01415
+     - reported, no row or bound
    * - ss, -20 C, 2.625 V
      - temp=85 vdd=2.625
      - conversion.supply_ma
-     - 12
+     - 14.15
      - supply_current met
    * - ss, -20 C, 2.625 V
      - temp=85 vdd=2.625
      - conversion.usb_dbm
-     - -15.01
+     - -13.77
      - upconversion_tt met, upconversion met
    * - ss, -20 C, 2.625 V
      - temp=85 vdd=2.625
      - conversion.lo_dbm
-     - -58.68
-     - -
+     - -53.66
+     - reported, no row or bound
    * - ss, -20 C, 2.625 V
      - temp=85 vdd=2.625
      - conversion.image_dbm
-     - -14.82
-     - -
+     - -13.53
+     - reported, no row or bound
    * - ss, -20 C, 2.625 V
      - temp=85 vdd=2.625
      - conversion.conv_gain_db
-     - 9.989
+     - 11.23
      - conv_gain met, conv_gain_temp met
    * - ss, -20 C, 2.625 V
      - temp=85 vdd=2.625
      - conversion.lo_ft_dbc
-     - -43.66
-     - lo_ft_coupling met
+     - -39.9
+     - lo_ft_coupling missed
    * - ss, -20 C, 2.625 V
      - temp=85 vdd=2.625
      - conversion.image_dbc
-     - 0.1906
-     - -
+     - 0.2315
+     - reported, no row or bound
    * - ss, -20 C, 2.625 V
      - vdd=2.625
      - conversion.supply_a
-     - -0.01131
-     - -
+     - -0.01337
+     - reported, no row or bound
    * - ss, -20 C, 2.625 V
      - vdd=2.625
      - conversion.supply_ma
-     - 11.31
+     - 13.37
      - supply_current met
    * - ss, -20 C, 2.625 V
      - vdd=2.625
      - conversion.usb_dbm
-     - -13.29
+     - -12.19
      - upconversion_tt met, upconversion met
    * - ss, -20 C, 2.625 V
      - vdd=2.625
      - conversion.lo_dbm
-     - -82.45
-     - -
+     - -60.69
+     - reported, no row or bound
    * - ss, -20 C, 2.625 V
      - vdd=2.625
      - conversion.image_dbm
-     - -13.11
-     - -
+     - -11.96
+     - reported, no row or bound
    * - ss, -20 C, 2.625 V
      - vdd=2.625
      - conversion.conv_gain_db
-     - 11.71
+     - 12.81
      - conv_gain met, conv_gain_temp met
    * - ss, -20 C, 2.625 V
      - vdd=2.625
      - conversion.lo_ft_dbc
-     - -69.16
+     - -48.51
      - lo_ft_coupling met
    * - ss, -20 C, 2.625 V
      - vdd=2.625
      - conversion.image_dbc
-     - 0.1833
-     - -
+     - 0.2229
+     - reported, no row or bound
    * - ss, -20 C, 2.625 V
      - vdd=2.625
      - headroom.vce_max_v
-     - 1.427
+     - 1.462
      - vce_max met
    * - ss, -20 C, 2.625 V
      - vdd=2.625
      - headroom.vce_min_v
-     - 0.4429
+     - 0.4386
      - vce_min met
    * - ss, -20 C, 2.625 V
      - vdd=2.625
      - headroom.devices_counted
-     - 257
-     - -
+     - 322
+     - reported, no row or bound
    * - ss, -20 C, 2.625 V
      - vdd=2.625
      - bias_op.tail_ua
-     - 252.8
-     - -
+     - 257.4
+     - reported, no row or bound
    * - ss, -20 C, 2.625 V
      - vdd=2.625
      - bias_op.ptat_tail_ua
-     - 208.7
-     - -
+     - 212.4
+     - reported, no row or bound
+   * - ss, -20 C, 2.625 V
+     - vdd=2.625
+     - bias_op.if_tail_ua
+     - 211.4
+     - reported, no row or bound
    * - ss, -20 C, 2.625 V
      - vdd=2.625
      - bias_op.vbn_v
-     - 0.981
-     - -
+     - 0.9818
+     - reported, no row or bound
    * - ss, -20 C, 2.625 V
      - vdd=2.625
      - bias_op.vbp_v
-     - 0.9304
-     - -
+     - 0.9311
+     - reported, no row or bound
    * - ss, -20 C, 2.625 V
      - vdd=2.625
      - bias_op.vb_if_drop
-     - 0.6192
-     - -
+     - 0.8489
+     - reported, no row or bound
    * - ss, -20 C, 2.625 V
      - vdd=2.625
      - bias_op.vb_lo_drop
-     - 0.4319
-     - -
+     - 0.4333
+     - reported, no row or bound
    * - ss, -20 C, 2.625 V
      - vdd=2.625
      - bias_op.q4_stack_ma
-     - 4.123
-     - -
+     - 4.153
+     - reported, no row or bound
    * - ss, -20 C, 2.625 V
      - vdd=2.625
      - bias_op.vb_ob_v
-     - 1.044
-     - -
+     - 1.045
+     - reported, no row or bound
    * - ss, -20 C, 2.625 V
      - vdd=2.625
      - bias_op.vb_dac_v
-     - 0.886
-     - -
+     - 0.8587
+     - reported, no row or bound
    * - ss, -20 C, 2.625 V
      - vdd=2.625
      - bias_op.iref_v
-     - 1.791
-     - -
+     - 1.792
+     - reported, no row or bound
    * - ss, -20 C, 2.625 V
      - vdd=2.625
-     - bias_op.bias_ma
-     - 0.267
-     - -
+     - bias_op.supply_ma
+     - 13.33
+     - reported, no row or bound
    * - ss, -20 C, 2.625 V
      - vdd=2.625
      - bias_op.vce_max_v
-     - 1.252
-     - -
+     - 1.292
+     - VCE within 0.4 to 1.5 V met
    * - ss, -20 C, 2.625 V
      - vdd=2.625
      - bias_op.vce_min_v
-     - 0.7164
-     - -
+     - 0.7814
+     - VCE within 0.4 to 1.5 V met
    * - ss, -20 C, 2.625 V
      - vdd=2.625
      - gilbert_core_conversion.supply_ma
-     - 9.24
-     - -
+     - 13.4
+     - reported, no row or bound
    * - ss, -20 C, 2.625 V
      - vdd=2.625
      - gilbert_core_conversion.vce_max_v
-     - 1.404
-     - -
+     - 1.488
+     - VCE within 0.4 to 1.5 V met
    * - ss, -20 C, 2.625 V
      - vdd=2.625
      - gilbert_core_conversion.vce_min_v
-     - 0.3925
-     - -
+     - 0.4391
+     - VCE within 0.4 to 1.5 V met
    * - ss, -20 C, 2.625 V
      - vdd=2.625
      - gilbert_core_conversion.tail_min_v
-     - 0.8922
-     - -
+     - 1.057
+     - reported, no row or bound
    * - ss, -20 C, 2.625 V
      - vdd=2.625
      - gilbert_core_conversion.if_amp
-     - 0.08082
-     - -
+     - 0.1033
+     - reported, no row or bound
    * - ss, -20 C, 2.625 V
      - vdd=2.625
      - gilbert_core_conversion.rf_amp
-     - 0.08238
-     - -
+     - 0.09442
+     - reported, no row or bound
    * - ss, -20 C, 2.625 V
      - vdd=2.625
      - gilbert_core_conversion.core_gain_db
-     - 6.41
-     - -
+     - 5.468
+     - reported, no row or bound
    * - ss, -20 C, 2.625 V
      - vdd=2.625
      - gilbert_core_conversion.chain_gain_db
-     - -6.243
-     - -
+     - -6.252
+     - reported, no row or bound
    * - ss, -20 C, 2.625 V
      - vdd=2.625
      - gilbert_core_conversion.conv_gain_db
-     - 0.1662
-     - -
+     - -0.7841
+     - reported, no row or bound
    * - ss, -20 C, 2.625 V
      - vdd=2.625
      - gilbert_core_conversion.lo_ft_dbc
-     - -65.99
-     - -
+     - -49.11
+     - lo_ft_coupling limit met
    * - ss, -20 C, 2.625 V
      - vdd=2.625
      - if_balun_gain.if_p_dc
-     - 1.646
-     - -
+     - 1.97
+     - reported, no row or bound
    * - ss, -20 C, 2.625 V
      - vdd=2.625
      - if_balun_gain.if_n_dc
-     - 1.647
-     - -
+     - 1.97
+     - reported, no row or bound
    * - ss, -20 C, 2.625 V
      - vdd=2.625
      - if_balun_gain.d_if
-     - 0.9785
-     - -
+     - 0.655
+     - reported, no row or bound
    * - ss, -20 C, 2.625 V
      - vdd=2.625
      - if_balun_gain.vb_if_dc
-     - 2.075
-     - -
+     - 1.776
+     - reported, no row or bound
    * - ss, -20 C, 2.625 V
      - vdd=2.625
      - if_balun_gain.tail_v
-     - 1.078
-     - -
+     - 0.8719
+     - reported, no row or bound
    * - ss, -20 C, 2.625 V
      - vdd=2.625
      - if_balun_gain.vce_a
-     - 0.4093
-     - -
+     - 1.021
+     - VCE within 0.4 to 1.5 V met
    * - ss, -20 C, 2.625 V
      - vdd=2.625
      - if_balun_gain.vce_b
-     - 0.409
-     - -
+     - 1.02
+     - VCE within 0.4 to 1.5 V met
    * - ss, -20 C, 2.625 V
      - vdd=2.625
      - if_balun_gain.vce_tail
-     - 0.9763
-     - -
+     - 0.8045
+     - VCE within 0.4 to 1.5 V met
    * - ss, -20 C, 2.625 V
      - vdd=2.625
      - if_balun_gain.gain
-     - 4.722
-     - -
+     - 5.486
+     - reported, no row or bound
    * - ss, -20 C, 2.625 V
      - vdd=2.625
      - if_balun_gain.gain_db
-     - 13.48
-     - -
+     - 14.79
+     - reported, no row or bound
    * - ss, -20 C, 2.625 V
      - vdd=2.625
      - if_balun_gain.phase_deg
-     - -6.117
-     - -
+     - -13.79
+     - reported, no row or bound
    * - ss, -20 C, 2.625 V
      - vdd=2.625
      - if_balun_gain.gain_emf
-     - 2.506
-     - -
+     - 2.907
+     - reported, no row or bound
    * - ss, -20 C, 2.625 V
      - vdd=2.625
      - if_balun_gain.s11_db
-     - -19.31
-     - -
+     - -22.51
+     - reported, no row or bound
    * - ss, -20 C, 2.625 V
      - vdd=2.625
      - if_balun_gain.vbif_ratio
-     - 0.1753
-     - -
+     - 0.08861
+     - reported, no row or bound
    * - ss, -20 C, 2.625 V
      - vdd=2.625
      - lo_balun_drive.lo_p_dc
-     - 2.492
-     - -
+     - 2.489
+     - reported, no row or bound
    * - ss, -20 C, 2.625 V
      - vdd=2.625
      - lo_balun_drive.lo_n_dc
-     - 2.492
-     - -
+     - 2.489
+     - reported, no row or bound
    * - ss, -20 C, 2.625 V
      - vdd=2.625
      - lo_balun_drive.lo_drop
-     - 0.1327
-     - -
+     - 0.136
+     - reported, no row or bound
    * - ss, -20 C, 2.625 V
      - vdd=2.625
      - lo_balun_drive.tail_v
-     - 1.284
-     - -
+     - 1.3
+     - reported, no row or bound
    * - ss, -20 C, 2.625 V
      - vdd=2.625
      - lo_balun_drive.s11_ss_db
-     - -25.99
-     - -
+     - -26.06
+     - reported, no row or bound
    * - ss, -20 C, 2.625 V
      - vdd=2.625
      - lo_balun_drive.lo_fund_v
-     - 0.3111
-     - -
+     - 0.3189
+     - LO swing at the quad bases, 0.2 to 0.3 V missed
    * - ss, -20 C, 2.625 V
      - vdd=2.625
      - lo_balun_drive.lo_peak_v
-     - 0.2741
-     - -
+     - 0.2801
+     - reported, no row or bound
    * - ss, -20 C, 2.625 V
      - vdd=2.625
      - lo_balun_drive.amp_imb_db
-     - -0.08766
-     - -
+     - -0.1652
+     - reported, no row or bound
    * - ss, -20 C, 2.625 V
      - vdd=2.625
      - lo_balun_drive.phase_imb_deg
-     - -3.234
-     - -
+     - -3.026
+     - reported, no row or bound
    * - ss, -20 C, 2.625 V
      - vdd=2.625
      - lo_balun_drive.cm_to_diff_db
-     - -36.87
-     - -
+     - -37.05
+     - reported, no row or bound
    * - ss, -20 C, 2.625 V
      - vdd=2.625
      - lo_balun_drive.lo_in_v
-     - 0.3289
-     - -
+     - 0.3288
+     - reported, no row or bound
    * - ss, -20 C, 2.625 V
      - vdd=2.625
      - lo_balun_drive.s11_db
-     - -26.08
-     - -
+     - -26.14
+     - reported, no row or bound
    * - ss, -20 C, 2.625 V
      - vdd=2.625
      - lo_balun_drive.lo_drop_mean
-     - 0.1328
-     - -
+     - 0.1361
+     - reported, no row or bound
    * - ss, -20 C, 2.625 V
      - vdd=2.625
      - lo_balun_drive.vce_pair_max
-     - 1.395
-     - -
+     - 1.379
+     - VCE within 0.4 to 1.5 V met
    * - ss, -20 C, 2.625 V
      - vdd=2.625
      - lo_balun_drive.vce_pair_min
-     - 0.8422
-     - -
+     - 0.8169
+     - VCE within 0.4 to 1.5 V met
    * - ss, -20 C, 2.625 V
      - vdd=2.625
      - lo_balun_drive.vce_tail_max
-     - 1.354
-     - -
+     - 1.365
+     - VCE within 0.4 to 1.5 V met
    * - ss, -20 C, 2.625 V
      - vdd=2.625
      - lo_balun_drive.vce_tail_min
-     - 1.121
-     - -
+     - 1.134
+     - VCE within 0.4 to 1.5 V met
    * - ss, -20 C, 2.625 V
      - vdd=2.625
      - lo_balun_drive.vce_quad_max
-     - 0.7135
-     - -
+     - 0.8411
+     - VCE within 0.4 to 1.5 V met
    * - ss, -20 C, 2.625 V
      - vdd=2.625
      - lo_balun_drive.vce_quad_min
-     - 0.4738
-     - -
+     - 0.6857
+     - VCE within 0.4 to 1.5 V met
    * - ss, -20 C, 2.625 V
      - vdd=2.625
      - output_balun_cmrr.stack_ma
-     - 4.131
-     - -
+     - 4.15
+     - reported, no row or bound
    * - ss, -20 C, 2.625 V
      - vdd=2.625
      - output_balun_cmrr.diff_gain_db
-     - -6.49
-     - -
+     - -6.469
+     - reported, no row or bound
    * - ss, -20 C, 2.625 V
      - vdd=2.625
      - output_balun_cmrr.cmrr_db
-     - 31.55
+     - 31.37
      - output_balun_cmrr met
    * - ss, -20 C, 2.625 V
      - vdd=2.625
      - rf_match_s22.s22_max_db
-     - -24.81
-     - -
+     - -24.93
+     - s22 limit met
    * - ss, -20 C, 2.625 V
      - vdd=2.625
      - rf_match_s22.s22_peak_db
-     - -0.608
-     - -
+     - -0.607
+     - RF port reflection met
    * - ss, -20 C, 2.625 V
      - vdd=2.625
      - rf_match_s22.s22_peak_above_1g_db
-     - -7.284
-     - -
+     - -7.296
+     - reported, no row or bound
    * - ss, -20 C, 2.625 V
      - vdd=2.625
      - trim_dac_codes.dac_lsb_na
-     - 394.4
-     - -
+     - 439.1
+     - reported, no row or bound
    * - ss, -20 C, 2.625 V
      - vdd=2.625
      - trim_dac_codes.dac_fs_pos_ua
-     - 24.85
-     - -
+     - 27.66
+     - reported, no row or bound
    * - ss, -20 C, 2.625 V
      - vdd=2.625
      - trim_dac_codes.dac_fs_neg_ua
-     - -24.85
-     - -
+     - -27.66
+     - reported, no row or bound
    * - ss, -20 C, 2.625 V
      - vdd=2.625
      - trim_dac_codes.dac_dnl_max_lsb
-     - 0.01263
-     - -
+     - 0.0004331
+     - reported, no row or bound
    * - ss, -20 C, 2.625 V
      - vdd=2.625
      - trim_dac_codes.dac_step_min_lsb
-     - 0.9876
-     - -
+     - 0.9997
+     - dac_monotonic limit met
    * - ss, -20 C, 2.625 V
      - vdd=2.625
      - trim_dac_codes.dac_code0_na
-     - 0.1029
-     - -
+     - 8.627e-05
+     - reported, no row or bound
    * - ss, -20 C, 2.625 V
      - vdd=2.625
      - trim_dac_codes.dac_step_mv
-     - 0.6032
-     - -
+     - 0.6714
+     - reported, no row or bound
    * - ss, -20 C, 2.625 V
      - vdd=2.625
      - trim_dac_codes.rc_value
      - 1529
-     - -
+     - reported, no row or bound
    * - ss, -20 C, 2.625 V
      - vdd=2.625
      - trim_dac_codes.dac_sum_v
-     - 0.859
-     - -
+     - 0.8526
+     - reported, no row or bound
    * - ss, -20 C, 2.625 V
      - vdd=2.625
      - trim_dac_codes.dac_tap_v
-     - 0.8671
-     - -
+     - 0.8616
+     - reported, no row or bound
    * - ss, -20 C, 2.625 V
      - vdd=2.625
      - trim_dac_codes.dac_cascode_base_v
      - 1.676
-     - -
+     - reported, no row or bound
    * - ss, -20 C, 2.625 V
      - vdd=2.625
      - trim_dac_codes.dac_emitter_mv
-     - 169.1
-     - -
-   * - ss, -20 C, 2.625 V
-     - vdd=2.625
-     - trim_dac_codes.dac_switch_mv
-     - 2.402
-     - -
+     - 140.1
+     - reported, no row or bound
    * - ss, -20 C, 2.625 V
      - vdd=2.625
      - trim_dac_codes.dac_vce_max_v
-     - 0.949
-     - -
+     - 1.036
+     - VCE within 0.4 to 1.5 V met
    * - ss, -20 C, 2.625 V
      - vdd=2.625
      - trim_dac_codes.dac_vce_min_v
-     - 0.6898
-     - -
+     - 0.6956
+     - VCE within 0.4 to 1.5 V met
    * - ss, -20 C, 2.625 V
      - vdd=2.625
      - trim_dac_codes.dac_supply_ua
-     - 26.88
-     - -
+     - -0.0002963
+     - reported, no row or bound
    * - ss, -20 C, 2.625 V
      - vdd=2.625
      - trim_dac_codes.dac_cap_swing_ff
-     - 0.1096
-     - -
+     - 0.07533
+     - reported, no row or bound
    * - ss, -20 C, 2.625 V
      - vdd=2.625
      - trim_dac_codes.dac_cap_skew_ff
-     - -1.773
-     - -
+     - -1.866
+     - reported, no row or bound
    * - ff, 85 C, 2.375 V
      - temp=-20 vdd=2.375
      - conversion.supply_a
-     - -0.01301
-     - -
+     - -0.01507
+     - reported, no row or bound
    * - ff, 85 C, 2.375 V
      - temp=-20 vdd=2.375
      - conversion.supply_ma
-     - 13.01
+     - 15.07
      - supply_current met
    * - ff, 85 C, 2.375 V
      - temp=-20 vdd=2.375
      - conversion.usb_dbm
-     - -11.78
+     - -10.71
      - upconversion_tt met, upconversion met
    * - ff, 85 C, 2.375 V
      - temp=-20 vdd=2.375
      - conversion.lo_dbm
-     - -64.69
-     - -
+     - -63.13
+     - reported, no row or bound
    * - ff, 85 C, 2.375 V
      - temp=-20 vdd=2.375
      - conversion.image_dbm
-     - -11.66
-     - -
+     - -10.56
+     - reported, no row or bound
    * - ff, 85 C, 2.375 V
      - temp=-20 vdd=2.375
      - conversion.conv_gain_db
-     - 13.22
+     - 14.29
      - conv_gain met, conv_gain_temp met
    * - ff, 85 C, 2.375 V
      - temp=-20 vdd=2.375
      - conversion.lo_ft_dbc
-     - -52.9
+     - -52.42
      - lo_ft_coupling met
    * - ff, 85 C, 2.375 V
      - temp=-20 vdd=2.375
      - conversion.image_dbc
-     - 0.1234
-     - -
+     - 0.1561
+     - reported, no row or bound
    * - ff, 85 C, 2.375 V
      - temp=85 vdd=2.375
      - conversion.supply_a
-     - -0.01449
-     - -
+     - -0.01658
+     - reported, no row or bound
    * - ff, 85 C, 2.375 V
      - temp=85 vdd=2.375
      - conversion.supply_ma
-     - 14.49
-     - supply_current met
+     - 16.58
+     - supply_current missed
    * - ff, 85 C, 2.375 V
      - temp=85 vdd=2.375
      - conversion.usb_dbm
-     - -13.03
+     - -11.83
      - upconversion_tt met, upconversion met
    * - ff, 85 C, 2.375 V
      - temp=85 vdd=2.375
      - conversion.lo_dbm
-     - -89.54
-     - -
+     - -59.7
+     - reported, no row or bound
    * - ff, 85 C, 2.375 V
      - temp=85 vdd=2.375
      - conversion.image_dbm
-     - -12.91
-     - -
+     - -11.67
+     - reported, no row or bound
    * - ff, 85 C, 2.375 V
      - temp=85 vdd=2.375
      - conversion.conv_gain_db
-     - 11.97
+     - 13.17
      - conv_gain met, conv_gain_temp met
    * - ff, 85 C, 2.375 V
      - temp=85 vdd=2.375
      - conversion.lo_ft_dbc
-     - -76.51
+     - -47.87
      - lo_ft_coupling met
    * - ff, 85 C, 2.375 V
      - temp=85 vdd=2.375
      - conversion.image_dbc
-     - 0.1274
-     - -
+     - 0.1599
+     - reported, no row or bound
    * - ff, 85 C, 2.375 V
      - vdd=2.375
      - conversion.supply_a
-     - -0.01449
-     - -
+     - -0.01658
+     - reported, no row or bound
    * - ff, 85 C, 2.375 V
      - vdd=2.375
      - conversion.supply_ma
-     - 14.49
-     - supply_current met
+     - 16.58
+     - supply_current missed
    * - ff, 85 C, 2.375 V
      - vdd=2.375
      - conversion.usb_dbm
-     - -13.03
+     - -11.83
      - upconversion_tt met, upconversion met
    * - ff, 85 C, 2.375 V
      - vdd=2.375
      - conversion.lo_dbm
-     - -89.54
-     - -
+     - -59.7
+     - reported, no row or bound
    * - ff, 85 C, 2.375 V
      - vdd=2.375
      - conversion.image_dbm
-     - -12.91
-     - -
+     - -11.67
+     - reported, no row or bound
    * - ff, 85 C, 2.375 V
      - vdd=2.375
      - conversion.conv_gain_db
-     - 11.97
+     - 13.17
      - conv_gain met, conv_gain_temp met
    * - ff, 85 C, 2.375 V
      - vdd=2.375
      - conversion.lo_ft_dbc
-     - -76.51
+     - -47.87
      - lo_ft_coupling met
    * - ff, 85 C, 2.375 V
      - vdd=2.375
      - conversion.image_dbc
-     - 0.1274
-     - -
+     - 0.1599
+     - reported, no row or bound
    * - ff, 85 C, 2.375 V
      - vdd=2.375
      - headroom.vce_max_v
@@ -678,3323 +680,3298 @@ blocks from their schematics. Runs from benches/blocks/blocks.toml and benches/c
    * - ff, 85 C, 2.375 V
      - vdd=2.375
      - headroom.vce_min_v
-     - 0.4267
+     - 0.4239
      - vce_min met
    * - ff, 85 C, 2.375 V
      - vdd=2.375
      - headroom.devices_counted
-     - 257
-     - -
+     - 322
+     - reported, no row or bound
    * - ff, 85 C, 2.375 V
      - vdd=2.375
      - bias_op.tail_ua
-     - 252.7
-     - -
+     - 257
+     - reported, no row or bound
    * - ff, 85 C, 2.375 V
      - vdd=2.375
      - bias_op.ptat_tail_ua
-     - 321.6
-     - -
+     - 324.3
+     - reported, no row or bound
+   * - ff, 85 C, 2.375 V
+     - vdd=2.375
+     - bias_op.if_tail_ua
+     - 325.2
+     - reported, no row or bound
    * - ff, 85 C, 2.375 V
      - vdd=2.375
      - bias_op.vbn_v
-     - 0.8511
-     - -
+     - 0.8518
+     - reported, no row or bound
    * - ff, 85 C, 2.375 V
      - vdd=2.375
      - bias_op.vbp_v
-     - 0.8539
-     - -
+     - 0.8546
+     - reported, no row or bound
    * - ff, 85 C, 2.375 V
      - vdd=2.375
      - bias_op.vb_if_drop
-     - 0.6107
-     - -
+     - 0.7272
+     - reported, no row or bound
    * - ff, 85 C, 2.375 V
      - vdd=2.375
      - bias_op.vb_lo_drop
-     - 0.4701
-     - -
+     - 0.4707
+     - reported, no row or bound
    * - ff, 85 C, 2.375 V
      - vdd=2.375
      - bias_op.q4_stack_ma
-     - 5.04
-     - -
+     - 5.057
+     - reported, no row or bound
    * - ff, 85 C, 2.375 V
      - vdd=2.375
      - bias_op.vb_ob_v
-     - 0.9413
-     - -
+     - 0.942
+     - reported, no row or bound
    * - ff, 85 C, 2.375 V
      - vdd=2.375
      - bias_op.vb_dac_v
-     - 0.7831
-     - -
+     - 0.6891
+     - reported, no row or bound
    * - ff, 85 C, 2.375 V
      - vdd=2.375
      - bias_op.iref_v
-     - 1.532
-     - -
+     - 1.533
+     - reported, no row or bound
    * - ff, 85 C, 2.375 V
      - vdd=2.375
-     - bias_op.bias_ma
-     - 0.2908
-     - -
+     - bias_op.supply_ma
+     - 16.52
+     - reported, no row or bound
    * - ff, 85 C, 2.375 V
      - vdd=2.375
      - bias_op.vce_max_v
-     - 1.118
-     - -
+     - 1.144
+     - VCE within 0.4 to 1.5 V met
    * - ff, 85 C, 2.375 V
      - vdd=2.375
      - bias_op.vce_min_v
-     - 0.6125
-     - -
+     - 0.6723
+     - VCE within 0.4 to 1.5 V met
    * - ff, 85 C, 2.375 V
      - vdd=2.375
      - gilbert_core_conversion.supply_ma
-     - 9.902
-     - -
+     - 16.6
+     - reported, no row or bound
    * - ff, 85 C, 2.375 V
      - vdd=2.375
      - gilbert_core_conversion.vce_max_v
-     - 1.213
-     - -
+     - 1.259
+     - VCE within 0.4 to 1.5 V met
    * - ff, 85 C, 2.375 V
      - vdd=2.375
      - gilbert_core_conversion.vce_min_v
-     - 0.4264
-     - -
+     - 0.433
+     - VCE within 0.4 to 1.5 V met
    * - ff, 85 C, 2.375 V
      - vdd=2.375
      - gilbert_core_conversion.tail_min_v
-     - 0.8929
-     - -
+     - 0.7202
+     - reported, no row or bound
    * - ff, 85 C, 2.375 V
      - vdd=2.375
      - gilbert_core_conversion.if_amp
-     - 0.06971
-     - -
+     - 0.09555
+     - reported, no row or bound
    * - ff, 85 C, 2.375 V
      - vdd=2.375
      - gilbert_core_conversion.rf_amp
-     - 0.06839
-     - -
+     - 0.09355
+     - reported, no row or bound
    * - ff, 85 C, 2.375 V
      - vdd=2.375
      - gilbert_core_conversion.core_gain_db
-     - 5.428
-     - -
+     - 5.419
+     - reported, no row or bound
    * - ff, 85 C, 2.375 V
      - vdd=2.375
      - gilbert_core_conversion.chain_gain_db
-     - -5.594
-     - -
+     - -5.603
+     - reported, no row or bound
    * - ff, 85 C, 2.375 V
      - vdd=2.375
      - gilbert_core_conversion.conv_gain_db
-     - -0.1658
-     - -
+     - -0.1843
+     - reported, no row or bound
    * - ff, 85 C, 2.375 V
      - vdd=2.375
      - gilbert_core_conversion.lo_ft_dbc
-     - -66.47
-     - -
+     - -48.74
+     - lo_ft_coupling limit met
    * - ff, 85 C, 2.375 V
      - vdd=2.375
      - if_balun_gain.if_p_dc
-     - 1.578
-     - -
+     - 1.538
+     - reported, no row or bound
    * - ff, 85 C, 2.375 V
      - vdd=2.375
      - if_balun_gain.if_n_dc
-     - 1.578
-     - -
+     - 1.538
+     - reported, no row or bound
    * - ff, 85 C, 2.375 V
      - vdd=2.375
      - if_balun_gain.d_if
-     - 0.7969
-     - -
+     - 0.8369
+     - reported, no row or bound
    * - ff, 85 C, 2.375 V
      - vdd=2.375
      - if_balun_gain.vb_if_dc
-     - 1.825
-     - -
+     - 1.648
+     - reported, no row or bound
    * - ff, 85 C, 2.375 V
      - vdd=2.375
      - if_balun_gain.tail_v
-     - 0.9792
-     - -
+     - 0.8313
+     - reported, no row or bound
    * - ff, 85 C, 2.375 V
      - vdd=2.375
      - if_balun_gain.vce_a
-     - 0.4689
-     - -
+     - 0.6072
+     - VCE within 0.4 to 1.5 V met
    * - ff, 85 C, 2.375 V
      - vdd=2.375
      - if_balun_gain.vce_b
-     - 0.4687
-     - -
+     - 0.607
+     - VCE within 0.4 to 1.5 V met
    * - ff, 85 C, 2.375 V
      - vdd=2.375
      - if_balun_gain.vce_tail
-     - 0.8947
-     - -
+     - 0.7432
+     - VCE within 0.4 to 1.5 V met
    * - ff, 85 C, 2.375 V
      - vdd=2.375
      - if_balun_gain.gain
-     - 4.385
-     - -
+     - 5.476
+     - reported, no row or bound
    * - ff, 85 C, 2.375 V
      - vdd=2.375
      - if_balun_gain.gain_db
-     - 12.84
-     - -
+     - 14.77
+     - reported, no row or bound
    * - ff, 85 C, 2.375 V
      - vdd=2.375
      - if_balun_gain.phase_deg
-     - 1.404
-     - -
+     - -7.842
+     - reported, no row or bound
    * - ff, 85 C, 2.375 V
      - vdd=2.375
      - if_balun_gain.gain_emf
-     - 2.167
-     - -
+     - 2.686
+     - reported, no row or bound
    * - ff, 85 C, 2.375 V
      - vdd=2.375
      - if_balun_gain.s11_db
-     - -17.67
-     - -
+     - -23.59
+     - reported, no row or bound
    * - ff, 85 C, 2.375 V
      - vdd=2.375
      - if_balun_gain.vbif_ratio
-     - 0.2493
-     - -
+     - 0.1248
+     - reported, no row or bound
    * - ff, 85 C, 2.375 V
      - vdd=2.375
      - lo_balun_drive.lo_p_dc
-     - 2.263
-     - -
+     - 2.261
+     - reported, no row or bound
    * - ff, 85 C, 2.375 V
      - vdd=2.375
      - lo_balun_drive.lo_n_dc
-     - 2.263
-     - -
+     - 2.261
+     - reported, no row or bound
    * - ff, 85 C, 2.375 V
      - vdd=2.375
      - lo_balun_drive.lo_drop
-     - 0.1116
-     - -
+     - 0.1142
+     - reported, no row or bound
    * - ff, 85 C, 2.375 V
      - vdd=2.375
      - lo_balun_drive.tail_v
-     - 1.15
-     - -
+     - 1.129
+     - reported, no row or bound
    * - ff, 85 C, 2.375 V
      - vdd=2.375
      - lo_balun_drive.s11_ss_db
-     - -25.03
-     - -
+     - -25.06
+     - reported, no row or bound
    * - ff, 85 C, 2.375 V
      - vdd=2.375
      - lo_balun_drive.lo_fund_v
-     - 0.2525
-     - -
+     - 0.2573
+     - LO swing at the quad bases, 0.2 to 0.3 V met
    * - ff, 85 C, 2.375 V
      - vdd=2.375
      - lo_balun_drive.lo_peak_v
-     - 0.2234
-     - -
+     - 0.2278
+     - reported, no row or bound
    * - ff, 85 C, 2.375 V
      - vdd=2.375
      - lo_balun_drive.amp_imb_db
-     - -0.08088
-     - -
+     - -0.1647
+     - reported, no row or bound
    * - ff, 85 C, 2.375 V
      - vdd=2.375
      - lo_balun_drive.phase_imb_deg
-     - -2.802
-     - -
+     - -2.64
+     - reported, no row or bound
    * - ff, 85 C, 2.375 V
      - vdd=2.375
      - lo_balun_drive.cm_to_diff_db
-     - -38.1
-     - -
+     - -38.09
+     - reported, no row or bound
    * - ff, 85 C, 2.375 V
      - vdd=2.375
      - lo_balun_drive.lo_in_v
-     - 0.3022
-     - -
+     - 0.3021
+     - reported, no row or bound
    * - ff, 85 C, 2.375 V
      - vdd=2.375
      - lo_balun_drive.s11_db
-     - -25.17
-     - -
+     - -25.2
+     - reported, no row or bound
    * - ff, 85 C, 2.375 V
      - vdd=2.375
      - lo_balun_drive.lo_drop_mean
-     - 0.1117
-     - -
+     - 0.1143
+     - reported, no row or bound
    * - ff, 85 C, 2.375 V
      - vdd=2.375
      - lo_balun_drive.vce_pair_max
-     - 1.276
-     - -
+     - 1.296
+     - VCE within 0.4 to 1.5 V met
    * - ff, 85 C, 2.375 V
      - vdd=2.375
      - lo_balun_drive.vce_pair_min
-     - 0.7992
-     - -
+     - 0.8143
+     - VCE within 0.4 to 1.5 V met
    * - ff, 85 C, 2.375 V
      - vdd=2.375
      - lo_balun_drive.vce_tail_max
-     - 1.22
-     - -
+     - 1.194
+     - VCE within 0.4 to 1.5 V met
    * - ff, 85 C, 2.375 V
      - vdd=2.375
      - lo_balun_drive.vce_tail_min
-     - 1.004
-     - -
+     - 0.9807
+     - VCE within 0.4 to 1.5 V met
    * - ff, 85 C, 2.375 V
      - vdd=2.375
      - lo_balun_drive.vce_quad_max
-     - 0.5454
-     - -
+     - 0.641
+     - VCE within 0.4 to 1.5 V met
    * - ff, 85 C, 2.375 V
      - vdd=2.375
      - lo_balun_drive.vce_quad_min
-     - 0.3907
-     - -
+     - 0.5519
+     - VCE within 0.4 to 1.5 V met
    * - ff, 85 C, 2.375 V
      - vdd=2.375
      - output_balun_cmrr.stack_ma
-     - 5.042
-     - -
+     - 5.062
+     - reported, no row or bound
    * - ff, 85 C, 2.375 V
      - vdd=2.375
      - output_balun_cmrr.diff_gain_db
-     - -5.868
-     - -
+     - -5.847
+     - reported, no row or bound
    * - ff, 85 C, 2.375 V
      - vdd=2.375
      - output_balun_cmrr.cmrr_db
-     - 34.61
+     - 35.23
      - output_balun_cmrr met
    * - ff, 85 C, 2.375 V
      - vdd=2.375
      - rf_match_s22.s22_max_db
-     - -35.09
-     - -
+     - -33.79
+     - s22 limit met
    * - ff, 85 C, 2.375 V
      - vdd=2.375
      - rf_match_s22.s22_peak_db
-     - -0.3635
-     - -
+     - -0.3615
+     - RF port reflection met
    * - ff, 85 C, 2.375 V
      - vdd=2.375
      - rf_match_s22.s22_peak_above_1g_db
-     - -6.959
-     - -
+     - -6.934
+     - reported, no row or bound
    * - ff, 85 C, 2.375 V
      - vdd=2.375
      - trim_dac_codes.dac_lsb_na
-     - 619.8
-     - -
+     - 511.9
+     - reported, no row or bound
    * - ff, 85 C, 2.375 V
      - vdd=2.375
      - trim_dac_codes.dac_fs_pos_ua
-     - 39.05
-     - -
+     - 32.25
+     - reported, no row or bound
    * - ff, 85 C, 2.375 V
      - vdd=2.375
      - trim_dac_codes.dac_fs_neg_ua
-     - -39.05
-     - -
+     - -32.25
+     - reported, no row or bound
    * - ff, 85 C, 2.375 V
      - vdd=2.375
      - trim_dac_codes.dac_dnl_max_lsb
-     - 0.008161
-     - -
+     - 0.0005522
+     - reported, no row or bound
    * - ff, 85 C, 2.375 V
      - vdd=2.375
      - trim_dac_codes.dac_step_min_lsb
-     - 0.9922
-     - -
+     - 0.9996
+     - dac_monotonic limit met
    * - ff, 85 C, 2.375 V
      - vdd=2.375
      - trim_dac_codes.dac_code0_na
-     - 0.3405
-     - -
+     - 7.566e-05
+     - reported, no row or bound
    * - ff, 85 C, 2.375 V
      - vdd=2.375
      - trim_dac_codes.dac_step_mv
-     - 0.7902
-     - -
+     - 0.6526
+     - reported, no row or bound
    * - ff, 85 C, 2.375 V
      - vdd=2.375
      - trim_dac_codes.rc_value
      - 1275
-     - -
+     - reported, no row or bound
    * - ff, 85 C, 2.375 V
      - vdd=2.375
      - trim_dac_codes.dac_sum_v
-     - 0.6948
-     - -
+     - 0.6999
+     - reported, no row or bound
    * - ff, 85 C, 2.375 V
      - vdd=2.375
      - trim_dac_codes.dac_tap_v
-     - 0.7109
-     - -
+     - 0.7132
+     - reported, no row or bound
    * - ff, 85 C, 2.375 V
      - vdd=2.375
      - trim_dac_codes.dac_cascode_base_v
      - 1.403
-     - -
+     - reported, no row or bound
    * - ff, 85 C, 2.375 V
      - vdd=2.375
      - trim_dac_codes.dac_emitter_mv
-     - 223.3
-     - -
-   * - ff, 85 C, 2.375 V
-     - vdd=2.375
-     - trim_dac_codes.dac_switch_mv
-     - 5.306
-     - -
+     - 135.9
+     - reported, no row or bound
    * - ff, 85 C, 2.375 V
      - vdd=2.375
      - trim_dac_codes.dac_vce_max_v
      - 0.9719
-     - -
+     - VCE within 0.4 to 1.5 V met
    * - ff, 85 C, 2.375 V
      - vdd=2.375
      - trim_dac_codes.dac_vce_min_v
-     - 0.4716
-     - -
+     - 0.5371
+     - VCE within 0.4 to 1.5 V met
    * - ff, 85 C, 2.375 V
      - vdd=2.375
      - trim_dac_codes.dac_supply_ua
-     - 42.2
-     - -
+     - -0.001386
+     - reported, no row or bound
    * - ff, 85 C, 2.375 V
      - vdd=2.375
      - trim_dac_codes.dac_cap_swing_ff
-     - 0.1336
-     - -
+     - 0.1053
+     - reported, no row or bound
    * - ff, 85 C, 2.375 V
      - vdd=2.375
      - trim_dac_codes.dac_cap_skew_ff
-     - -1.355
-     - -
+     - -1.635
+     - reported, no row or bound
    * - passives wcs, hbt bcs
      - temp=-20.0
      - bias_op.tail_ua
-     - 261
-     - -
+     - 264.6
+     - reported, no row or bound
    * - passives wcs, hbt bcs
      - temp=-20.0
      - bias_op.ptat_tail_ua
-     - 219.5
-     - -
+     - 221.7
+     - reported, no row or bound
+   * - passives wcs, hbt bcs
+     - temp=-20.0
+     - bias_op.if_tail_ua
+     - 220.8
+     - reported, no row or bound
    * - passives wcs, hbt bcs
      - temp=-20.0
      - bias_op.vbn_v
-     - 0.9693
-     - -
+     - 0.9696
+     - reported, no row or bound
    * - passives wcs, hbt bcs
      - temp=-20.0
      - bias_op.vbp_v
-     - 0.9199
-     - -
+     - 0.9201
+     - reported, no row or bound
    * - passives wcs, hbt bcs
      - temp=-20.0
      - bias_op.vb_if_drop
-     - 0.6042
-     - -
+     - 0.831
+     - reported, no row or bound
    * - passives wcs, hbt bcs
      - temp=-20.0
      - bias_op.vb_lo_drop
-     - 0.399
-     - -
+     - 0.3997
+     - reported, no row or bound
    * - passives wcs, hbt bcs
      - temp=-20.0
      - bias_op.q4_stack_ma
-     - 4.653
-     - -
+     - 4.67
+     - reported, no row or bound
    * - passives wcs, hbt bcs
      - temp=-20.0
      - bias_op.vb_ob_v
      - 1.035
-     - -
+     - reported, no row or bound
    * - passives wcs, hbt bcs
      - temp=-20.0
      - bias_op.vb_dac_v
-     - 0.8726
-     - -
+     - 0.8448
+     - reported, no row or bound
    * - passives wcs, hbt bcs
      - temp=-20.0
      - bias_op.iref_v
-     - 1.764
-     - -
+     - 1.765
+     - reported, no row or bound
    * - passives wcs, hbt bcs
      - temp=-20.0
-     - bias_op.bias_ma
-     - 0.2514
-     - -
+     - bias_op.supply_ma
+     - 14.09
+     - reported, no row or bound
    * - passives wcs, hbt bcs
      - temp=-20.0
      - bias_op.vce_max_v
      - 1.225
-     - -
+     - VCE within 0.4 to 1.5 V met
    * - passives wcs, hbt bcs
      - temp=-20.0
      - bias_op.vce_min_v
-     - 0.7041
-     - -
+     - 0.7714
+     - VCE within 0.4 to 1.5 V met
    * - passives wcs, hbt bcs
      - temp=27.0
      - bias_op.tail_ua
-     - 259.6
-     - -
+     - 263.5
+     - reported, no row or bound
    * - passives wcs, hbt bcs
      - temp=27.0
      - bias_op.ptat_tail_ua
-     - 250.4
-     - -
+     - 252.8
+     - reported, no row or bound
+   * - passives wcs, hbt bcs
+     - temp=27.0
+     - bias_op.if_tail_ua
+     - 252.7
+     - reported, no row or bound
    * - passives wcs, hbt bcs
      - temp=27.0
      - bias_op.vbn_v
-     - 0.9267
-     - -
+     - 0.9271
+     - reported, no row or bound
    * - passives wcs, hbt bcs
      - temp=27.0
      - bias_op.vbp_v
-     - 0.8912
-     - -
+     - 0.8915
+     - reported, no row or bound
    * - passives wcs, hbt bcs
      - temp=27.0
      - bias_op.vb_if_drop
-     - 0.6407
-     - -
+     - 0.786
+     - reported, no row or bound
    * - passives wcs, hbt bcs
      - temp=27.0
      - bias_op.vb_lo_drop
-     - 0.451
-     - -
+     - 0.452
+     - reported, no row or bound
    * - passives wcs, hbt bcs
      - temp=27.0
      - bias_op.q4_stack_ma
-     - 4.739
-     - -
+     - 4.758
+     - reported, no row or bound
    * - passives wcs, hbt bcs
      - temp=27.0
      - bias_op.vb_ob_v
      - 1.004
-     - -
+     - reported, no row or bound
    * - passives wcs, hbt bcs
      - temp=27.0
      - bias_op.vb_dac_v
-     - 0.8342
-     - -
+     - 0.7755
+     - reported, no row or bound
    * - passives wcs, hbt bcs
      - temp=27.0
      - bias_op.iref_v
      - 1.671
-     - -
+     - reported, no row or bound
    * - passives wcs, hbt bcs
      - temp=27.0
-     - bias_op.bias_ma
-     - 0.2618
-     - -
+     - bias_op.supply_ma
+     - 14.79
+     - reported, no row or bound
    * - passives wcs, hbt bcs
      - temp=27.0
      - bias_op.vce_max_v
-     - 1.182
-     - -
+     - 1.18
+     - VCE within 0.4 to 1.5 V met
    * - passives wcs, hbt bcs
      - temp=27.0
      - bias_op.vce_min_v
-     - 0.6559
-     - -
+     - 0.7365
+     - VCE within 0.4 to 1.5 V met
    * - passives wcs, hbt bcs
      - temp=85.0
      - bias_op.tail_ua
-     - 256.9
-     - -
+     - 261.1
+     - reported, no row or bound
    * - passives wcs, hbt bcs
      - temp=85.0
      - bias_op.ptat_tail_ua
-     - 283.8
-     - -
+     - 286.5
+     - reported, no row or bound
+   * - passives wcs, hbt bcs
+     - temp=85.0
+     - bias_op.if_tail_ua
+     - 287.6
+     - reported, no row or bound
    * - passives wcs, hbt bcs
      - temp=85.0
      - bias_op.vbn_v
-     - 0.8707
-     - -
+     - 0.8714
+     - reported, no row or bound
    * - passives wcs, hbt bcs
      - temp=85.0
      - bias_op.vbp_v
-     - 0.8517
-     - -
+     - 0.8523
+     - reported, no row or bound
    * - passives wcs, hbt bcs
      - temp=85.0
      - bias_op.vb_if_drop
-     - 0.6861
-     - -
+     - 0.7274
+     - reported, no row or bound
    * - passives wcs, hbt bcs
      - temp=85.0
      - bias_op.vb_lo_drop
-     - 0.5124
-     - -
+     - 0.5135
+     - reported, no row or bound
    * - passives wcs, hbt bcs
      - temp=85.0
      - bias_op.q4_stack_ma
-     - 4.806
-     - -
+     - 4.829
+     - reported, no row or bound
    * - passives wcs, hbt bcs
      - temp=85.0
      - bias_op.vb_ob_v
-     - 0.9614
-     - -
+     - 0.962
+     - reported, no row or bound
    * - passives wcs, hbt bcs
      - temp=85.0
      - bias_op.vb_dac_v
-     - 0.7838
-     - -
+     - 0.6863
+     - reported, no row or bound
    * - passives wcs, hbt bcs
      - temp=85.0
      - bias_op.iref_v
      - 1.55
-     - -
+     - reported, no row or bound
    * - passives wcs, hbt bcs
      - temp=85.0
-     - bias_op.bias_ma
-     - 0.2749
-     - -
+     - bias_op.supply_ma
+     - 15.53
+     - reported, no row or bound
    * - passives wcs, hbt bcs
      - temp=85.0
      - bias_op.vce_max_v
-     - 1.16
-     - -
+     - 1.17
+     - VCE within 0.4 to 1.5 V met
    * - passives wcs, hbt bcs
      - temp=85.0
      - bias_op.vce_min_v
-     - 0.5933
-     - -
+     - 0.6731
+     - VCE within 0.4 to 1.5 V met
    * - passives wcs, hbt bcs
      - temp=-20.0
      - conversion.supply_a
-     - -0.01215
-     - -
+     - -0.01419
+     - reported, no row or bound
    * - passives wcs, hbt bcs
      - temp=-20.0
      - conversion.supply_ma
-     - 12.15
+     - 14.19
      - supply_current met
    * - passives wcs, hbt bcs
      - temp=-20.0
      - conversion.usb_dbm
-     - -10.54
+     - -9.214
      - upconversion_tt met, upconversion met
    * - passives wcs, hbt bcs
      - temp=-20.0
      - conversion.lo_dbm
-     - -62.53
-     - -
+     - -65.68
+     - reported, no row or bound
    * - passives wcs, hbt bcs
      - temp=-20.0
      - conversion.image_dbm
-     - -10.51
-     - -
+     - -9.189
+     - reported, no row or bound
    * - passives wcs, hbt bcs
      - temp=-20.0
      - conversion.conv_gain_db
-     - 14.46
+     - 15.79
      - conv_gain met, conv_gain_temp met
    * - passives wcs, hbt bcs
      - temp=-20.0
      - conversion.lo_ft_dbc
-     - -51.99
+     - -56.47
      - lo_ft_coupling met
    * - passives wcs, hbt bcs
      - temp=-20.0
      - conversion.image_dbc
-     - 0.0276
-     - -
+     - 0.0251
+     - reported, no row or bound
    * - passives wcs, hbt bcs
      - temp=27.0
      - conversion.supply_a
-     - -0.01285
-     - -
+     - -0.01489
+     - reported, no row or bound
    * - passives wcs, hbt bcs
      - temp=27.0
      - conversion.supply_ma
-     - 12.85
+     - 14.89
      - supply_current met
    * - passives wcs, hbt bcs
      - temp=27.0
      - conversion.usb_dbm
-     - -10.88
+     - -9.456
      - upconversion_tt met, upconversion met
    * - passives wcs, hbt bcs
      - temp=27.0
      - conversion.lo_dbm
-     - -66.33
-     - -
+     - -62.75
+     - reported, no row or bound
    * - passives wcs, hbt bcs
      - temp=27.0
      - conversion.image_dbm
-     - -10.85
-     - -
+     - -9.429
+     - reported, no row or bound
    * - passives wcs, hbt bcs
      - temp=27.0
      - conversion.conv_gain_db
-     - 14.12
+     - 15.54
      - conv_gain met, conv_gain_temp met
    * - passives wcs, hbt bcs
      - temp=27.0
      - conversion.lo_ft_dbc
-     - -55.45
+     - -53.3
      - lo_ft_coupling met
    * - passives wcs, hbt bcs
      - temp=27.0
      - conversion.image_dbc
-     - 0.0288
-     - -
+     - 0.0265
+     - reported, no row or bound
    * - passives wcs, hbt bcs
      - temp=85.0
      - conversion.supply_a
-     - -0.01356
-     - -
+     - -0.01562
+     - reported, no row or bound
    * - passives wcs, hbt bcs
      - temp=85.0
      - conversion.supply_ma
-     - 13.56
+     - 15.62
      - supply_current met
    * - passives wcs, hbt bcs
      - temp=85.0
      - conversion.usb_dbm
-     - -11.45
+     - -9.95
      - upconversion_tt met, upconversion met
    * - passives wcs, hbt bcs
      - temp=85.0
      - conversion.lo_dbm
-     - -77.89
-     - -
+     - -59.81
+     - reported, no row or bound
    * - passives wcs, hbt bcs
      - temp=85.0
      - conversion.image_dbm
-     - -11.41
-     - -
+     - -9.921
+     - reported, no row or bound
    * - passives wcs, hbt bcs
      - temp=85.0
      - conversion.conv_gain_db
-     - 13.55
+     - 15.05
      - conv_gain met, conv_gain_temp met
    * - passives wcs, hbt bcs
      - temp=85.0
      - conversion.lo_ft_dbc
-     - -66.44
+     - -49.86
      - lo_ft_coupling met
    * - passives wcs, hbt bcs
      - temp=85.0
      - conversion.image_dbc
-     - 0.0313
-     - -
+     - 0.0287
+     - reported, no row or bound
    * - passives wcs, hbt bcs
      - temp=-20.0
      - gilbert_core_conversion.supply_ma
-     - 9.289
-     - -
+     - 14.19
+     - reported, no row or bound
    * - passives wcs, hbt bcs
      - temp=-20.0
      - gilbert_core_conversion.vce_max_v
-     - 1.407
-     - -
+     - 1.378
+     - VCE within 0.4 to 1.5 V met
    * - passives wcs, hbt bcs
      - temp=-20.0
      - gilbert_core_conversion.vce_min_v
-     - 0.3662
-     - -
+     - 0.4647
+     - VCE within 0.4 to 1.5 V met
    * - passives wcs, hbt bcs
      - temp=-20.0
      - gilbert_core_conversion.tail_min_v
-     - 0.7853
-     - -
+     - 0.9186
+     - reported, no row or bound
    * - passives wcs, hbt bcs
      - temp=-20.0
      - gilbert_core_conversion.if_amp
-     - 0.08486
-     - -
+     - 0.1101
+     - reported, no row or bound
    * - passives wcs, hbt bcs
      - temp=-20.0
      - gilbert_core_conversion.rf_amp
-     - 0.09959
-     - -
+     - 0.1116
+     - reported, no row or bound
    * - passives wcs, hbt bcs
      - temp=-20.0
      - gilbert_core_conversion.core_gain_db
-     - 7.467
-     - -
+     - 6.1
+     - reported, no row or bound
    * - passives wcs, hbt bcs
      - temp=-20.0
      - gilbert_core_conversion.chain_gain_db
-     - -6.076
-     - -
+     - -5.989
+     - reported, no row or bound
    * - passives wcs, hbt bcs
      - temp=-20.0
      - gilbert_core_conversion.conv_gain_db
-     - 1.391
-     - -
+     - 0.1117
+     - reported, no row or bound
    * - passives wcs, hbt bcs
      - temp=-20.0
      - gilbert_core_conversion.lo_ft_dbc
-     - -63.51
-     - -
+     - -57.42
+     - lo_ft_coupling limit met
    * - passives wcs, hbt bcs
      - temp=27.0
      - gilbert_core_conversion.supply_ma
-     - 9.747
-     - -
+     - 14.89
+     - reported, no row or bound
    * - passives wcs, hbt bcs
      - temp=27.0
      - gilbert_core_conversion.vce_max_v
-     - 1.36
-     - -
+     - 1.372
+     - VCE within 0.4 to 1.5 V met
    * - passives wcs, hbt bcs
      - temp=27.0
      - gilbert_core_conversion.vce_min_v
-     - 0.3669
-     - -
+     - 0.4499
+     - VCE within 0.4 to 1.5 V met
    * - passives wcs, hbt bcs
      - temp=27.0
      - gilbert_core_conversion.tail_min_v
-     - 0.8226
-     - -
+     - 0.8502
+     - reported, no row or bound
    * - passives wcs, hbt bcs
      - temp=27.0
      - gilbert_core_conversion.if_amp
-     - 0.08447
-     - -
+     - 0.1087
+     - reported, no row or bound
    * - passives wcs, hbt bcs
      - temp=27.0
      - gilbert_core_conversion.rf_amp
-     - 0.09266
-     - -
+     - 0.1087
+     - reported, no row or bound
    * - passives wcs, hbt bcs
      - temp=27.0
      - gilbert_core_conversion.core_gain_db
-     - 6.897
-     - -
+     - 6.091
+     - reported, no row or bound
    * - passives wcs, hbt bcs
      - temp=27.0
      - gilbert_core_conversion.chain_gain_db
-     - -6.093
-     - -
+     - -6.091
+     - reported, no row or bound
    * - passives wcs, hbt bcs
      - temp=27.0
      - gilbert_core_conversion.conv_gain_db
-     - 0.8039
-     - -
+     - -8.851e-05
+     - reported, no row or bound
    * - passives wcs, hbt bcs
      - temp=27.0
      - gilbert_core_conversion.lo_ft_dbc
-     - -64.28
-     - -
+     - -54.25
+     - lo_ft_coupling limit met
    * - passives wcs, hbt bcs
      - temp=85.0
      - gilbert_core_conversion.supply_ma
-     - 10.28
-     - -
+     - 15.62
+     - reported, no row or bound
    * - passives wcs, hbt bcs
      - temp=85.0
      - gilbert_core_conversion.vce_max_v
-     - 1.3
-     - -
+     - 1.367
+     - VCE within 0.4 to 1.5 V met
    * - passives wcs, hbt bcs
      - temp=85.0
      - gilbert_core_conversion.vce_min_v
-     - 0.3356
-     - -
+     - 0.3863
+     - VCE within 0.4 to 1.5 V missed
    * - passives wcs, hbt bcs
      - temp=85.0
      - gilbert_core_conversion.tail_min_v
-     - 0.8697
-     - -
+     - 0.7786
+     - reported, no row or bound
    * - passives wcs, hbt bcs
      - temp=85.0
      - gilbert_core_conversion.if_amp
-     - 0.08426
-     - -
+     - 0.1067
+     - reported, no row or bound
    * - passives wcs, hbt bcs
      - temp=85.0
      - gilbert_core_conversion.rf_amp
-     - 0.08423
-     - -
+     - 0.1028
+     - reported, no row or bound
    * - passives wcs, hbt bcs
      - temp=85.0
      - gilbert_core_conversion.core_gain_db
-     - 6.147
-     - -
+     - 5.902
+     - reported, no row or bound
    * - passives wcs, hbt bcs
      - temp=85.0
      - gilbert_core_conversion.chain_gain_db
-     - -6.149
-     - -
+     - -6.226
+     - reported, no row or bound
    * - passives wcs, hbt bcs
      - temp=85.0
      - gilbert_core_conversion.conv_gain_db
-     - -0.002936
-     - -
+     - -0.3244
+     - reported, no row or bound
    * - passives wcs, hbt bcs
      - temp=85.0
      - gilbert_core_conversion.lo_ft_dbc
-     - -64.84
-     - -
+     - -50.66
+     - lo_ft_coupling limit met
    * - passives wcs, hbt bcs
      - temp=-20.0
      - headroom.vce_max_v
-     - 1.328
+     - 1.373
      - vce_max met
    * - passives wcs, hbt bcs
      - temp=-20.0
      - headroom.vce_min_v
-     - 0.4721
+     - 0.464
      - vce_min met
    * - passives wcs, hbt bcs
      - temp=-20.0
      - headroom.devices_counted
-     - 251
-     - -
+     - 314
+     - reported, no row or bound
    * - passives wcs, hbt bcs
      - temp=27.0
      - headroom.vce_max_v
-     - 1.339
+     - 1.367
      - vce_max met
    * - passives wcs, hbt bcs
      - temp=27.0
      - headroom.vce_min_v
-     - 0.4623
+     - 0.4555
      - vce_min met
    * - passives wcs, hbt bcs
      - temp=27.0
      - headroom.devices_counted
-     - 251
-     - -
+     - 314
+     - reported, no row or bound
    * - passives wcs, hbt bcs
      - temp=85.0
      - headroom.vce_max_v
-     - 1.346
+     - 1.362
      - vce_max met
    * - passives wcs, hbt bcs
      - temp=85.0
      - headroom.vce_min_v
-     - 0.3966
+     - 0.3909
      - vce_min missed
    * - passives wcs, hbt bcs
      - temp=85.0
      - headroom.devices_counted
-     - 251
-     - -
+     - 314
+     - reported, no row or bound
    * - passives wcs, hbt bcs
      - temp=-20.0
      - if_balun_gain.if_p_dc
-     - 1.516
-     - -
+     - 1.818
+     - reported, no row or bound
    * - passives wcs, hbt bcs
      - temp=-20.0
      - if_balun_gain.if_n_dc
-     - 1.516
-     - -
+     - 1.818
+     - reported, no row or bound
    * - passives wcs, hbt bcs
      - temp=-20.0
      - if_balun_gain.d_if
-     - 0.9838
-     - -
+     - 0.6817
+     - reported, no row or bound
    * - passives wcs, hbt bcs
      - temp=-20.0
      - if_balun_gain.vb_if_dc
-     - 1.95
-     - -
+     - 1.669
+     - reported, no row or bound
    * - passives wcs, hbt bcs
      - temp=-20.0
      - if_balun_gain.tail_v
-     - 0.965
-     - -
+     - 0.773
+     - reported, no row or bound
    * - passives wcs, hbt bcs
      - temp=-20.0
      - if_balun_gain.vce_a
-     - 0.3907
-     - -
+     - 0.9643
+     - VCE within 0.4 to 1.5 V met
    * - passives wcs, hbt bcs
      - temp=-20.0
      - if_balun_gain.vce_b
-     - 0.3906
-     - -
+     - 0.9642
+     - VCE within 0.4 to 1.5 V met
    * - passives wcs, hbt bcs
      - temp=-20.0
      - if_balun_gain.vce_tail
-     - 0.8626
-     - -
+     - 0.7026
+     - VCE within 0.4 to 1.5 V met
    * - passives wcs, hbt bcs
      - temp=-20.0
      - if_balun_gain.gain
-     - 4.933
-     - -
+     - 5.835
+     - reported, no row or bound
    * - passives wcs, hbt bcs
      - temp=-20.0
      - if_balun_gain.gain_db
-     - 13.86
-     - -
+     - 15.32
+     - reported, no row or bound
    * - passives wcs, hbt bcs
      - temp=-20.0
      - if_balun_gain.phase_deg
-     - -4.887
-     - -
+     - -12.29
+     - reported, no row or bound
    * - passives wcs, hbt bcs
      - temp=-20.0
      - if_balun_gain.gain_emf
-     - 2.618
-     - -
+     - 3.1
+     - reported, no row or bound
    * - passives wcs, hbt bcs
      - temp=-20.0
      - if_balun_gain.s11_db
-     - -19.34
-     - -
+     - -22.39
+     - reported, no row or bound
    * - passives wcs, hbt bcs
      - temp=-20.0
      - if_balun_gain.vbif_ratio
-     - 0.1753
-     - -
+     - 0.0874
+     - reported, no row or bound
    * - passives wcs, hbt bcs
      - temp=27.0
      - if_balun_gain.if_p_dc
-     - 1.513
-     - -
+     - 1.715
+     - reported, no row or bound
    * - passives wcs, hbt bcs
      - temp=27.0
      - if_balun_gain.if_n_dc
-     - 1.513
-     - -
+     - 1.715
+     - reported, no row or bound
    * - passives wcs, hbt bcs
      - temp=27.0
      - if_balun_gain.d_if
-     - 0.9873
-     - -
+     - 0.7853
+     - reported, no row or bound
    * - passives wcs, hbt bcs
      - temp=27.0
      - if_balun_gain.vb_if_dc
-     - 1.95
-     - -
+     - 1.714
+     - reported, no row or bound
    * - passives wcs, hbt bcs
      - temp=27.0
      - if_balun_gain.tail_v
-     - 1.012
-     - -
+     - 0.8503
+     - reported, no row or bound
    * - passives wcs, hbt bcs
      - temp=27.0
      - if_balun_gain.vce_a
-     - 0.3404
-     - -
+     - 0.7712
+     - VCE within 0.4 to 1.5 V met
    * - passives wcs, hbt bcs
      - temp=27.0
      - if_balun_gain.vce_b
-     - 0.3402
-     - -
+     - 0.771
+     - VCE within 0.4 to 1.5 V met
    * - passives wcs, hbt bcs
      - temp=27.0
      - if_balun_gain.vce_tail
-     - 0.9099
-     - -
+     - 0.7701
+     - VCE within 0.4 to 1.5 V met
    * - passives wcs, hbt bcs
      - temp=27.0
      - if_balun_gain.gain
-     - 4.787
-     - -
+     - 5.757
+     - reported, no row or bound
    * - passives wcs, hbt bcs
      - temp=27.0
      - if_balun_gain.gain_db
-     - 13.6
-     - -
+     - 15.2
+     - reported, no row or bound
    * - passives wcs, hbt bcs
      - temp=27.0
      - if_balun_gain.phase_deg
-     - -5.284
-     - -
+     - -12.34
+     - reported, no row or bound
    * - passives wcs, hbt bcs
      - temp=27.0
      - if_balun_gain.gain_emf
-     - 2.545
-     - -
+     - 3.057
+     - reported, no row or bound
    * - passives wcs, hbt bcs
      - temp=27.0
      - if_balun_gain.s11_db
-     - -19.28
-     - -
+     - -22.36
+     - reported, no row or bound
    * - passives wcs, hbt bcs
      - temp=27.0
      - if_balun_gain.vbif_ratio
-     - 0.1746
-     - -
+     - 0.0878
+     - reported, no row or bound
    * - passives wcs, hbt bcs
      - temp=85.0
      - if_balun_gain.if_p_dc
-     - 1.506
-     - -
+     - 1.596
+     - reported, no row or bound
    * - passives wcs, hbt bcs
      - temp=85.0
      - if_balun_gain.if_n_dc
-     - 1.506
-     - -
+     - 1.597
+     - reported, no row or bound
    * - passives wcs, hbt bcs
      - temp=85.0
      - if_balun_gain.d_if
-     - 0.9944
-     - -
+     - 0.9035
+     - reported, no row or bound
    * - passives wcs, hbt bcs
      - temp=85.0
      - if_balun_gain.vb_if_dc
-     - 1.95
-     - -
+     - 1.773
+     - reported, no row or bound
    * - passives wcs, hbt bcs
      - temp=85.0
      - if_balun_gain.tail_v
-     - 1.071
-     - -
+     - 0.9527
+     - reported, no row or bound
    * - passives wcs, hbt bcs
      - temp=85.0
      - if_balun_gain.vce_a
-     - 0.2724
-     - -
+     - 0.5366
+     - VCE within 0.4 to 1.5 V met
    * - passives wcs, hbt bcs
      - temp=85.0
      - if_balun_gain.vce_b
-     - 0.2722
-     - -
+     - 0.5364
+     - VCE within 0.4 to 1.5 V met
    * - passives wcs, hbt bcs
      - temp=85.0
      - if_balun_gain.vce_tail
-     - 0.9708
-     - -
+     - 0.8618
+     - VCE within 0.4 to 1.5 V met
    * - passives wcs, hbt bcs
      - temp=85.0
      - if_balun_gain.gain
-     - 4.606
-     - -
+     - 5.644
+     - reported, no row or bound
    * - passives wcs, hbt bcs
      - temp=85.0
      - if_balun_gain.gain_db
-     - 13.27
-     - -
+     - 15.03
+     - reported, no row or bound
    * - passives wcs, hbt bcs
      - temp=85.0
      - if_balun_gain.phase_deg
-     - -5.987
-     - -
+     - -12.58
+     - reported, no row or bound
    * - passives wcs, hbt bcs
      - temp=85.0
      - if_balun_gain.gain_emf
-     - 2.456
-     - -
+     - 3.001
+     - reported, no row or bound
    * - passives wcs, hbt bcs
      - temp=85.0
      - if_balun_gain.s11_db
-     - -19.16
-     - -
+     - -22.2
+     - reported, no row or bound
    * - passives wcs, hbt bcs
      - temp=85.0
      - if_balun_gain.vbif_ratio
-     - 0.1734
-     - -
+     - 0.08768
+     - reported, no row or bound
    * - passives wcs, hbt bcs
      - temp=-20.0
      - lo_balun_drive.lo_p_dc
-     - 2.367
-     - -
+     - 2.36
+     - reported, no row or bound
    * - passives wcs, hbt bcs
      - temp=-20.0
      - lo_balun_drive.lo_n_dc
-     - 2.368
-     - -
+     - 2.36
+     - reported, no row or bound
    * - passives wcs, hbt bcs
      - temp=-20.0
      - lo_balun_drive.lo_drop
-     - 0.1326
-     - -
+     - 0.1398
+     - reported, no row or bound
    * - passives wcs, hbt bcs
      - temp=-20.0
      - lo_balun_drive.tail_v
-     - 1.175
-     - -
+     - 1.223
+     - reported, no row or bound
    * - passives wcs, hbt bcs
      - temp=-20.0
      - lo_balun_drive.s11_ss_db
-     - -26.12
-     - -
+     - -26.17
+     - reported, no row or bound
    * - passives wcs, hbt bcs
      - temp=-20.0
      - lo_balun_drive.lo_fund_v
-     - 0.316
-     - -
+     - 0.3323
+     - LO swing at the quad bases, 0.2 to 0.3 V missed
    * - passives wcs, hbt bcs
      - temp=-20.0
      - lo_balun_drive.lo_peak_v
-     - 0.2737
-     - -
+     - 0.2873
+     - reported, no row or bound
    * - passives wcs, hbt bcs
      - temp=-20.0
      - lo_balun_drive.amp_imb_db
-     - -0.06678
-     - -
+     - -0.1301
+     - reported, no row or bound
    * - passives wcs, hbt bcs
      - temp=-20.0
      - lo_balun_drive.phase_imb_deg
-     - -2.844
-     - -
+     - -2.597
+     - reported, no row or bound
    * - passives wcs, hbt bcs
      - temp=-20.0
      - lo_balun_drive.cm_to_diff_db
-     - -38.02
-     - -
+     - -38.46
+     - reported, no row or bound
    * - passives wcs, hbt bcs
      - temp=-20.0
      - lo_balun_drive.lo_in_v
      - 0.329
-     - -
+     - reported, no row or bound
    * - passives wcs, hbt bcs
      - temp=-20.0
      - lo_balun_drive.s11_db
-     - -26.23
-     - -
+     - -26.29
+     - reported, no row or bound
    * - passives wcs, hbt bcs
      - temp=-20.0
      - lo_balun_drive.lo_drop_mean
-     - 0.1326
-     - -
+     - 0.1399
+     - reported, no row or bound
    * - passives wcs, hbt bcs
      - temp=-20.0
      - lo_balun_drive.vce_pair_max
-     - 1.376
-     - -
+     - 1.329
+     - VCE within 0.4 to 1.5 V met
    * - passives wcs, hbt bcs
      - temp=-20.0
      - lo_balun_drive.vce_pair_min
-     - 0.8221
-     - -
+     - 0.7586
+     - VCE within 0.4 to 1.5 V met
    * - passives wcs, hbt bcs
      - temp=-20.0
      - lo_balun_drive.vce_tail_max
-     - 1.25
-     - -
+     - 1.289
+     - VCE within 0.4 to 1.5 V met
    * - passives wcs, hbt bcs
      - temp=-20.0
      - lo_balun_drive.vce_tail_min
-     - 1.016
-     - -
+     - 1.057
+     - VCE within 0.4 to 1.5 V met
    * - passives wcs, hbt bcs
      - temp=-20.0
      - lo_balun_drive.vce_quad_max
-     - 0.7004
-     - -
+     - 0.8165
+     - VCE within 0.4 to 1.5 V met
    * - passives wcs, hbt bcs
      - temp=-20.0
      - lo_balun_drive.vce_quad_min
-     - 0.4209
-     - -
+     - 0.6548
+     - VCE within 0.4 to 1.5 V met
    * - passives wcs, hbt bcs
      - temp=27.0
      - lo_balun_drive.lo_p_dc
-     - 2.367
-     - -
+     - 2.361
+     - reported, no row or bound
    * - passives wcs, hbt bcs
      - temp=27.0
      - lo_balun_drive.lo_n_dc
-     - 2.367
-     - -
+     - 2.361
+     - reported, no row or bound
    * - passives wcs, hbt bcs
      - temp=27.0
      - lo_balun_drive.lo_drop
-     - 0.133
-     - -
+     - 0.1395
+     - reported, no row or bound
    * - passives wcs, hbt bcs
      - temp=27.0
      - lo_balun_drive.tail_v
-     - 1.217
-     - -
+     - 1.213
+     - reported, no row or bound
    * - passives wcs, hbt bcs
      - temp=27.0
      - lo_balun_drive.s11_ss_db
-     - -26.09
-     - -
+     - -26.15
+     - reported, no row or bound
    * - passives wcs, hbt bcs
      - temp=27.0
      - lo_balun_drive.lo_fund_v
-     - 0.312
-     - -
+     - 0.326
+     - LO swing at the quad bases, 0.2 to 0.3 V missed
    * - passives wcs, hbt bcs
      - temp=27.0
      - lo_balun_drive.lo_peak_v
-     - 0.2725
-     - -
+     - 0.2845
+     - reported, no row or bound
    * - passives wcs, hbt bcs
      - temp=27.0
      - lo_balun_drive.amp_imb_db
-     - -0.06871
-     - -
+     - -0.1323
+     - reported, no row or bound
    * - passives wcs, hbt bcs
      - temp=27.0
      - lo_balun_drive.phase_imb_deg
-     - -2.896
-     - -
+     - -2.692
+     - reported, no row or bound
    * - passives wcs, hbt bcs
      - temp=27.0
      - lo_balun_drive.cm_to_diff_db
-     - -37.86
-     - -
+     - -38.17
+     - reported, no row or bound
    * - passives wcs, hbt bcs
      - temp=27.0
      - lo_balun_drive.lo_in_v
-     - 0.3291
-     - -
+     - 0.329
+     - reported, no row or bound
    * - passives wcs, hbt bcs
      - temp=27.0
      - lo_balun_drive.s11_db
-     - -26.19
-     - -
+     - -26.25
+     - reported, no row or bound
    * - passives wcs, hbt bcs
      - temp=27.0
      - lo_balun_drive.lo_drop_mean
-     - 0.1331
-     - -
+     - 0.1396
+     - reported, no row or bound
    * - passives wcs, hbt bcs
      - temp=27.0
      - lo_balun_drive.vce_pair_max
-     - 1.335
-     - -
+     - 1.34
+     - VCE within 0.4 to 1.5 V met
    * - passives wcs, hbt bcs
      - temp=27.0
      - lo_balun_drive.vce_pair_min
-     - 0.7829
-     - -
+     - 0.7727
+     - VCE within 0.4 to 1.5 V met
    * - passives wcs, hbt bcs
      - temp=27.0
      - lo_balun_drive.vce_tail_max
-     - 1.29
-     - -
+     - 1.277
+     - VCE within 0.4 to 1.5 V met
    * - passives wcs, hbt bcs
      - temp=27.0
      - lo_balun_drive.vce_tail_min
-     - 1.055
-     - -
+     - 1.045
+     - VCE within 0.4 to 1.5 V met
    * - passives wcs, hbt bcs
      - temp=27.0
      - lo_balun_drive.vce_quad_max
-     - 0.6505
-     - -
+     - 0.7451
+     - VCE within 0.4 to 1.5 V met
    * - passives wcs, hbt bcs
      - temp=27.0
      - lo_balun_drive.vce_quad_min
-     - 0.4086
-     - -
+     - 0.5972
+     - VCE within 0.4 to 1.5 V met
    * - passives wcs, hbt bcs
      - temp=85.0
      - lo_balun_drive.lo_p_dc
-     - 2.366
-     - -
+     - 2.361
+     - reported, no row or bound
    * - passives wcs, hbt bcs
      - temp=85.0
      - lo_balun_drive.lo_n_dc
-     - 2.366
-     - -
+     - 2.361
+     - reported, no row or bound
    * - passives wcs, hbt bcs
      - temp=85.0
      - lo_balun_drive.lo_drop
-     - 0.134
-     - -
+     - 0.139
+     - reported, no row or bound
    * - passives wcs, hbt bcs
      - temp=85.0
      - lo_balun_drive.tail_v
-     - 1.272
-     - -
+     - 1.206
+     - reported, no row or bound
    * - passives wcs, hbt bcs
      - temp=85.0
      - lo_balun_drive.s11_ss_db
-     - -25.91
-     - -
+     - -25.98
+     - reported, no row or bound
    * - passives wcs, hbt bcs
      - temp=85.0
      - lo_balun_drive.lo_fund_v
-     - 0.3065
-     - -
+     - 0.3168
+     - LO swing at the quad bases, 0.2 to 0.3 V missed
    * - passives wcs, hbt bcs
      - temp=85.0
      - lo_balun_drive.lo_peak_v
-     - 0.271
-     - -
+     - 0.2799
+     - reported, no row or bound
    * - passives wcs, hbt bcs
      - temp=85.0
      - lo_balun_drive.amp_imb_db
-     - -0.07154
-     - -
+     - -0.1359
+     - reported, no row or bound
    * - passives wcs, hbt bcs
      - temp=85.0
      - lo_balun_drive.phase_imb_deg
-     - -2.969
-     - -
+     - -2.837
+     - reported, no row or bound
    * - passives wcs, hbt bcs
      - temp=85.0
      - lo_balun_drive.cm_to_diff_db
-     - -37.64
-     - -
+     - -37.73
+     - reported, no row or bound
    * - passives wcs, hbt bcs
      - temp=85.0
      - lo_balun_drive.lo_in_v
-     - 0.3295
-     - -
+     - 0.3294
+     - reported, no row or bound
    * - passives wcs, hbt bcs
      - temp=85.0
      - lo_balun_drive.s11_db
-     - -25.99
-     - -
+     - -26.05
+     - reported, no row or bound
    * - passives wcs, hbt bcs
      - temp=85.0
      - lo_balun_drive.lo_drop_mean
-     - 0.134
-     - -
+     - 0.1392
+     - reported, no row or bound
    * - passives wcs, hbt bcs
      - temp=85.0
      - lo_balun_drive.vce_pair_max
-     - 1.282
-     - -
+     - 1.347
+     - VCE within 0.4 to 1.5 V met
    * - passives wcs, hbt bcs
      - temp=85.0
      - lo_balun_drive.vce_pair_min
-     - 0.7317
-     - -
+     - 0.7848
+     - VCE within 0.4 to 1.5 V met
    * - passives wcs, hbt bcs
      - temp=85.0
      - lo_balun_drive.vce_tail_max
-     - 1.341
-     - -
+     - 1.269
+     - VCE within 0.4 to 1.5 V met
    * - passives wcs, hbt bcs
      - temp=85.0
      - lo_balun_drive.vce_tail_min
-     - 1.106
-     - -
+     - 1.037
+     - VCE within 0.4 to 1.5 V met
    * - passives wcs, hbt bcs
      - temp=85.0
      - lo_balun_drive.vce_quad_max
-     - 0.5888
-     - -
+     - 0.6597
+     - VCE within 0.4 to 1.5 V met
    * - passives wcs, hbt bcs
      - temp=85.0
      - lo_balun_drive.vce_quad_min
-     - 0.3751
-     - -
+     - 0.5277
+     - VCE within 0.4 to 1.5 V met
    * - passives wcs, hbt bcs
      - temp=-20.0
      - output_balun_cmrr.stack_ma
-     - 4.661
-     - -
+     - 4.668
+     - reported, no row or bound
    * - passives wcs, hbt bcs
      - temp=-20.0
      - output_balun_cmrr.diff_gain_db
-     - -6.176
-     - -
+     - -6.159
+     - reported, no row or bound
    * - passives wcs, hbt bcs
      - temp=-20.0
      - output_balun_cmrr.cmrr_db
-     - 33.82
+     - 33.2
      - output_balun_cmrr met
    * - passives wcs, hbt bcs
      - temp=27.0
      - output_balun_cmrr.stack_ma
-     - 4.748
-     - -
+     - 4.76
+     - reported, no row or bound
    * - passives wcs, hbt bcs
      - temp=27.0
      - output_balun_cmrr.diff_gain_db
-     - -6.286
-     - -
+     - -6.268
+     - reported, no row or bound
    * - passives wcs, hbt bcs
      - temp=27.0
      - output_balun_cmrr.cmrr_db
-     - 33.59
+     - 33.07
      - output_balun_cmrr met
    * - passives wcs, hbt bcs
      - temp=85.0
      - output_balun_cmrr.stack_ma
-     - 4.818
-     - -
+     - 4.836
+     - reported, no row or bound
    * - passives wcs, hbt bcs
      - temp=85.0
      - output_balun_cmrr.diff_gain_db
-     - -6.435
-     - -
+     - -6.416
+     - reported, no row or bound
    * - passives wcs, hbt bcs
      - temp=85.0
      - output_balun_cmrr.cmrr_db
-     - 33.26
+     - 32.85
      - output_balun_cmrr met
    * - passives wcs, hbt bcs
      - temp=-20.0
      - rf_match_s22.s22_max_db
-     - -28.39
-     - -
+     - -30.14
+     - s22 limit met
    * - passives wcs, hbt bcs
      - temp=-20.0
      - rf_match_s22.s22_peak_db
-     - -0.5857
-     - -
+     - -0.5781
+     - RF port reflection met
    * - passives wcs, hbt bcs
      - temp=-20.0
      - rf_match_s22.s22_peak_above_1g_db
-     - -7.091
-     - -
+     - -7.046
+     - reported, no row or bound
    * - passives wcs, hbt bcs
      - temp=27.0
      - rf_match_s22.s22_max_db
-     - -27.07
-     - -
+     - -27.52
+     - s22 limit met
    * - passives wcs, hbt bcs
      - temp=27.0
      - rf_match_s22.s22_peak_db
-     - -0.5929
-     - -
+     - -0.5904
+     - RF port reflection met
    * - passives wcs, hbt bcs
      - temp=27.0
      - rf_match_s22.s22_peak_above_1g_db
-     - -7.127
-     - -
+     - -7.123
+     - reported, no row or bound
    * - passives wcs, hbt bcs
      - temp=85.0
      - rf_match_s22.s22_max_db
-     - -25.48
-     - -
+     - -24.87
+     - s22 limit met
    * - passives wcs, hbt bcs
      - temp=85.0
      - rf_match_s22.s22_peak_db
-     - -0.603
-     - -
+     - -0.6073
+     - RF port reflection met
    * - passives wcs, hbt bcs
      - temp=85.0
      - rf_match_s22.s22_peak_above_1g_db
-     - -7.18
-     - -
+     - -7.227
+     - reported, no row or bound
    * - passives wcs, hbt bcs
      - temp=-20.0
      - trim_dac_codes.dac_lsb_na
-     - 392.9
-     - -
+     - 434.2
+     - reported, no row or bound
    * - passives wcs, hbt bcs
      - temp=-20.0
      - trim_dac_codes.dac_fs_pos_ua
-     - 24.75
-     - -
+     - 27.36
+     - reported, no row or bound
    * - passives wcs, hbt bcs
      - temp=-20.0
      - trim_dac_codes.dac_fs_neg_ua
-     - -24.75
-     - -
+     - -27.36
+     - reported, no row or bound
    * - passives wcs, hbt bcs
      - temp=-20.0
      - trim_dac_codes.dac_dnl_max_lsb
-     - 0.004335
-     - -
+     - 0.0004106
+     - reported, no row or bound
    * - passives wcs, hbt bcs
      - temp=-20.0
      - trim_dac_codes.dac_step_min_lsb
-     - 0.996
-     - -
+     - 0.9997
+     - dac_monotonic limit met
    * - passives wcs, hbt bcs
      - temp=-20.0
      - trim_dac_codes.dac_code0_na
-     - 0.09982
-     - -
+     - 1.052e-05
+     - reported, no row or bound
    * - passives wcs, hbt bcs
      - temp=-20.0
      - trim_dac_codes.dac_step_mv
-     - 0.6008
-     - -
+     - 0.664
+     - reported, no row or bound
    * - passives wcs, hbt bcs
      - temp=-20.0
      - trim_dac_codes.rc_value
      - 1529
-     - -
+     - reported, no row or bound
    * - passives wcs, hbt bcs
      - temp=-20.0
      - trim_dac_codes.dac_sum_v
-     - 0.833
-     - -
+     - 0.8273
+     - reported, no row or bound
    * - passives wcs, hbt bcs
      - temp=-20.0
      - trim_dac_codes.dac_tap_v
-     - 0.8409
-     - -
+     - 0.836
+     - reported, no row or bound
    * - passives wcs, hbt bcs
      - temp=-20.0
      - trim_dac_codes.dac_cascode_base_v
-     - 1.638
-     - -
+     - 1.637
+     - reported, no row or bound
    * - passives wcs, hbt bcs
      - temp=-20.0
      - trim_dac_codes.dac_emitter_mv
-     - 168
-     - -
-   * - passives wcs, hbt bcs
-     - temp=-20.0
-     - trim_dac_codes.dac_switch_mv
-     - 2.325
-     - -
+     - 138.2
+     - reported, no row or bound
    * - passives wcs, hbt bcs
      - temp=-20.0
      - trim_dac_codes.dac_vce_max_v
-     - 0.8623
-     - -
+     - 0.929
+     - VCE within 0.4 to 1.5 V met
    * - passives wcs, hbt bcs
      - temp=-20.0
      - trim_dac_codes.dac_vce_min_v
-     - 0.5835
-     - -
+     - 0.6727
+     - VCE within 0.4 to 1.5 V met
    * - passives wcs, hbt bcs
      - temp=-20.0
      - trim_dac_codes.dac_supply_ua
-     - 26.73
-     - -
+     - -0.0004945
+     - reported, no row or bound
    * - passives wcs, hbt bcs
      - temp=-20.0
      - trim_dac_codes.dac_cap_swing_ff
-     - 0.1056
-     - -
+     - 0.06352
+     - reported, no row or bound
    * - passives wcs, hbt bcs
      - temp=-20.0
      - trim_dac_codes.dac_cap_skew_ff
-     - -1.505
-     - -
+     - -1.589
+     - reported, no row or bound
    * - passives wcs, hbt bcs
      - temp=27.0
      - trim_dac_codes.dac_lsb_na
-     - 452.7
-     - -
+     - 431.8
+     - reported, no row or bound
    * - passives wcs, hbt bcs
      - temp=27.0
      - trim_dac_codes.dac_fs_pos_ua
-     - 28.52
-     - -
+     - 27.2
+     - reported, no row or bound
    * - passives wcs, hbt bcs
      - temp=27.0
      - trim_dac_codes.dac_fs_neg_ua
-     - -28.52
-     - -
+     - -27.2
+     - reported, no row or bound
    * - passives wcs, hbt bcs
      - temp=27.0
      - trim_dac_codes.dac_dnl_max_lsb
-     - 0.006114
-     - -
+     - 0.0004698
+     - reported, no row or bound
    * - passives wcs, hbt bcs
      - temp=27.0
      - trim_dac_codes.dac_step_min_lsb
-     - 0.9942
-     - -
+     - 0.9997
+     - dac_monotonic limit met
    * - passives wcs, hbt bcs
      - temp=27.0
      - trim_dac_codes.dac_code0_na
-     - 0.1062
-     - -
+     - 1.817e-05
+     - reported, no row or bound
    * - passives wcs, hbt bcs
      - temp=27.0
      - trim_dac_codes.dac_step_mv
-     - 0.697
-     - -
+     - 0.6647
+     - reported, no row or bound
    * - passives wcs, hbt bcs
      - temp=27.0
      - trim_dac_codes.rc_value
      - 1540
-     - -
+     - reported, no row or bound
    * - passives wcs, hbt bcs
      - temp=27.0
      - trim_dac_codes.dac_sum_v
-     - 0.7799
-     - -
+     - 0.7785
+     - reported, no row or bound
    * - passives wcs, hbt bcs
      - temp=27.0
      - trim_dac_codes.dac_tap_v
-     - 0.7902
-     - -
+     - 0.7883
+     - reported, no row or bound
    * - passives wcs, hbt bcs
      - temp=27.0
      - trim_dac_codes.dac_cascode_base_v
      - 1.539
-     - -
+     - reported, no row or bound
    * - passives wcs, hbt bcs
      - temp=27.0
      - trim_dac_codes.dac_emitter_mv
-     - 195.6
-     - -
-   * - passives wcs, hbt bcs
-     - temp=27.0
-     - trim_dac_codes.dac_switch_mv
-     - 3.236
-     - -
+     - 138.5
+     - reported, no row or bound
    * - passives wcs, hbt bcs
      - temp=27.0
      - trim_dac_codes.dac_vce_max_v
-     - 0.9611
-     - -
+     - 0.9612
+     - VCE within 0.4 to 1.5 V met
    * - passives wcs, hbt bcs
      - temp=27.0
      - trim_dac_codes.dac_vce_min_v
-     - 0.5843
-     - -
+     - 0.6206
+     - VCE within 0.4 to 1.5 V met
    * - passives wcs, hbt bcs
      - temp=27.0
      - trim_dac_codes.dac_supply_ua
-     - 30.81
-     - -
+     - -0.0007273
+     - reported, no row or bound
    * - passives wcs, hbt bcs
      - temp=27.0
      - trim_dac_codes.dac_cap_swing_ff
-     - 0.1551
-     - -
+     - 0.07046
+     - reported, no row or bound
    * - passives wcs, hbt bcs
      - temp=27.0
      - trim_dac_codes.dac_cap_skew_ff
-     - -1.495
-     - -
+     - -1.624
+     - reported, no row or bound
    * - passives wcs, hbt bcs
      - temp=85.0
      - trim_dac_codes.dac_lsb_na
-     - 522.9
-     - -
+     - 427.9
+     - reported, no row or bound
    * - passives wcs, hbt bcs
      - temp=85.0
      - trim_dac_codes.dac_fs_pos_ua
-     - 32.95
-     - -
+     - 26.96
+     - reported, no row or bound
    * - passives wcs, hbt bcs
      - temp=85.0
      - trim_dac_codes.dac_fs_neg_ua
-     - -32.95
-     - -
+     - -26.96
+     - reported, no row or bound
    * - passives wcs, hbt bcs
      - temp=85.0
      - trim_dac_codes.dac_dnl_max_lsb
-     - 0.008141
-     - -
+     - 0.0005353
+     - reported, no row or bound
    * - passives wcs, hbt bcs
      - temp=85.0
      - trim_dac_codes.dac_step_min_lsb
-     - 0.9923
-     - -
+     - 0.9996
+     - dac_monotonic limit met
    * - passives wcs, hbt bcs
      - temp=85.0
      - trim_dac_codes.dac_code0_na
-     - 0.2466
-     - -
+     - 7.876e-05
+     - reported, no row or bound
    * - passives wcs, hbt bcs
      - temp=85.0
      - trim_dac_codes.dac_step_mv
-     - 0.8137
-     - -
+     - 0.6658
+     - reported, no row or bound
    * - passives wcs, hbt bcs
      - temp=85.0
      - trim_dac_codes.rc_value
      - 1556
-     - -
+     - reported, no row or bound
    * - passives wcs, hbt bcs
      - temp=85.0
      - trim_dac_codes.dac_sum_v
-     - 0.7118
-     - -
+     - 0.7169
+     - reported, no row or bound
    * - passives wcs, hbt bcs
      - temp=85.0
      - trim_dac_codes.dac_tap_v
-     - 0.7256
-     - -
+     - 0.7283
+     - reported, no row or bound
    * - passives wcs, hbt bcs
      - temp=85.0
      - trim_dac_codes.dac_cascode_base_v
      - 1.412
-     - -
+     - reported, no row or bound
    * - passives wcs, hbt bcs
      - temp=85.0
      - trim_dac_codes.dac_emitter_mv
-     - 229.4
-     - -
-   * - passives wcs, hbt bcs
-     - temp=85.0
-     - trim_dac_codes.dac_switch_mv
-     - 4.616
-     - -
+     - 138.8
+     - reported, no row or bound
    * - passives wcs, hbt bcs
      - temp=85.0
      - trim_dac_codes.dac_vce_max_v
      - 1.088
-     - -
+     - VCE within 0.4 to 1.5 V met
    * - passives wcs, hbt bcs
      - temp=85.0
      - trim_dac_codes.dac_vce_min_v
-     - 0.4824
-     - -
+     - 0.5552
+     - VCE within 0.4 to 1.5 V met
    * - passives wcs, hbt bcs
      - temp=85.0
      - trim_dac_codes.dac_supply_ua
-     - 35.6
-     - -
+     - -0.001461
+     - reported, no row or bound
    * - passives wcs, hbt bcs
      - temp=85.0
      - trim_dac_codes.dac_cap_swing_ff
-     - 0.3053
-     - -
+     - 0.1213
+     - reported, no row or bound
    * - passives wcs, hbt bcs
      - temp=85.0
      - trim_dac_codes.dac_cap_skew_ff
-     - -1.471
-     - -
+     - -1.704
+     - reported, no row or bound
    * - passives bcs, hbt wcs
      - temp=-20.0
      - bias_op.tail_ua
-     - 249.7
-     - -
+     - 254.4
+     - reported, no row or bound
    * - passives bcs, hbt wcs
      - temp=-20.0
      - bias_op.ptat_tail_ua
-     - 238.8
-     - -
+     - 242.8
+     - reported, no row or bound
+   * - passives bcs, hbt wcs
+     - temp=-20.0
+     - bias_op.if_tail_ua
+     - 241.4
+     - reported, no row or bound
    * - passives bcs, hbt wcs
      - temp=-20.0
      - bias_op.vbn_v
-     - 0.9626
-     - -
+     - 0.9634
+     - reported, no row or bound
    * - passives bcs, hbt wcs
      - temp=-20.0
      - bias_op.vbp_v
-     - 0.9336
-     - -
+     - 0.9343
+     - reported, no row or bound
    * - passives bcs, hbt wcs
      - temp=-20.0
      - bias_op.vb_if_drop
-     - 0.5476
-     - -
+     - 0.8482
+     - reported, no row or bound
    * - passives bcs, hbt wcs
      - temp=-20.0
      - bias_op.vb_lo_drop
-     - 0.3968
-     - -
+     - 0.3975
+     - reported, no row or bound
    * - passives bcs, hbt wcs
      - temp=-20.0
      - bias_op.q4_stack_ma
-     - 4.29
-     - -
+     - 4.316
+     - reported, no row or bound
    * - passives bcs, hbt wcs
      - temp=-20.0
      - bias_op.vb_ob_v
-     - 1.025
-     - -
+     - 1.026
+     - reported, no row or bound
    * - passives bcs, hbt wcs
      - temp=-20.0
      - bias_op.vb_dac_v
-     - 0.8855
-     - -
+     - 0.8588
+     - reported, no row or bound
    * - passives bcs, hbt wcs
      - temp=-20.0
      - bias_op.iref_v
      - 1.774
-     - -
+     - reported, no row or bound
    * - passives bcs, hbt wcs
      - temp=-20.0
-     - bias_op.bias_ma
-     - 0.2807
-     - -
+     - bias_op.supply_ma
+     - 14.12
+     - reported, no row or bound
    * - passives bcs, hbt wcs
      - temp=-20.0
      - bias_op.vce_max_v
-     - 1.327
-     - -
+     - 1.328
+     - VCE within 0.4 to 1.5 V met
    * - passives bcs, hbt wcs
      - temp=-20.0
      - bias_op.vce_min_v
-     - 0.7344
-     - -
+     - 0.8029
+     - VCE within 0.4 to 1.5 V met
    * - passives bcs, hbt wcs
      - temp=27.0
+     - bias_op.tail_ua
+     - 250.5
+     - reported, no row or bound
+   * - passives bcs, hbt wcs
+     - temp=27.0
+     - bias_op.ptat_tail_ua
+     - 268.3
+     - reported, no row or bound
+   * - passives bcs, hbt wcs
+     - temp=27.0
+     - bias_op.if_tail_ua
+     - 267.5
+     - reported, no row or bound
+   * - passives bcs, hbt wcs
+     - temp=27.0
+     - bias_op.vbn_v
+     - 0.9214
+     - reported, no row or bound
+   * - passives bcs, hbt wcs
+     - temp=27.0
+     - bias_op.vbp_v
+     - 0.9046
+     - reported, no row or bound
+   * - passives bcs, hbt wcs
+     - temp=27.0
+     - bias_op.vb_if_drop
+     - 0.8071
+     - reported, no row or bound
+   * - passives bcs, hbt wcs
+     - temp=27.0
+     - bias_op.vb_lo_drop
+     - 0.4536
+     - reported, no row or bound
+   * - passives bcs, hbt wcs
+     - temp=27.0
+     - bias_op.q4_stack_ma
+     - 4.257
+     - reported, no row or bound
+   * - passives bcs, hbt wcs
+     - temp=27.0
+     - bias_op.vb_ob_v
+     - 0.9937
+     - reported, no row or bound
+   * - passives bcs, hbt wcs
+     - temp=27.0
+     - bias_op.vb_dac_v
+     - 0.7935
+     - reported, no row or bound
+   * - passives bcs, hbt wcs
+     - temp=27.0
+     - bias_op.iref_v
+     - 1.686
+     - reported, no row or bound
+   * - passives bcs, hbt wcs
+     - temp=27.0
+     - bias_op.supply_ma
+     - 14.54
+     - reported, no row or bound
+   * - passives bcs, hbt wcs
+     - temp=27.0
+     - bias_op.vce_max_v
+     - 1.238
+     - VCE within 0.4 to 1.5 V met
+   * - passives bcs, hbt wcs
+     - temp=27.0
+     - bias_op.vce_min_v
+     - 0.7573
+     - VCE within 0.4 to 1.5 V met
+   * - passives bcs, hbt wcs
+     - temp=85.0
      - bias_op.tail_ua
      - 244.8
-     - -
-   * - passives bcs, hbt wcs
-     - temp=27.0
-     - bias_op.ptat_tail_ua
-     - 263
-     - -
-   * - passives bcs, hbt wcs
-     - temp=27.0
-     - bias_op.vbn_v
-     - 0.9199
-     - -
-   * - passives bcs, hbt wcs
-     - temp=27.0
-     - bias_op.vbp_v
-     - 0.9033
-     - -
-   * - passives bcs, hbt wcs
-     - temp=27.0
-     - bias_op.vb_if_drop
-     - 0.585
-     - -
-   * - passives bcs, hbt wcs
-     - temp=27.0
-     - bias_op.vb_lo_drop
-     - 0.4534
-     - -
-   * - passives bcs, hbt wcs
-     - temp=27.0
-     - bias_op.q4_stack_ma
-     - 4.223
-     - -
-   * - passives bcs, hbt wcs
-     - temp=27.0
-     - bias_op.vb_ob_v
-     - 0.9923
-     - -
-   * - passives bcs, hbt wcs
-     - temp=27.0
-     - bias_op.vb_dac_v
-     - 0.8494
-     - -
-   * - passives bcs, hbt wcs
-     - temp=27.0
-     - bias_op.iref_v
-     - 1.684
-     - -
-   * - passives bcs, hbt wcs
-     - temp=27.0
-     - bias_op.bias_ma
-     - 0.3003
-     - -
-   * - passives bcs, hbt wcs
-     - temp=27.0
-     - bias_op.vce_max_v
-     - 1.237
-     - -
-   * - passives bcs, hbt wcs
-     - temp=27.0
-     - bias_op.vce_min_v
-     - 0.6893
-     - -
-   * - passives bcs, hbt wcs
-     - temp=85.0
-     - bias_op.tail_ua
-     - 237.7
-     - -
+     - reported, no row or bound
    * - passives bcs, hbt wcs
      - temp=85.0
      - bias_op.ptat_tail_ua
-     - 287.2
-     - -
+     - 294.2
+     - reported, no row or bound
+   * - passives bcs, hbt wcs
+     - temp=85.0
+     - bias_op.if_tail_ua
+     - 294.3
+     - reported, no row or bound
    * - passives bcs, hbt wcs
      - temp=85.0
      - bias_op.vbn_v
-     - 0.8639
-     - -
+     - 0.8662
+     - reported, no row or bound
    * - passives bcs, hbt wcs
      - temp=85.0
      - bias_op.vbp_v
-     - 0.8616
-     - -
+     - 0.8636
+     - reported, no row or bound
    * - passives bcs, hbt wcs
      - temp=85.0
      - bias_op.vb_if_drop
-     - 0.6314
-     - -
+     - 0.7533
+     - reported, no row or bound
    * - passives bcs, hbt wcs
      - temp=85.0
      - bias_op.vb_lo_drop
-     - 0.5213
-     - -
+     - 0.5198
+     - reported, no row or bound
    * - passives bcs, hbt wcs
      - temp=85.0
      - bias_op.q4_stack_ma
-     - 4.12
-     - -
+     - 4.166
+     - reported, no row or bound
    * - passives bcs, hbt wcs
      - temp=85.0
      - bias_op.vb_ob_v
-     - 0.9483
-     - -
+     - 0.9505
+     - reported, no row or bound
    * - passives bcs, hbt wcs
      - temp=85.0
      - bias_op.vb_dac_v
-     - 0.8018
-     - -
+     - 0.7092
+     - reported, no row or bound
    * - passives bcs, hbt wcs
      - temp=85.0
      - bias_op.iref_v
-     - 1.568
-     - -
+     - 1.57
+     - reported, no row or bound
    * - passives bcs, hbt wcs
      - temp=85.0
-     - bias_op.bias_ma
-     - 0.325
-     - -
+     - bias_op.supply_ma
+     - 14.93
+     - reported, no row or bound
    * - passives bcs, hbt wcs
      - temp=85.0
      - bias_op.vce_max_v
-     - 1.226
-     - -
+     - 1.246
+     - VCE within 0.4 to 1.5 V met
    * - passives bcs, hbt wcs
      - temp=85.0
      - bias_op.vce_min_v
-     - 0.6306
-     - -
+     - 0.6916
+     - VCE within 0.4 to 1.5 V met
    * - passives bcs, hbt wcs
      - temp=-20.0
      - conversion.supply_a
-     - -0.01207
-     - -
+     - -0.01418
+     - reported, no row or bound
    * - passives bcs, hbt wcs
      - temp=-20.0
      - conversion.supply_ma
-     - 12.07
+     - 14.18
      - supply_current met
    * - passives bcs, hbt wcs
      - temp=-20.0
      - conversion.usb_dbm
-     - -12.66
+     - -11.27
      - upconversion_tt met, upconversion met
    * - passives bcs, hbt wcs
      - temp=-20.0
      - conversion.lo_dbm
-     - -78.62
-     - -
+     - -58.19
+     - reported, no row or bound
    * - passives bcs, hbt wcs
      - temp=-20.0
      - conversion.image_dbm
-     - -12.63
-     - -
+     - -11.24
+     - reported, no row or bound
    * - passives bcs, hbt wcs
      - temp=-20.0
      - conversion.conv_gain_db
-     - 12.34
+     - 13.73
      - conv_gain met, conv_gain_temp met
    * - passives bcs, hbt wcs
      - temp=-20.0
      - conversion.lo_ft_dbc
-     - -65.96
+     - -46.92
      - lo_ft_coupling met
    * - passives bcs, hbt wcs
      - temp=-20.0
      - conversion.image_dbc
-     - 0.0317
-     - -
+     - 0.0292
+     - reported, no row or bound
    * - passives bcs, hbt wcs
      - temp=27.0
      - conversion.supply_a
-     - -0.01245
-     - -
+     - -0.0146
+     - reported, no row or bound
    * - passives bcs, hbt wcs
      - temp=27.0
      - conversion.supply_ma
-     - 12.45
+     - 14.6
      - supply_current met
    * - passives bcs, hbt wcs
      - temp=27.0
      - conversion.usb_dbm
-     - -13.52
+     - -12.06
      - upconversion_tt met, upconversion met
    * - passives bcs, hbt wcs
      - temp=27.0
      - conversion.lo_dbm
-     - -63.97
-     - -
+     - -55.28
+     - reported, no row or bound
    * - passives bcs, hbt wcs
      - temp=27.0
      - conversion.image_dbm
-     - -13.49
-     - -
+     - -12.03
+     - reported, no row or bound
    * - passives bcs, hbt wcs
      - temp=27.0
      - conversion.conv_gain_db
-     - 11.48
+     - 12.94
      - conv_gain met, conv_gain_temp met
    * - passives bcs, hbt wcs
      - temp=27.0
      - conversion.lo_ft_dbc
-     - -50.45
+     - -43.22
      - lo_ft_coupling met
    * - passives bcs, hbt wcs
      - temp=27.0
+     - conversion.image_dbc
+     - 0.0308
+     - reported, no row or bound
+   * - passives bcs, hbt wcs
+     - temp=85.0
+     - conversion.supply_a
+     - -0.01497
+     - reported, no row or bound
+   * - passives bcs, hbt wcs
+     - temp=85.0
+     - conversion.supply_ma
+     - 14.97
+     - supply_current met
+   * - passives bcs, hbt wcs
+     - temp=85.0
+     - conversion.usb_dbm
+     - -13.33
+     - upconversion_tt met, upconversion met
+   * - passives bcs, hbt wcs
+     - temp=85.0
+     - conversion.lo_dbm
+     - -53.09
+     - reported, no row or bound
+   * - passives bcs, hbt wcs
+     - temp=85.0
+     - conversion.image_dbm
+     - -13.3
+     - reported, no row or bound
+   * - passives bcs, hbt wcs
+     - temp=85.0
+     - conversion.conv_gain_db
+     - 11.67
+     - conv_gain met, conv_gain_temp met
+   * - passives bcs, hbt wcs
+     - temp=85.0
+     - conversion.lo_ft_dbc
+     - -39.76
+     - lo_ft_coupling missed
+   * - passives bcs, hbt wcs
+     - temp=85.0
      - conversion.image_dbc
      - 0.0334
-     - -
-   * - passives bcs, hbt wcs
-     - temp=85.0
-     - conversion.supply_a
-     - -0.01277
-     - -
-   * - passives bcs, hbt wcs
-     - temp=85.0
-     - conversion.supply_ma
-     - 12.77
-     - supply_current met
-   * - passives bcs, hbt wcs
-     - temp=85.0
-     - conversion.usb_dbm
-     - -14.87
-     - upconversion_tt met, upconversion met
-   * - passives bcs, hbt wcs
-     - temp=85.0
-     - conversion.lo_dbm
-     - -58.5
-     - -
-   * - passives bcs, hbt wcs
-     - temp=85.0
-     - conversion.image_dbm
-     - -14.83
-     - -
-   * - passives bcs, hbt wcs
-     - temp=85.0
-     - conversion.conv_gain_db
-     - 10.13
-     - conv_gain met, conv_gain_temp met
-   * - passives bcs, hbt wcs
-     - temp=85.0
-     - conversion.lo_ft_dbc
-     - -43.63
-     - lo_ft_coupling met
-   * - passives bcs, hbt wcs
-     - temp=85.0
-     - conversion.image_dbc
-     - 0.0362
-     - -
+     - reported, no row or bound
    * - passives bcs, hbt wcs
      - temp=-20.0
      - gilbert_core_conversion.supply_ma
-     - 9.01
-     - -
+     - 14.18
+     - reported, no row or bound
    * - passives bcs, hbt wcs
      - temp=-20.0
      - gilbert_core_conversion.vce_max_v
-     - 1.311
-     - -
+     - 1.376
+     - VCE within 0.4 to 1.5 V met
    * - passives bcs, hbt wcs
      - temp=-20.0
      - gilbert_core_conversion.vce_min_v
-     - 0.4811
-     - -
+     - 0.4235
+     - VCE within 0.4 to 1.5 V met
    * - passives bcs, hbt wcs
      - temp=-20.0
      - gilbert_core_conversion.tail_min_v
-     - 0.9126
-     - -
+     - 0.9754
+     - reported, no row or bound
    * - passives bcs, hbt wcs
      - temp=-20.0
      - gilbert_core_conversion.if_amp
-     - 0.0671
-     - -
+     - 0.09275
+     - reported, no row or bound
    * - passives bcs, hbt wcs
      - temp=-20.0
      - gilbert_core_conversion.rf_amp
-     - 0.06767
-     - -
+     - 0.08748
+     - reported, no row or bound
    * - passives bcs, hbt wcs
      - temp=-20.0
      - gilbert_core_conversion.core_gain_db
-     - 5.76
-     - -
+     - 5.153
+     - reported, no row or bound
    * - passives bcs, hbt wcs
      - temp=-20.0
      - gilbert_core_conversion.chain_gain_db
-     - -5.686
-     - -
+     - -5.661
+     - reported, no row or bound
    * - passives bcs, hbt wcs
      - temp=-20.0
      - gilbert_core_conversion.conv_gain_db
-     - 0.07438
-     - -
+     - -0.5081
+     - reported, no row or bound
    * - passives bcs, hbt wcs
      - temp=-20.0
      - gilbert_core_conversion.lo_ft_dbc
-     - -67.55
-     - -
+     - -47.43
+     - lo_ft_coupling limit met
    * - passives bcs, hbt wcs
      - temp=27.0
      - gilbert_core_conversion.supply_ma
-     - 9.412
-     - -
+     - 14.6
+     - reported, no row or bound
    * - passives bcs, hbt wcs
      - temp=27.0
      - gilbert_core_conversion.vce_max_v
-     - 1.281
-     - -
+     - 1.377
+     - VCE within 0.4 to 1.5 V met
    * - passives bcs, hbt wcs
      - temp=27.0
      - gilbert_core_conversion.vce_min_v
-     - 0.4865
-     - -
+     - 0.4949
+     - VCE within 0.4 to 1.5 V met
    * - passives bcs, hbt wcs
      - temp=27.0
      - gilbert_core_conversion.tail_min_v
-     - 0.9473
-     - -
+     - 0.9382
+     - reported, no row or bound
    * - passives bcs, hbt wcs
      - temp=27.0
      - gilbert_core_conversion.if_amp
-     - 0.06566
-     - -
+     - 0.08945
+     - reported, no row or bound
    * - passives bcs, hbt wcs
      - temp=27.0
      - gilbert_core_conversion.rf_amp
-     - 0.06156
-     - -
+     - 0.07996
+     - reported, no row or bound
    * - passives bcs, hbt wcs
      - temp=27.0
      - gilbert_core_conversion.core_gain_db
-     - 5.163
-     - -
+     - 4.802
+     - reported, no row or bound
    * - passives bcs, hbt wcs
      - temp=27.0
      - gilbert_core_conversion.chain_gain_db
-     - -5.723
-     - -
+     - -5.776
+     - reported, no row or bound
    * - passives bcs, hbt wcs
      - temp=27.0
      - gilbert_core_conversion.conv_gain_db
-     - -0.5599
-     - -
+     - -0.974
+     - reported, no row or bound
    * - passives bcs, hbt wcs
      - temp=27.0
      - gilbert_core_conversion.lo_ft_dbc
-     - -68.39
-     - -
+     - -43.59
+     - lo_ft_coupling limit met
    * - passives bcs, hbt wcs
      - temp=85.0
      - gilbert_core_conversion.supply_ma
-     - 9.844
-     - -
+     - 14.97
+     - reported, no row or bound
    * - passives bcs, hbt wcs
      - temp=85.0
      - gilbert_core_conversion.vce_max_v
-     - 1.281
-     - -
+     - 1.384
+     - VCE within 0.4 to 1.5 V met
    * - passives bcs, hbt wcs
      - temp=85.0
      - gilbert_core_conversion.vce_min_v
-     - 0.4793
-     - -
+     - 0.5161
+     - VCE within 0.4 to 1.5 V met
    * - passives bcs, hbt wcs
      - temp=85.0
      - gilbert_core_conversion.tail_min_v
-     - 0.9912
-     - -
+     - 0.906
+     - reported, no row or bound
    * - passives bcs, hbt wcs
      - temp=85.0
      - gilbert_core_conversion.if_amp
-     - 0.06423
-     - -
+     - 0.08546
+     - reported, no row or bound
    * - passives bcs, hbt wcs
      - temp=85.0
      - gilbert_core_conversion.rf_amp
-     - 0.05452
-     - -
+     - 0.06918
+     - reported, no row or bound
    * - passives bcs, hbt wcs
      - temp=85.0
      - gilbert_core_conversion.core_gain_db
-     - 4.371
-     - -
+     - 4.099
+     - reported, no row or bound
    * - passives bcs, hbt wcs
      - temp=85.0
      - gilbert_core_conversion.chain_gain_db
-     - -5.795
-     - -
+     - -5.935
+     - reported, no row or bound
    * - passives bcs, hbt wcs
      - temp=85.0
      - gilbert_core_conversion.conv_gain_db
-     - -1.423
-     - -
+     - -1.836
+     - reported, no row or bound
    * - passives bcs, hbt wcs
      - temp=85.0
      - gilbert_core_conversion.lo_ft_dbc
-     - -69.27
-     - -
+     - -40.03
+     - lo_ft_coupling limit met
    * - passives bcs, hbt wcs
      - temp=-20.0
      - headroom.vce_max_v
-     - 1.335
+     - 1.373
      - vce_max met
    * - passives bcs, hbt wcs
      - temp=-20.0
      - headroom.vce_min_v
-     - 0.4275
+     - 0.4229
      - vce_min met
    * - passives bcs, hbt wcs
      - temp=-20.0
      - headroom.devices_counted
-     - 251
-     - -
+     - 314
+     - reported, no row or bound
    * - passives bcs, hbt wcs
      - temp=27.0
      - headroom.vce_max_v
-     - 1.35
+     - 1.375
      - vce_max met
    * - passives bcs, hbt wcs
      - temp=27.0
      - headroom.vce_min_v
-     - 0.4947
+     - 0.4942
      - vce_min met
    * - passives bcs, hbt wcs
      - temp=27.0
      - headroom.devices_counted
-     - 251
-     - -
+     - 314
+     - reported, no row or bound
    * - passives bcs, hbt wcs
      - temp=85.0
      - headroom.vce_max_v
-     - 1.36
+     - 1.382
      - vce_max met
    * - passives bcs, hbt wcs
      - temp=85.0
      - headroom.vce_min_v
-     - 0.4925
+     - 0.4876
      - vce_min met
    * - passives bcs, hbt wcs
      - temp=85.0
      - headroom.devices_counted
-     - 251
-     - -
+     - 314
+     - reported, no row or bound
    * - passives bcs, hbt wcs
      - temp=-20.0
      - if_balun_gain.if_p_dc
-     - 1.716
-     - -
+     - 1.887
+     - reported, no row or bound
    * - passives bcs, hbt wcs
      - temp=-20.0
      - if_balun_gain.if_n_dc
-     - 1.716
-     - -
+     - 1.888
+     - reported, no row or bound
    * - passives bcs, hbt wcs
      - temp=-20.0
      - if_balun_gain.d_if
-     - 0.7843
-     - -
+     - 0.6125
+     - reported, no row or bound
    * - passives bcs, hbt wcs
      - temp=-20.0
      - if_balun_gain.vb_if_dc
-     - 1.95
-     - -
+     - 1.652
+     - reported, no row or bound
    * - passives bcs, hbt wcs
      - temp=-20.0
      - if_balun_gain.tail_v
-     - 0.9849
-     - -
+     - 0.749
+     - reported, no row or bound
    * - passives bcs, hbt wcs
      - temp=-20.0
      - if_balun_gain.vce_a
-     - 0.6027
-     - -
+     - 1.066
+     - VCE within 0.4 to 1.5 V met
    * - passives bcs, hbt wcs
      - temp=-20.0
      - if_balun_gain.vce_b
-     - 0.6024
-     - -
+     - 1.065
+     - VCE within 0.4 to 1.5 V met
    * - passives bcs, hbt wcs
      - temp=-20.0
      - if_balun_gain.vce_tail
-     - 0.8993
-     - -
+     - 0.6829
+     - VCE within 0.4 to 1.5 V met
    * - passives bcs, hbt wcs
      - temp=-20.0
      - if_balun_gain.gain
-     - 4.532
-     - -
+     - 5.325
+     - reported, no row or bound
    * - passives bcs, hbt wcs
      - temp=-20.0
      - if_balun_gain.gain_db
-     - 13.13
-     - -
+     - 14.53
+     - reported, no row or bound
    * - passives bcs, hbt wcs
      - temp=-20.0
      - if_balun_gain.phase_deg
-     - 1.1
-     - -
+     - -9.049
+     - reported, no row or bound
    * - passives bcs, hbt wcs
      - temp=-20.0
      - if_balun_gain.gain_emf
-     - 2.231
-     - -
+     - 2.609
+     - reported, no row or bound
    * - passives bcs, hbt wcs
      - temp=-20.0
      - if_balun_gain.s11_db
-     - -17.53
-     - -
+     - -23.65
+     - reported, no row or bound
    * - passives bcs, hbt wcs
      - temp=-20.0
      - if_balun_gain.vbif_ratio
-     - 0.2515
-     - -
+     - 0.125
+     - reported, no row or bound
    * - passives bcs, hbt wcs
      - temp=27.0
      - if_balun_gain.if_p_dc
-     - 1.712
-     - -
+     - 1.815
+     - reported, no row or bound
    * - passives bcs, hbt wcs
      - temp=27.0
      - if_balun_gain.if_n_dc
-     - 1.712
-     - -
+     - 1.816
+     - reported, no row or bound
    * - passives bcs, hbt wcs
      - temp=27.0
      - if_balun_gain.d_if
-     - 0.7882
-     - -
+     - 0.6844
+     - reported, no row or bound
    * - passives bcs, hbt wcs
      - temp=27.0
      - if_balun_gain.vb_if_dc
-     - 1.949
-     - -
+     - 1.693
+     - reported, no row or bound
    * - passives bcs, hbt wcs
      - temp=27.0
      - if_balun_gain.tail_v
-     - 1.029
-     - -
+     - 0.8246
+     - reported, no row or bound
    * - passives bcs, hbt wcs
      - temp=27.0
      - if_balun_gain.vce_a
-     - 0.5542
-     - -
+     - 0.9098
+     - VCE within 0.4 to 1.5 V met
    * - passives bcs, hbt wcs
      - temp=27.0
      - if_balun_gain.vce_b
-     - 0.5539
-     - -
+     - 0.9095
+     - VCE within 0.4 to 1.5 V met
    * - passives bcs, hbt wcs
      - temp=27.0
      - if_balun_gain.vce_tail
-     - 0.9445
-     - -
+     - 0.7517
+     - VCE within 0.4 to 1.5 V met
    * - passives bcs, hbt wcs
      - temp=27.0
      - if_balun_gain.gain
-     - 4.34
-     - -
+     - 5.142
+     - reported, no row or bound
    * - passives bcs, hbt wcs
      - temp=27.0
      - if_balun_gain.gain_db
-     - 12.75
-     - -
+     - 14.22
+     - reported, no row or bound
    * - passives bcs, hbt wcs
      - temp=27.0
      - if_balun_gain.phase_deg
-     - 0.8632
-     - -
+     - -8.79
+     - reported, no row or bound
    * - passives bcs, hbt wcs
      - temp=27.0
      - if_balun_gain.gain_emf
-     - 2.139
-     - -
+     - 2.514
+     - reported, no row or bound
    * - passives bcs, hbt wcs
      - temp=27.0
      - if_balun_gain.s11_db
-     - -17.57
-     - -
+     - -23.34
+     - reported, no row or bound
    * - passives bcs, hbt wcs
      - temp=27.0
      - if_balun_gain.vbif_ratio
-     - 0.2508
-     - -
+     - 0.1261
+     - reported, no row or bound
    * - passives bcs, hbt wcs
      - temp=85.0
      - if_balun_gain.if_p_dc
-     - 1.705
-     - -
+     - 1.737
+     - reported, no row or bound
    * - passives bcs, hbt wcs
      - temp=85.0
      - if_balun_gain.if_n_dc
-     - 1.705
-     - -
+     - 1.737
+     - reported, no row or bound
    * - passives bcs, hbt wcs
      - temp=85.0
      - if_balun_gain.d_if
-     - 0.795
-     - -
+     - 0.763
+     - reported, no row or bound
    * - passives bcs, hbt wcs
      - temp=85.0
      - if_balun_gain.vb_if_dc
-     - 1.949
-     - -
+     - 1.747
+     - reported, no row or bound
    * - passives bcs, hbt wcs
      - temp=85.0
      - if_balun_gain.tail_v
-     - 1.087
-     - -
+     - 0.9252
+     - reported, no row or bound
    * - passives bcs, hbt wcs
      - temp=85.0
      - if_balun_gain.vce_a
-     - 0.4893
-     - -
+     - 0.7218
+     - VCE within 0.4 to 1.5 V met
    * - passives bcs, hbt wcs
      - temp=85.0
      - if_balun_gain.vce_b
-     - 0.4888
-     - -
+     - 0.7213
+     - VCE within 0.4 to 1.5 V met
    * - passives bcs, hbt wcs
      - temp=85.0
      - if_balun_gain.vce_tail
-     - 1.003
-     - -
+     - 0.8453
+     - VCE within 0.4 to 1.5 V met
    * - passives bcs, hbt wcs
      - temp=85.0
      - if_balun_gain.gain
-     - 4.12
-     - -
+     - 4.91
+     - reported, no row or bound
    * - passives bcs, hbt wcs
      - temp=85.0
      - if_balun_gain.gain_db
-     - 12.3
-     - -
+     - 13.82
+     - reported, no row or bound
    * - passives bcs, hbt wcs
      - temp=85.0
      - if_balun_gain.phase_deg
-     - 0.446
-     - -
+     - -8.662
+     - reported, no row or bound
    * - passives bcs, hbt wcs
      - temp=85.0
      - if_balun_gain.gain_emf
-     - 2.036
-     - -
+     - 2.4
+     - reported, no row or bound
    * - passives bcs, hbt wcs
      - temp=85.0
      - if_balun_gain.s11_db
-     - -17.65
-     - -
+     - -23.19
+     - reported, no row or bound
    * - passives bcs, hbt wcs
      - temp=85.0
      - if_balun_gain.vbif_ratio
-     - 0.2493
-     - -
+     - 0.1264
+     - reported, no row or bound
    * - passives bcs, hbt wcs
      - temp=-20.0
      - lo_balun_drive.lo_p_dc
-     - 2.389
-     - -
+     - 2.388
+     - reported, no row or bound
    * - passives bcs, hbt wcs
      - temp=-20.0
      - lo_balun_drive.lo_n_dc
-     - 2.389
-     - -
+     - 2.388
+     - reported, no row or bound
    * - passives bcs, hbt wcs
      - temp=-20.0
      - lo_balun_drive.lo_drop
-     - 0.1108
-     - -
+     - 0.1124
+     - reported, no row or bound
    * - passives bcs, hbt wcs
      - temp=-20.0
      - lo_balun_drive.tail_v
-     - 1.162
-     - -
+     - 1.214
+     - reported, no row or bound
    * - passives bcs, hbt wcs
      - temp=-20.0
      - lo_balun_drive.s11_ss_db
-     - -24.83
-     - -
+     - -24.85
+     - reported, no row or bound
    * - passives bcs, hbt wcs
      - temp=-20.0
      - lo_balun_drive.lo_fund_v
-     - 0.2583
-     - -
+     - 0.2622
+     - LO swing at the quad bases, 0.2 to 0.3 V met
    * - passives bcs, hbt wcs
      - temp=-20.0
      - lo_balun_drive.lo_peak_v
-     - 0.2273
-     - -
+     - 0.2302
+     - reported, no row or bound
    * - passives bcs, hbt wcs
      - temp=-20.0
      - lo_balun_drive.amp_imb_db
-     - -0.09619
-     - -
+     - -0.1956
+     - reported, no row or bound
    * - passives bcs, hbt wcs
      - temp=-20.0
      - lo_balun_drive.phase_imb_deg
-     - -3.032
-     - -
+     - -2.785
+     - reported, no row or bound
    * - passives bcs, hbt wcs
      - temp=-20.0
      - lo_balun_drive.cm_to_diff_db
-     - -37.38
-     - -
+     - -37.46
+     - reported, no row or bound
    * - passives bcs, hbt wcs
      - temp=-20.0
      - lo_balun_drive.lo_in_v
-     - 0.3021
-     - -
+     - 0.302
+     - reported, no row or bound
    * - passives bcs, hbt wcs
      - temp=-20.0
      - lo_balun_drive.s11_db
-     - -25
-     - -
+     - -25.03
+     - reported, no row or bound
    * - passives bcs, hbt wcs
      - temp=-20.0
      - lo_balun_drive.lo_drop_mean
-     - 0.1109
-     - -
+     - 0.1125
+     - reported, no row or bound
    * - passives bcs, hbt wcs
      - temp=-20.0
      - lo_balun_drive.vce_pair_max
-     - 1.389
-     - -
+     - 1.336
+     - VCE within 0.4 to 1.5 V met
    * - passives bcs, hbt wcs
      - temp=-20.0
      - lo_balun_drive.vce_pair_min
-     - 0.9089
-     - -
+     - 0.8515
+     - VCE within 0.4 to 1.5 V met
    * - passives bcs, hbt wcs
      - temp=-20.0
      - lo_balun_drive.vce_tail_max
-     - 1.233
-     - -
+     - 1.281
+     - VCE within 0.4 to 1.5 V met
    * - passives bcs, hbt wcs
      - temp=-20.0
      - lo_balun_drive.vce_tail_min
-     - 1.017
-     - -
+     - 1.069
+     - VCE within 0.4 to 1.5 V met
    * - passives bcs, hbt wcs
      - temp=-20.0
      - lo_balun_drive.vce_quad_max
-     - 0.6669
-     - -
+     - 0.8144
+     - VCE within 0.4 to 1.5 V met
    * - passives bcs, hbt wcs
      - temp=-20.0
      - lo_balun_drive.vce_quad_min
-     - 0.4906
-     - -
+     - 0.707
+     - VCE within 0.4 to 1.5 V met
    * - passives bcs, hbt wcs
      - temp=27.0
      - lo_balun_drive.lo_p_dc
      - 2.389
-     - -
+     - reported, no row or bound
    * - passives bcs, hbt wcs
      - temp=27.0
      - lo_balun_drive.lo_n_dc
      - 2.389
-     - -
+     - reported, no row or bound
    * - passives bcs, hbt wcs
      - temp=27.0
      - lo_balun_drive.lo_drop
-     - 0.1111
-     - -
+     - 0.111
+     - reported, no row or bound
    * - passives bcs, hbt wcs
      - temp=27.0
      - lo_balun_drive.tail_v
-     - 1.202
-     - -
+     - 1.199
+     - reported, no row or bound
    * - passives bcs, hbt wcs
      - temp=27.0
      - lo_balun_drive.s11_ss_db
-     - -24.76
-     - -
+     - -24.8
+     - reported, no row or bound
    * - passives bcs, hbt wcs
      - temp=27.0
      - lo_balun_drive.lo_fund_v
-     - 0.2532
-     - -
+     - 0.2529
+     - LO swing at the quad bases, 0.2 to 0.3 V met
    * - passives bcs, hbt wcs
      - temp=27.0
      - lo_balun_drive.lo_peak_v
-     - 0.2248
-     - -
+     - 0.2242
+     - reported, no row or bound
    * - passives bcs, hbt wcs
      - temp=27.0
      - lo_balun_drive.amp_imb_db
-     - -0.09938
-     - -
+     - -0.2022
+     - reported, no row or bound
    * - passives bcs, hbt wcs
      - temp=27.0
      - lo_balun_drive.phase_imb_deg
-     - -3.111
-     - -
+     - -2.943
+     - reported, no row or bound
    * - passives bcs, hbt wcs
      - temp=27.0
      - lo_balun_drive.cm_to_diff_db
-     - -37.16
-     - -
+     - -37.01
+     - reported, no row or bound
    * - passives bcs, hbt wcs
      - temp=27.0
      - lo_balun_drive.lo_in_v
-     - 0.3019
-     - -
+     - 0.3018
+     - reported, no row or bound
    * - passives bcs, hbt wcs
      - temp=27.0
-     - lo_balun_drive.s11_db
-     - -24.92
-     - -
-   * - passives bcs, hbt wcs
-     - temp=27.0
-     - lo_balun_drive.lo_drop_mean
-     - 0.1111
-     - -
-   * - passives bcs, hbt wcs
-     - temp=27.0
-     - lo_balun_drive.vce_pair_max
-     - 1.35
-     - -
-   * - passives bcs, hbt wcs
-     - temp=27.0
-     - lo_balun_drive.vce_pair_min
-     - 0.8726
-     - -
-   * - passives bcs, hbt wcs
-     - temp=27.0
-     - lo_balun_drive.vce_tail_max
-     - 1.27
-     - -
-   * - passives bcs, hbt wcs
-     - temp=27.0
-     - lo_balun_drive.vce_tail_min
-     - 1.055
-     - -
-   * - passives bcs, hbt wcs
-     - temp=27.0
-     - lo_balun_drive.vce_quad_max
-     - 0.6222
-     - -
-   * - passives bcs, hbt wcs
-     - temp=27.0
-     - lo_balun_drive.vce_quad_min
-     - 0.4643
-     - -
-   * - passives bcs, hbt wcs
-     - temp=85.0
-     - lo_balun_drive.lo_p_dc
-     - 2.388
-     - -
-   * - passives bcs, hbt wcs
-     - temp=85.0
-     - lo_balun_drive.lo_n_dc
-     - 2.388
-     - -
-   * - passives bcs, hbt wcs
-     - temp=85.0
-     - lo_balun_drive.lo_drop
-     - 0.1117
-     - -
-   * - passives bcs, hbt wcs
-     - temp=85.0
-     - lo_balun_drive.tail_v
-     - 1.253
-     - -
-   * - passives bcs, hbt wcs
-     - temp=85.0
-     - lo_balun_drive.s11_ss_db
-     - -24.81
-     - -
-   * - passives bcs, hbt wcs
-     - temp=85.0
-     - lo_balun_drive.lo_fund_v
-     - 0.2463
-     - -
-   * - passives bcs, hbt wcs
-     - temp=85.0
-     - lo_balun_drive.lo_peak_v
-     - 0.2216
-     - -
-   * - passives bcs, hbt wcs
-     - temp=85.0
-     - lo_balun_drive.amp_imb_db
-     - -0.104
-     - -
-   * - passives bcs, hbt wcs
-     - temp=85.0
-     - lo_balun_drive.phase_imb_deg
-     - -3.22
-     - -
-   * - passives bcs, hbt wcs
-     - temp=85.0
-     - lo_balun_drive.cm_to_diff_db
-     - -36.85
-     - -
-   * - passives bcs, hbt wcs
-     - temp=85.0
-     - lo_balun_drive.lo_in_v
-     - 0.3021
-     - -
-   * - passives bcs, hbt wcs
-     - temp=85.0
      - lo_balun_drive.s11_db
      - -24.96
-     - -
+     - reported, no row or bound
+   * - passives bcs, hbt wcs
+     - temp=27.0
+     - lo_balun_drive.lo_drop_mean
+     - 0.1111
+     - reported, no row or bound
+   * - passives bcs, hbt wcs
+     - temp=27.0
+     - lo_balun_drive.vce_pair_max
+     - 1.351
+     - VCE within 0.4 to 1.5 V met
+   * - passives bcs, hbt wcs
+     - temp=27.0
+     - lo_balun_drive.vce_pair_min
+     - 0.8736
+     - VCE within 0.4 to 1.5 V met
+   * - passives bcs, hbt wcs
+     - temp=27.0
+     - lo_balun_drive.vce_tail_max
+     - 1.266
+     - VCE within 0.4 to 1.5 V met
+   * - passives bcs, hbt wcs
+     - temp=27.0
+     - lo_balun_drive.vce_tail_min
+     - 1.054
+     - VCE within 0.4 to 1.5 V met
+   * - passives bcs, hbt wcs
+     - temp=27.0
+     - lo_balun_drive.vce_quad_max
+     - 0.7552
+     - VCE within 0.4 to 1.5 V met
+   * - passives bcs, hbt wcs
+     - temp=27.0
+     - lo_balun_drive.vce_quad_min
+     - 0.661
+     - VCE within 0.4 to 1.5 V met
+   * - passives bcs, hbt wcs
+     - temp=85.0
+     - lo_balun_drive.lo_p_dc
+     - 2.391
+     - reported, no row or bound
+   * - passives bcs, hbt wcs
+     - temp=85.0
+     - lo_balun_drive.lo_n_dc
+     - 2.391
+     - reported, no row or bound
+   * - passives bcs, hbt wcs
+     - temp=85.0
+     - lo_balun_drive.lo_drop
+     - 0.109
+     - reported, no row or bound
+   * - passives bcs, hbt wcs
+     - temp=85.0
+     - lo_balun_drive.tail_v
+     - 1.187
+     - reported, no row or bound
+   * - passives bcs, hbt wcs
+     - temp=85.0
+     - lo_balun_drive.s11_ss_db
+     - -24.86
+     - reported, no row or bound
+   * - passives bcs, hbt wcs
+     - temp=85.0
+     - lo_balun_drive.lo_fund_v
+     - 0.2404
+     - LO swing at the quad bases, 0.2 to 0.3 V met
+   * - passives bcs, hbt wcs
+     - temp=85.0
+     - lo_balun_drive.lo_peak_v
+     - 0.2158
+     - reported, no row or bound
+   * - passives bcs, hbt wcs
+     - temp=85.0
+     - lo_balun_drive.amp_imb_db
+     - -0.2124
+     - reported, no row or bound
+   * - passives bcs, hbt wcs
+     - temp=85.0
+     - lo_balun_drive.phase_imb_deg
+     - -3.181
+     - reported, no row or bound
+   * - passives bcs, hbt wcs
+     - temp=85.0
+     - lo_balun_drive.cm_to_diff_db
+     - -36.38
+     - reported, no row or bound
+   * - passives bcs, hbt wcs
+     - temp=85.0
+     - lo_balun_drive.lo_in_v
+     - 0.302
+     - reported, no row or bound
+   * - passives bcs, hbt wcs
+     - temp=85.0
+     - lo_balun_drive.s11_db
+     - -25
+     - reported, no row or bound
    * - passives bcs, hbt wcs
      - temp=85.0
      - lo_balun_drive.lo_drop_mean
-     - 0.1118
-     - -
+     - 0.1092
+     - reported, no row or bound
    * - passives bcs, hbt wcs
      - temp=85.0
      - lo_balun_drive.vce_pair_max
-     - 1.298
-     - -
+     - 1.363
+     - VCE within 0.4 to 1.5 V met
    * - passives bcs, hbt wcs
      - temp=85.0
      - lo_balun_drive.vce_pair_min
-     - 0.8249
-     - -
+     - 0.895
+     - VCE within 0.4 to 1.5 V met
    * - passives bcs, hbt wcs
      - temp=85.0
      - lo_balun_drive.vce_tail_max
-     - 1.319
-     - -
+     - 1.254
+     - VCE within 0.4 to 1.5 V met
    * - passives bcs, hbt wcs
      - temp=85.0
      - lo_balun_drive.vce_tail_min
-     - 1.104
-     - -
+     - 1.042
+     - VCE within 0.4 to 1.5 V met
    * - passives bcs, hbt wcs
      - temp=85.0
      - lo_balun_drive.vce_quad_max
-     - 0.5661
-     - -
+     - 0.6849
+     - VCE within 0.4 to 1.5 V met
    * - passives bcs, hbt wcs
      - temp=85.0
      - lo_balun_drive.vce_quad_min
-     - 0.4296
-     - -
+     - 0.6051
+     - VCE within 0.4 to 1.5 V met
    * - passives bcs, hbt wcs
      - temp=-20.0
      - output_balun_cmrr.stack_ma
-     - 4.291
-     - -
+     - 4.313
+     - reported, no row or bound
    * - passives bcs, hbt wcs
      - temp=-20.0
      - output_balun_cmrr.diff_gain_db
-     - -5.952
-     - -
+     - -5.929
+     - reported, no row or bound
    * - passives bcs, hbt wcs
      - temp=-20.0
      - output_balun_cmrr.cmrr_db
-     - 31.77
+     - 32.27
      - output_balun_cmrr met
    * - passives bcs, hbt wcs
      - temp=27.0
      - output_balun_cmrr.stack_ma
-     - 4.222
-     - -
+     - 4.257
+     - reported, no row or bound
    * - passives bcs, hbt wcs
      - temp=27.0
      - output_balun_cmrr.diff_gain_db
-     - -6.087
-     - -
+     - -6.061
+     - reported, no row or bound
    * - passives bcs, hbt wcs
      - temp=27.0
      - output_balun_cmrr.cmrr_db
-     - 30.84
+     - 31.31
      - output_balun_cmrr met
    * - passives bcs, hbt wcs
      - temp=85.0
      - output_balun_cmrr.stack_ma
-     - 4.118
-     - -
+     - 4.17
+     - reported, no row or bound
    * - passives bcs, hbt wcs
      - temp=85.0
      - output_balun_cmrr.diff_gain_db
-     - -6.276
-     - -
+     - -6.245
+     - reported, no row or bound
    * - passives bcs, hbt wcs
      - temp=85.0
      - output_balun_cmrr.cmrr_db
-     - 29.84
+     - 30.28
      - output_balun_cmrr met
    * - passives bcs, hbt wcs
      - temp=-20.0
      - rf_match_s22.s22_max_db
-     - -37.72
-     - -
+     - -34.95
+     - s22 limit met
    * - passives bcs, hbt wcs
      - temp=-20.0
      - rf_match_s22.s22_peak_db
-     - -0.367
-     - -
+     - -0.3634
+     - RF port reflection met
    * - passives bcs, hbt wcs
      - temp=-20.0
      - rf_match_s22.s22_peak_above_1g_db
-     - -7.045
-     - -
+     - -6.993
+     - reported, no row or bound
    * - passives bcs, hbt wcs
      - temp=27.0
      - rf_match_s22.s22_max_db
-     - -44.26
-     - -
+     - -47.29
+     - s22 limit met
    * - passives bcs, hbt wcs
      - temp=27.0
      - rf_match_s22.s22_peak_db
-     - -0.3718
-     - -
+     - -0.373
+     - RF port reflection met
    * - passives bcs, hbt wcs
      - temp=27.0
      - rf_match_s22.s22_peak_above_1g_db
-     - -7.123
-     - -
+     - -7.152
+     - reported, no row or bound
    * - passives bcs, hbt wcs
      - temp=85.0
      - rf_match_s22.s22_max_db
-     - -45.56
-     - -
+     - -36.04
+     - s22 limit met
    * - passives bcs, hbt wcs
      - temp=85.0
      - rf_match_s22.s22_peak_db
-     - -0.3792
-     - -
+     - -0.3869
+     - RF port reflection met
    * - passives bcs, hbt wcs
      - temp=85.0
      - rf_match_s22.s22_peak_above_1g_db
-     - -7.24
-     - -
+     - -7.375
+     - reported, no row or bound
    * - passives bcs, hbt wcs
      - temp=-20.0
      - trim_dac_codes.dac_lsb_na
-     - 468.6
-     - -
+     - 522
+     - reported, no row or bound
    * - passives bcs, hbt wcs
      - temp=-20.0
      - trim_dac_codes.dac_fs_pos_ua
-     - 29.52
-     - -
+     - 32.89
+     - reported, no row or bound
    * - passives bcs, hbt wcs
      - temp=-20.0
      - trim_dac_codes.dac_fs_neg_ua
-     - -29.52
-     - -
+     - -32.89
+     - reported, no row or bound
    * - passives bcs, hbt wcs
      - temp=-20.0
      - trim_dac_codes.dac_dnl_max_lsb
-     - 0.01263
-     - -
+     - 0.0004489
+     - reported, no row or bound
    * - passives bcs, hbt wcs
      - temp=-20.0
      - trim_dac_codes.dac_step_min_lsb
-     - 0.9876
-     - -
+     - 0.9997
+     - dac_monotonic limit met
    * - passives bcs, hbt wcs
      - temp=-20.0
      - trim_dac_codes.dac_code0_na
-     - 0.1009
-     - -
+     - 4.52e-05
+     - reported, no row or bound
    * - passives bcs, hbt wcs
      - temp=-20.0
      - trim_dac_codes.dac_step_mv
-     - 0.5871
-     - -
+     - 0.6541
+     - reported, no row or bound
    * - passives bcs, hbt wcs
      - temp=-20.0
      - trim_dac_codes.rc_value
      - 1253
-     - -
+     - reported, no row or bound
    * - passives bcs, hbt wcs
      - temp=-20.0
      - trim_dac_codes.dac_sum_v
-     - 0.8423
-     - -
+     - 0.8356
+     - reported, no row or bound
    * - passives bcs, hbt wcs
      - temp=-20.0
      - trim_dac_codes.dac_tap_v
-     - 0.8518
-     - -
+     - 0.8462
+     - reported, no row or bound
    * - passives bcs, hbt wcs
      - temp=-20.0
      - trim_dac_codes.dac_cascode_base_v
-     - 1.665
-     - -
+     - 1.664
+     - reported, no row or bound
    * - passives bcs, hbt wcs
      - temp=-20.0
      - trim_dac_codes.dac_emitter_mv
-     - 164.8
-     - -
-   * - passives bcs, hbt wcs
-     - temp=-20.0
-     - trim_dac_codes.dac_switch_mv
-     - 2.78
-     - -
+     - 136.3
+     - reported, no row or bound
    * - passives bcs, hbt wcs
      - temp=-20.0
      - trim_dac_codes.dac_vce_max_v
-     - 0.8353
-     - -
+     - 0.9705
+     - VCE within 0.4 to 1.5 V met
    * - passives bcs, hbt wcs
      - temp=-20.0
      - trim_dac_codes.dac_vce_min_v
-     - 0.6774
-     - -
+     - 0.6794
+     - VCE within 0.4 to 1.5 V met
    * - passives bcs, hbt wcs
      - temp=-20.0
      - trim_dac_codes.dac_supply_ua
-     - 31.93
-     - -
+     - -0.0005121
+     - reported, no row or bound
    * - passives bcs, hbt wcs
      - temp=-20.0
      - trim_dac_codes.dac_cap_swing_ff
-     - 0.08576
-     - -
+     - 0.08335
+     - reported, no row or bound
    * - passives bcs, hbt wcs
      - temp=-20.0
      - trim_dac_codes.dac_cap_skew_ff
-     - -1.65
-     - -
+     - -1.813
+     - reported, no row or bound
    * - passives bcs, hbt wcs
      - temp=27.0
      - trim_dac_codes.dac_lsb_na
-     - 537.5
-     - -
+     - 521.7
+     - reported, no row or bound
    * - passives bcs, hbt wcs
      - temp=27.0
      - trim_dac_codes.dac_fs_pos_ua
-     - 33.86
-     - -
+     - 32.87
+     - reported, no row or bound
    * - passives bcs, hbt wcs
      - temp=27.0
      - trim_dac_codes.dac_fs_neg_ua
-     - -33.86
-     - -
+     - -32.87
+     - reported, no row or bound
    * - passives bcs, hbt wcs
      - temp=27.0
      - trim_dac_codes.dac_dnl_max_lsb
-     - 0.01813
-     - -
+     - 0.0005112
+     - reported, no row or bound
    * - passives bcs, hbt wcs
      - temp=27.0
      - trim_dac_codes.dac_step_min_lsb
-     - 0.9821
-     - -
+     - 0.9997
+     - dac_monotonic limit met
    * - passives bcs, hbt wcs
      - temp=27.0
      - trim_dac_codes.dac_code0_na
-     - 0.1074
-     - -
+     - 7.157e-05
+     - reported, no row or bound
    * - passives bcs, hbt wcs
      - temp=27.0
      - trim_dac_codes.dac_step_mv
-     - 0.678
-     - -
+     - 0.6581
+     - reported, no row or bound
    * - passives bcs, hbt wcs
      - temp=27.0
      - trim_dac_codes.rc_value
      - 1261
-     - -
+     - reported, no row or bound
    * - passives bcs, hbt wcs
      - temp=27.0
      - trim_dac_codes.dac_sum_v
-     - 0.7904
-     - -
+     - 0.7881
+     - reported, no row or bound
    * - passives bcs, hbt wcs
      - temp=27.0
      - trim_dac_codes.dac_tap_v
-     - 0.8029
-     - -
+     - 0.8001
+     - reported, no row or bound
    * - passives bcs, hbt wcs
      - temp=27.0
      - trim_dac_codes.dac_cascode_base_v
-     - 1.571
-     - -
+     - 1.57
+     - reported, no row or bound
    * - passives bcs, hbt wcs
      - temp=27.0
      - trim_dac_codes.dac_emitter_mv
-     - 191.3
-     - -
-   * - passives bcs, hbt wcs
-     - temp=27.0
-     - trim_dac_codes.dac_switch_mv
-     - 3.856
-     - -
+     - 137.4
+     - reported, no row or bound
    * - passives bcs, hbt wcs
      - temp=27.0
      - trim_dac_codes.dac_vce_max_v
-     - 0.9294
-     - -
+     - 0.9297
+     - VCE within 0.4 to 1.5 V met
    * - passives bcs, hbt wcs
      - temp=27.0
      - trim_dac_codes.dac_vce_min_v
-     - 0.5991
-     - -
+     - 0.627
+     - VCE within 0.4 to 1.5 V met
    * - passives bcs, hbt wcs
      - temp=27.0
      - trim_dac_codes.dac_supply_ua
-     - 36.66
-     - -
+     - -0.0007347
+     - reported, no row or bound
    * - passives bcs, hbt wcs
      - temp=27.0
      - trim_dac_codes.dac_cap_swing_ff
-     - 0.1033
-     - -
+     - 0.08797
+     - reported, no row or bound
    * - passives bcs, hbt wcs
      - temp=27.0
      - trim_dac_codes.dac_cap_skew_ff
-     - -1.621
-     - -
-   * - passives bcs, hbt wcs
-     - temp=85.0
-     - trim_dac_codes.dac_lsb_na
-     - 618.1
-     - -
-   * - passives bcs, hbt wcs
-     - temp=85.0
-     - trim_dac_codes.dac_fs_pos_ua
-     - 38.94
-     - -
-   * - passives bcs, hbt wcs
-     - temp=85.0
-     - trim_dac_codes.dac_fs_neg_ua
-     - -38.94
-     - -
-   * - passives bcs, hbt wcs
-     - temp=85.0
-     - trim_dac_codes.dac_dnl_max_lsb
-     - 0.02441
-     - -
-   * - passives bcs, hbt wcs
-     - temp=85.0
-     - trim_dac_codes.dac_step_min_lsb
-     - 0.9758
-     - -
-   * - passives bcs, hbt wcs
-     - temp=85.0
-     - trim_dac_codes.dac_code0_na
-     - 0.2458
-     - -
-   * - passives bcs, hbt wcs
-     - temp=85.0
-     - trim_dac_codes.dac_step_mv
-     - 0.788
-     - -
-   * - passives bcs, hbt wcs
-     - temp=85.0
-     - trim_dac_codes.rc_value
-     - 1275
-     - -
-   * - passives bcs, hbt wcs
-     - temp=85.0
-     - trim_dac_codes.dac_sum_v
-     - 0.7238
-     - -
-   * - passives bcs, hbt wcs
-     - temp=85.0
-     - trim_dac_codes.dac_tap_v
-     - 0.7403
-     - -
-   * - passives bcs, hbt wcs
-     - temp=85.0
-     - trim_dac_codes.dac_cascode_base_v
-     - 1.45
-     - -
-   * - passives bcs, hbt wcs
-     - temp=85.0
-     - trim_dac_codes.dac_emitter_mv
-     - 223.9
-     - -
-   * - passives bcs, hbt wcs
-     - temp=85.0
-     - trim_dac_codes.dac_switch_mv
-     - 5.482
-     - -
-   * - passives bcs, hbt wcs
-     - temp=85.0
-     - trim_dac_codes.dac_vce_max_v
-     - 1.05
-     - -
-   * - passives bcs, hbt wcs
-     - temp=85.0
-     - trim_dac_codes.dac_vce_min_v
-     - 0.4999
-     - -
-   * - passives bcs, hbt wcs
-     - temp=85.0
-     - trim_dac_codes.dac_supply_ua
-     - 42.19
-     - -
-   * - passives bcs, hbt wcs
-     - temp=85.0
-     - trim_dac_codes.dac_cap_swing_ff
-     - 0.1344
-     - -
-   * - passives bcs, hbt wcs
-     - temp=85.0
-     - trim_dac_codes.dac_cap_skew_ff
-     - -1.585
-     - -
+     - -1.838
+     - reported, no row or bound
    * - ss, -20 C, 2.625 V
      - vdd=2.625 mismatch
      - trimmed.lo_ft_untrimmed_dbc
-     - -17.84 to -10.57
-     - -
+     - -41.22 to -21.64
+     - reported, no row or bound
    * - ss, -20 C, 2.625 V
      - vdd=2.625 mismatch
      - trimmed.lo_ft_dbc
-     - -55.66 to -39.57
+     - -45.37 to -40.15
      - lo_feedthrough met
    * - ss, -20 C, 2.625 V
      - vdd=2.625 mismatch
      - trimmed.usb_trimmed_dbm
-     - -13.3 to -13.03
-     - -
+     - -12.15 to -11.84
+     - reported, no row or bound
    * - ss, -20 C, 2.625 V
      - vdd=2.625 mismatch
      - trimmed.trim_code
-     - -20
-     - -
+     - -1
+     - reported, no row or bound
    * - ss, -20 C, 2.625 V
      - vdd=2.625 mismatch
      - trimmed.trim_imbalance_ua
-     - -5.87 to 3.69
-     - -
+     - 5.53 to 6.34
+     - reported, no row or bound
    * - ss, -20 C, 2.625 V
      - vdd=2.625 mismatch
      - trimmed.trim_step_ua
-     - 16.38 to 17.24
-     - -
+     - 17.1 to 17.8
+     - reported, no row or bound
    * - ss, -20 C, 2.625 V
      - vdd=2.625 mismatch
      - trimmed.dac_reach_mv
-     - 7.663 to 7.707
+     - 6.556 to 6.696
      - dac_reach met
    * - ss, -20 C, 2.625 V
      - vdd=2.625 mismatch
+     - trimmed.dac_step_mv
+     - 0.1041 to 0.1063
+     - dac_step met
+   * - ss, -20 C, 2.625 V
+     - vdd=2.625 mismatch
      - trimmed.dac_worst_step_lsb
-     - 0.3926 to 0.8369
+     - 0.6481 to 0.857
      - dac_monotonic met
+   * - ss, -20 C, 2.625 V
+     - vdd=2.625 mismatch
+     - trimmed.model_lo_ft_dbc
+     - -45.52 to -40.88
+     - reported, no row or bound
+   * - ss, -20 C, 2.625 V
+     - vdd=2.625 mismatch
+     - trimmed.model_lo_ft_error_db
+     - -3.403 to 2.128
+     - model_lo_ft_optimism missed
    * - ff, 85 C, 2.375 V
      - vdd=2.375 mismatch
      - trimmed.lo_ft_untrimmed_dbc
-     - -14.64 to -7.342
-     - -
+     - -40.69 to -18.47
+     - reported, no row or bound
    * - ff, 85 C, 2.375 V
      - vdd=2.375 mismatch
      - trimmed.lo_ft_dbc
-     - -44.87 to -35.45
+     - -57.4 to -44.48
      - lo_feedthrough met
    * - ff, 85 C, 2.375 V
      - vdd=2.375 mismatch
      - trimmed.usb_trimmed_dbm
-     - -13.04 to -12.7
-     - -
+     - -11.77 to -11.44
+     - reported, no row or bound
    * - ff, 85 C, 2.375 V
      - vdd=2.375 mismatch
      - trimmed.trim_code
-     - -21
-     - -
+     - -1
+     - reported, no row or bound
    * - ff, 85 C, 2.375 V
      - vdd=2.375 mismatch
      - trimmed.trim_imbalance_ua
-     - 5.31 to 12.97
-     - -
+     - -9.77 to 7.97
+     - reported, no row or bound
    * - ff, 85 C, 2.375 V
      - vdd=2.375 mismatch
      - trimmed.trim_step_ua
-     - 26.17 to 27.38
-     - -
+     - 19.88 to 20.98
+     - reported, no row or bound
    * - ff, 85 C, 2.375 V
      - vdd=2.375 mismatch
      - trimmed.dac_reach_mv
-     - 10.2 to 10.35
+     - 6.539 to 6.708
      - dac_reach met
    * - ff, 85 C, 2.375 V
      - vdd=2.375 mismatch
+     - trimmed.dac_step_mv
+     - 0.1038 to 0.1065
+     - dac_step met
+   * - ff, 85 C, 2.375 V
+     - vdd=2.375 mismatch
      - trimmed.dac_worst_step_lsb
-     - 0.3621 to 0.8346
+     - 0.5717 to 0.8581
      - dac_monotonic met
+   * - ff, 85 C, 2.375 V
+     - vdd=2.375 mismatch
+     - trimmed.model_lo_ft_dbc
+     - -54.22 to -45.06
+     - reported, no row or bound
+   * - ff, 85 C, 2.375 V
+     - vdd=2.375 mismatch
+     - trimmed.model_lo_ft_error_db
+     - -5.376 to 3.184
+     - model_lo_ft_optimism missed
    * - passives wcs, hbt bcs
      - mismatch
      - trimmed.lo_ft_untrimmed_dbc
-     - -17.83 to -12.57
-     - -
+     - -30.43 to -26.57
+     - reported, no row or bound
    * - passives wcs, hbt bcs
      - mismatch
      - trimmed.lo_ft_dbc
-     - -56.93 to -38.52
+     - -60.49 to -42.54
      - lo_feedthrough met
    * - passives wcs, hbt bcs
      - mismatch
      - trimmed.usb_trimmed_dbm
-     - -10.88 to -10.6
-     - -
+     - -9.382 to -9.12
+     - reported, no row or bound
    * - passives wcs, hbt bcs
      - mismatch
      - trimmed.trim_code
-     - -15
-     - -
+     - -3
+     - reported, no row or bound
    * - passives wcs, hbt bcs
      - mismatch
      - trimmed.trim_imbalance_ua
-     - -7.47 to 8.29
-     - -
+     - -8.31 to -2.3
+     - reported, no row or bound
    * - passives wcs, hbt bcs
      - mismatch
      - trimmed.trim_step_ua
-     - 20.69 to 21.91
-     - -
+     - 18.32 to 19.41
+     - reported, no row or bound
    * - passives wcs, hbt bcs
      - mismatch
      - trimmed.dac_reach_mv
-     - 8.756 to 8.833
+     - 6.432 to 6.581
      - dac_reach met
    * - passives wcs, hbt bcs
      - mismatch
+     - trimmed.dac_step_mv
+     - 0.1021 to 0.1045
+     - dac_step met
+   * - passives wcs, hbt bcs
+     - mismatch
      - trimmed.dac_worst_step_lsb
-     - 0.3977 to 0.8355
+     - 0.599 to 0.8585
      - dac_monotonic met
+   * - passives wcs, hbt bcs
+     - mismatch
+     - trimmed.model_lo_ft_dbc
+     - -63.22 to -42.57
+     - reported, no row or bound
+   * - passives wcs, hbt bcs
+     - mismatch
+     - trimmed.model_lo_ft_error_db
+     - -2.723 to -0.025
+     - model_lo_ft_optimism met
    * - passives bcs, hbt wcs
      - mismatch
      - trimmed.lo_ft_untrimmed_dbc
-     - -16.77 to -11.02
-     - -
+     - -27.81 to -24.65
+     - reported, no row or bound
    * - passives bcs, hbt wcs
      - mismatch
      - trimmed.lo_ft_dbc
-     - -51.15 to -37.88
+     - -60.43 to -36.61
      - lo_feedthrough met
    * - passives bcs, hbt wcs
      - mismatch
      - trimmed.usb_trimmed_dbm
-     - -13.48 to -13.21
-     - -
+     - -11.97 to -11.68
+     - reported, no row or bound
    * - passives bcs, hbt wcs
      - mismatch
      - trimmed.trim_code
-     - -16
-     - -
+     - -4
+     - reported, no row or bound
    * - passives bcs, hbt wcs
      - mismatch
      - trimmed.trim_imbalance_ua
-     - -7.89 to 7.31
-     - -
+     - -2.49 to 2.52
+     - reported, no row or bound
    * - passives bcs, hbt wcs
      - mismatch
      - trimmed.trim_step_ua
-     - 19.81 to 21.01
-     - -
+     - 17.86 to 19
+     - reported, no row or bound
    * - passives bcs, hbt wcs
      - mismatch
      - trimmed.dac_reach_mv
-     - 8.896 to 8.964
+     - 6.698 to 6.866
      - dac_reach met
    * - passives bcs, hbt wcs
      - mismatch
+     - trimmed.dac_step_mv
+     - 0.1063 to 0.109
+     - dac_step met
+   * - passives bcs, hbt wcs
+     - mismatch
      - trimmed.dac_worst_step_lsb
-     - 0.3963 to 0.8369
+     - 0.6137 to 0.8689
      - dac_monotonic met
+   * - passives bcs, hbt wcs
+     - mismatch
+     - trimmed.model_lo_ft_dbc
+     - -63.31 to -41.33
+     - reported, no row or bound
+   * - passives bcs, hbt wcs
+     - mismatch
+     - trimmed.model_lo_ft_error_db
+     - -4.723 to -1.796
+     - model_lo_ft_optimism missed
 
 Runs that gave no figure
 ------------------------
 
-None.
+- passives bcs, hbt wcs: trim_dac_codes temp=85.0: ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 2 more; see build/crossings/crossings-passives_fast_hbt_slow/spec/trim_dac_codes/passives_fast_hbt_slow_temp_85.0/run.log
 
 Commands
 --------
 
-These ran on commit 9cbdf77.
+These ran on commit f28af33.
 
 ::
 
-   signoff sim signoff/fenmix.toml conversion headroom --corner slow_cold -j 3 --out build/crossings/fenmix-slow_cold --at vdd=2.625
-   signoff sim benches/blocks/blocks.toml bias_op if_balun_gain lo_balun_drive trim_dac_codes gilbert_core_conversion output_balun_cmrr rf_match_s22 --corner slow_cold -j 3 --out build/crossings/blocks-slow_cold --at vdd=2.625
-   signoff sim signoff/fenmix.toml conversion headroom --corner fast_hot -j 3 --out build/crossings/fenmix-fast_hot --at vdd=2.375
-   signoff sim benches/blocks/blocks.toml bias_op if_balun_gain lo_balun_drive trim_dac_codes gilbert_core_conversion output_balun_cmrr rf_match_s22 --corner fast_hot -j 3 --out build/crossings/blocks-fast_hot --at vdd=2.375
-   signoff sim benches/crossings.toml bias_op if_balun_gain lo_balun_drive trim_dac_codes gilbert_core_conversion output_balun_cmrr rf_match_s22 conversion headroom --corner passives_slow_hbt_fast -j 3 --out build/crossings/crossings-passives_slow_hbt_fast --at temp=-20,27,85
-   signoff sim benches/crossings.toml bias_op if_balun_gain lo_balun_drive trim_dac_codes gilbert_core_conversion output_balun_cmrr rf_match_s22 conversion headroom --corner passives_fast_hbt_slow -j 3 --out build/crossings/crossings-passives_fast_hbt_slow --at temp=-20,27,85
-   signoff sim signoff/fenmix.toml trimmed --corner slow_cold -j 3 --out build/crossings/fenmix-slow_cold --at vdd=2.625 --samples 3
-   signoff sim signoff/fenmix.toml trimmed --corner fast_hot -j 3 --out build/crossings/fenmix-fast_hot --at vdd=2.375 --samples 3
-   signoff sim benches/crossings.toml trimmed --corner passives_slow_hbt_fast -j 3 --out build/crossings/crossings-passives_slow_hbt_fast --samples 3
-   signoff sim benches/crossings.toml trimmed --corner passives_fast_hbt_slow -j 3 --out build/crossings/crossings-passives_fast_hbt_slow --samples 3
+   signoff sim signoff/fenmix.toml conversion headroom --corner slow_cold -j 2 --out build/crossings/fenmix-slow_cold --at vdd=2.625
+   signoff sim benches/blocks/blocks.toml bias_op if_balun_gain lo_balun_drive trim_dac_codes gilbert_core_conversion output_balun_cmrr rf_match_s22 --corner slow_cold -j 2 --out build/crossings/blocks-slow_cold --at vdd=2.625
+   signoff sim signoff/fenmix.toml conversion headroom --corner fast_hot -j 2 --out build/crossings/fenmix-fast_hot --at vdd=2.375
+   signoff sim benches/blocks/blocks.toml bias_op if_balun_gain lo_balun_drive trim_dac_codes gilbert_core_conversion output_balun_cmrr rf_match_s22 --corner fast_hot -j 2 --out build/crossings/blocks-fast_hot --at vdd=2.375
+   signoff sim benches/crossings.toml bias_op if_balun_gain lo_balun_drive trim_dac_codes gilbert_core_conversion output_balun_cmrr rf_match_s22 conversion headroom --corner passives_slow_hbt_fast -j 2 --out build/crossings/crossings-passives_slow_hbt_fast --at temp=-20,27,85
+   signoff sim benches/crossings.toml bias_op if_balun_gain lo_balun_drive trim_dac_codes gilbert_core_conversion output_balun_cmrr rf_match_s22 conversion headroom --corner passives_fast_hbt_slow -j 2 --out build/crossings/crossings-passives_fast_hbt_slow --at temp=-20,27,85
+   signoff sim signoff/fenmix.toml trimmed --corner slow_cold -j 2 --out build/crossings/fenmix-slow_cold --at vdd=2.625 --samples 3
+   signoff sim signoff/fenmix.toml trimmed --corner fast_hot -j 2 --out build/crossings/fenmix-fast_hot --at vdd=2.375 --samples 3
+   signoff sim benches/crossings.toml trimmed --corner passives_slow_hbt_fast -j 2 --out build/crossings/crossings-passives_slow_hbt_fast --samples 3
+   signoff sim benches/crossings.toml trimmed --corner passives_fast_hbt_slow -j 2 --out build/crossings/crossings-passives_fast_hbt_slow --samples 3

@@ -101,13 +101,14 @@ if_offset_range row repeats a 30-sample form of it on the current design at ever
 
 ## Running it
 
-The main job is the sign-off of the whole mixer:
+The main job is the sign-off of the whole mixer. One command builds what it reads (the drawn core's GDS and the device
+tables) and then signs off:
 
 ```
-signoff run signoff/fenmix.toml
+make mixer-signoff
 ```
 
-Its last line is the verdict. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which holds every row, part and fault of the specification that is not met or not built yet, each with its reason.
+It runs `signoff run signoff/fenmix.toml` after the build, and its last line is the verdict. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which holds every row, part and fault of the specification that is not met or not built yet, each with its reason.
 
 The test command builds everything from source (device tables, sizing, error budget), runs the tests, and runs the sign-off on every configuration in `signoff/`:
 

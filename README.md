@@ -161,16 +161,11 @@ Every npn13G2 stays between 0.4 V and 1.5 V of VCE at both supply ends and every
 | ip/ | One subcircuit a block: bias, if_balun, lo_balun, trim_dac, gilbert_core, output_balun, rf_match, and the top level fenmix |
 | layout/ | The gdstk script that draws gilbert_core and output_balun (core.py), the kit PCell maker, and the one-device kit probe |
 | benches/ | Whole-mixer benches (conversion, two_tone, s22, noise) and the shared fixture; block benches under benches/blocks/; the crossing corners in benches/crossings.toml |
-| fenmix/ | Spectrum extraction, the production trim search, the headroom, trimmed, offset and stability benches, loop-gain analysis, the extracted-netlist readers, sizing, the error budget, the behavioural model (model.py), its parameter runs on the fixture (parameters.py) and the model and model_trim benches |
-| tools/ | The device-table generator (data/npn13g2_tables.csv), the layout PNG maker, the long runs (offset Monte Carlo, crossings, trim yield, trim drift), the datasheet records (record_s22.py, record_conversion.py, record_two_tone.py, record_trimmed.py, with records.py), the plots (plots.py) and the datasheet figure table (datasheet_table.py) |
+| fenmix/ | Spectrum extraction, the production trim search, the headroom, trimmed, offset, stability, DAC settling and IF balance shift benches, loop-gain analysis, the extracted-netlist readers, sizing, the error budget, the behavioural model (model.py), its parameter runs on the fixture (parameters.py) and the model and model_trim benches |
+| tools/ | The device-table generator (data/npn13g2_tables.csv), the layout PNG maker, the long runs (offset Monte Carlo, crossings, trim yield, trim drift, model sweeps), the wire-resistance current reader (rc_currents.py), the datasheet records (record_s22.py, record_conversion.py, record_two_tone.py, record_trimmed.py, with records.py), the plots (plots.py) and the datasheet figure table (datasheet_table.py) |
 | signoff/ | The sign-off configurations (fenmix, gilbert_core, output_balun), the locked limits, and the pending list |
-| tests/ | Tests of the spectrum extraction, the trim search, the loop gain, the asymmetry reader, the drawn core's current density, the extracted netlist, the model and its parameter parsing, and the datasheet figure table; test inputs in tests/cases/, planted faults in tests/faults/ |
+| tests/ | Tests of the ngspice run checks, the spectrum extraction, the trim search, the loop gain, the asymmetry reader, the drawn core's current density, the DAC settling and IF balance readers, the extracted netlist, the model and its parameter parsing, and the datasheet figure table; test inputs in tests/cases/, planted faults in tests/faults/ |
 | doc/ | The datasheet with its figure table and plots, the design review table, design notes, layout description with its PNGs, the records of the long runs, and the datasheet's records under doc/data/ |
-| fenmix/ | Spectrum extraction, the production trim search, the headroom, trimmed, offset and stability benches, loop-gain analysis, the extracted-netlist readers, sizing and the error budget |
-| tools/ | The device-table generator (data/npn13g2_tables.csv), the layout PNG maker and the long runs (offset Monte Carlo, crossings, trim yield, trim drift, model sweeps) |
-| signoff/ | The sign-off configurations (fenmix, gilbert_core, output_balun), the locked limits, and the pending list |
-| tests/ | Tests of the spectrum extraction, the model's two-tone cascade, the trim search, the loop gain, the asymmetry reader and the extracted netlist; test inputs in tests/cases/, planted faults in tests/faults/ |
-| doc/ | The design review table, design notes, layout description with its PNGs, and the records of the long runs, with the model sweeps' CSV data under doc/data/ |
 
 ## Tools
 

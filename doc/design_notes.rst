@@ -754,3 +754,15 @@ tt, the gain spreads 1.28 dB from -20 to 85 C, supply current is unchanged and O
 sample became -36.65 dBc (sample 4), and sample 7 -39.33 dBc, both on the core drawn before the emitter paths were
 widened for wire resistance. The remaining levers are a start-up calibration that trims with the LO on, and fewer
 IF-pair units on the emitter nodes, which the offset budget does not allow today.
+
+R_L at 112 ohm after the IF balun's gain went up
+-----------------------------------------------
+
+``make crossings`` on commit f28af33 read 0.391 V of VCE at quad unit xq_quad_a1 with the passives at wcs, the HBTs at
+bcs and 85 C (schematic), under the 0.4 V that the vce_min row holds at the locked corners. R_L at 120 ohm had given
+0.4196 V there, but the IF balun's gain of 6 swings each side's current about 0.2 mA further, and the extra drop on
+R_L takes the quad's collector down with it. The loads went to 112 ohm (rppd units 1.025 um). ``signoff sim
+benches/crossings.toml headroom --corner passives_slow_hbt_fast --at temp=85`` at commit f0b46ba reads 0.425 V. The
+conversion gain fell 0.58 dB (12.70 dB at tt) and the LO feedthrough in dBc did not move, because the leakage and the
+wanted sideband both scale with R_L. The cost is at the other end: the mix outputs sit higher, and the output balun's
+Q4 reaches 1.4955 V of VCE at fast_hot and 2.625 V, 4.5 mV under the 1.5 V limit.

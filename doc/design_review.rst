@@ -271,8 +271,11 @@ calibration, which is not built yet, so they wait.
    * - D10
      - The quad read 0.3966 V of VCE at passives wcs, hbt bcs and 85 C.
      - minor
-     - R_L is 120 ohm a side.
-     - vce_min row, and the crossing record.
+     - R_L went to 120 ohm a side (0.4196 V there), then to 112 ohm when the IF balun's gain of 6 took the quad to
+       0.391 V at that crossing. It reads 0.425 V there now, and the highest VCE (the output balun's Q4) rose to
+       1.4955 V at fast_hot and 2.625 V.
+     - vce_min and vce_max rows, and ``signoff sim benches/crossings.toml headroom --corner passives_slow_hbt_fast --at
+       temp=85`` at commit f0b46ba. The crossing record (doc/crossings.rst) is of commit f28af33, before the change.
    * - K1
      - The DAC's sign path settled through a 400 kohm pull-up in about 50 ns.
      - serious

@@ -18,86 +18,87 @@ generated from a sign-off run folder by `make datasheet-table`, and its plots by
 doc/data/. The table below is the short form.
 
 These figures come from the sign-off run of the drawn design, `signoff run signoff/fenmix.toml` inside `.ci/run` in a
-fresh clone of commit a821dba with an empty HOME. Its verdict is SIGNOFF OPEN: every row that is built is met except the
-model's optimism against the trimmed transistors, which is listed in `signoff/pending`, and both planted circuit faults
-are caught. gilbert_core and output_balun are simulated from their capacitance
-extraction, and bias, if_balun, lo_balun, trim_dac and rf_match from their schematics, so "extracted core" below means
-that netlist. Worst is the worst over tt, slow_cold and fast_hot, and over both supply ends or the ten mismatch samples
-a corner where the row says so.
+fresh clone of commit f0b46ba with an empty HOME. Its verdict is SIGNOFF OPEN: every row that is built is met except
+two project rows listed in `signoff/pending` (the DAC's settling after its widest step, and the model's optimism against
+the trimmed transistors), the start-up calibration's logic rows are not built yet, and both planted circuit faults are
+caught. gilbert_core and output_balun are simulated from their capacitance extraction and the other blocks from their
+schematics, so "extracted core" below means that netlist. Worst is the worst over tt, slow_cold and fast_hot, and over
+both supply ends or the ten mismatch samples a corner where the row says so.
 
 | Figure | Limit | Worst | Where | Netlist |
 |---|---|---|---|---|
-| Wanted sideband at 5.800 GHz from -25 dBm IF | -25 dBm or more | -13.32 dBm | slow_cold | extracted core |
-| Conversion gain into 50 ohm | 0 dB or more | 11.68 dB (11.68 to 12.01) | slow_cold | extracted core |
-| Conversion-gain spread over the corners (goal) | 3 dB or less | 0.33 dB | | extracted core |
-| Conversion gain at -20 C and 85 C, tt | spread 3 dB or less (project goal) | 11.14 and 12.56 dB, 1.42 dB apart | tt, 85 C | extracted core |
-| LO feedthrough after trim, 10 samples a corner | -35 dBc or less | -35.43 dBc (-59.30 to -35.43) | fast_hot sample 2 | extracted core |
-| LO feedthrough before trim, same samples | reported | -7.34 dBc (highest) | fast_hot sample 1 | extracted core |
-| Trim DAC reach at the IF input, every sample | 6.3 mV or more | 7.50 mV | slow_cold sample 6 | extracted core |
-| Trim DAC smallest step, every sample | above 0 LSB | 0.36 LSB | fast_hot sample 1 | extracted core |
-| OIP3, two -31 dBm tones | -10 dBm or more | 0.49 dBm | slow_cold | extracted core |
-| S22, 5.7 to 5.9 GHz | -8 dB or less | -20.36 dB | slow_cold | extracted core |
+| Wanted sideband at 5.800 GHz from -25 dBm IF | -25 dBm or more | -12.67 dBm | slow_cold | extracted core |
+| Conversion gain into 50 ohm | 0 dB or more | 12.33 dB (12.33 to 12.72) | slow_cold | extracted core |
+| Conversion-gain spread over the corners (goal) | 3 dB or less | 0.39 dB | | extracted core |
+| Conversion gain at -20 C and 85 C, tt | spread 3 dB or less (project goal) | 13.18 and 11.88 dB, 1.30 dB apart | tt, 85 C | extracted core |
+| LO feedthrough after trim, 10 samples a corner | -35 dBc or less | -35.23 dBc (-58.88 to -35.23) | fast_hot sample 1 | extracted core |
+| LO feedthrough before trim, same samples | reported | -13.39 dBc (highest) | fast_hot sample 7 | extracted core |
+| Trim DAC reach at the IF input, every sample | 6.3 mV or more | 6.53 mV (6.53 to 6.72) | fast_hot sample 8 | extracted core |
+| Trim DAC step at the IF input (reach / 63), every sample | 0.11 mV or less | 0.1066 mV | slow_cold sample 10 | extracted core |
+| Trim DAC smallest step, every sample | above 0 LSB | 0.43 LSB | fast_hot sample 6 | extracted core |
+| Trim DAC settling, 8 ns after the hardest steps | 0.1 LSB or less | 0.316 LSB, not met, in `signoff/pending` | slow_cold, -32 to +32 | extracted core |
+| IF-pair balance shift, record window against settled | within +-1 uA | 0.49 uA | slow_cold | extracted core |
+| OIP3, two -31 dBm tones | -10 dBm or more | -0.82 dBm | slow_cold | extracted core |
+| S22, 5.7 to 5.9 GHz | -8 dB or less | -18.50 dB | slow_cold | extracted core |
 | RF port reflection, 0.1 to 30 GHz | below 0 dB | -0.36 dB | fast_hot | extracted core |
-| Supply current, tt | 16 mA or less | 12.71 mA | tt | extracted core |
-| Highest VCE, full drive, both supply ends | 1.5 V or less | 1.447 V | fast_hot, 2.625 V | extracted core |
-| Lowest VCE of a conducting npn13G2 (design review row) | 0.4 V or more | 0.426 V | fast_hot, 2.625 V | extracted core |
-| Output balun common-mode rejection at 5.51 GHz (design review row) | 20 dB or more | 29.4 dB | slow_cold | extracted core |
-| LO feedthrough at code 0 without mismatch (design review row) | -40 dBc or less | -69.1 dBc | slow_cold | extracted core |
-| Bias tail-unit current after start-up | 237.5 to 262.5 uA | 253.5 uA | tt, 2.375 V | schematic (the bias block alone) |
-| IF-referred offset, mean +-3 sigma of 30 samples | inside +-6.3 mV | 4.98 mV | fast_hot | extracted core |
-| Bias loop phase margin | 45 degrees or more | 73.2 degrees | slow_cold | extracted core |
-| Loop gain through a decoupled follower | -6 dB or less | -36.2 dB | tt | extracted core |
-| Output noise at 5.80 GHz, .noise estimate (stretch) | -155 dBm/Hz or less | -156.0 dBm/Hz | fast_hot | extracted core |
-| Model against transistors, conversion gain | 0.5 dB or less | 0.094 dB | slow_cold | model and extracted core |
-| LO feedthrough after trim, model, 10 samples a corner | -35 dBc or less | -35.15 dBc (-60.69 to -35.15) | fast_hot sample 2 | model |
-| LO feedthrough after trim, model (stretch) | -45 dBc or less | -35.15 dBc, 15 of 30 samples above | fast_hot sample 2 | model |
-| Model LO after trim at the DAC's widest gap (project row) | -38 dBc or less | -39.27 dBc | fast_hot | model |
-| Model less transistors, trimmed LO, same samples (project row) | -3 dB or more | -6.54 dB, not met, in `signoff/pending` | fast_hot sample 9 | model and extracted core |
+| Supply current, tt | 16 mA or less | 14.78 mA | tt | extracted core |
+| Highest VCE, full drive, both supply ends | 1.5 V or less | 1.4955 V | fast_hot, 2.625 V | extracted core |
+| Lowest VCE of a conducting npn13G2 (design review row) | 0.4 V or more | 0.437 V | slow_cold, 2.375 V | extracted core |
+| Output balun common-mode rejection at 5.51 GHz (design review row) | 20 dB or more | 30.2 dB | fast_hot | extracted core |
+| LO feedthrough at code 0 without mismatch (design review row) | -40 dBc or less | -47.78 dBc | tt | extracted core |
+| Bias tail-unit current after start-up | 237.5 to 262.5 uA | 255.1 uA | tt, 2.375 V | schematic (the bias block alone) |
+| IF-referred offset, mean +-3 sigma of 30 samples | inside +-6.3 mV | 5.06 mV | fast_hot | extracted core |
+| Bias loop phase margin | 45 degrees or more | 72.7 degrees | slow_cold | extracted core |
+| Loop gain through a decoupled follower | -6 dB or less | -36.5 dB | fast_hot | extracted core |
+| Output noise at 5.80 GHz, .noise estimate (stretch) | -155 dBm/Hz or less | -157.0 dBm/Hz | fast_hot | extracted core |
+| Model against transistors, conversion gain | 0.5 dB or less | 0.124 dB | slow_cold | model and extracted core |
+| LO feedthrough after trim, model, 10 samples a corner | -35 dBc or less | -37.09 dBc | fast_hot sample 1 | model |
+| LO feedthrough after trim, model (stretch) | -45 dBc or less | -37.09 dBc, missed | fast_hot sample 1 | model |
+| Model LO after trim at the DAC's widest gap (project row) | -38 dBc or less | -42.84 dBc | fast_hot | model |
+| Model less transistors, trimmed LO, same samples (project row) | -3 dB or more | -15.69 dB, not met, in `signoff/pending` | tt sample 2 | model and extracted core |
+| Calibration logic: testbench, reset test, routed DRC, antenna and slack | as locked | not built yet, in `signoff/pending` | | |
 
-The LO feedthrough row is met with 0.4 dB to spare on the extracted core, and the schematic reads -36.09 dBc worst
-(`signoff sim signoff/fenmix.toml trimmed --schematic --samples 10`, commit 835ff29). Its yield is
-lower than the ten samples show. `make trim-yield` trims 100 samples at fast_hot on the extracted core and finds 95 of
-them under -35 dBc, the worst at -33.02 dBc (doc/trim_yield.rst). In the worst schematic sample, taken apart in
-doc/design_notes.rst, what is left after the trim is the half step of the DAC, a shift of the IF pair's balance while the
-IF balun's bias node is still settling from the tone's start, and the capacitance draw of the IF-pair units on the quad
-emitter nodes, which a trim at rest can't see. The yield's worst samples were not taken apart. These are open items in
-`signoff/pending`.
+The headline row is met on every one of the 30 samples, with 0.23 dB to spare on the worst and 27 of 30 under -38 dBc.
+The margin target of -38 dBc for the worst sample is missed by 2.8 dB and stands in `signoff/pending` with its levers.
+Three changes of this design went into it, each recorded in doc/design_notes.rst: the DAC's step is flat over
+temperature (0.104 to 0.107 mV at the IF input at every corner, against 0.16 to 0.20 mV at fast_hot before), vb_if is
+driven by a follower, so the IF tone's start no longer shifts the IF pair's balance in the record window (+3.3 to
++4.5 uA before), and the IF balun's gain went from 4.5 to 6, so the LO terms that a trim at rest can't reach fall
+against the wanted sideband. What is left on the worst samples is the emitter-node capacitance difference and the quad
+pairs' steering difference, which the start-up calibration is meant to trim with the LO on. Each layout change draws
+other mismatch values, and the worst of the 30 samples moved between -35.23 and -36.08 dBc over the last two runs.
+
+`make trim-yield CORNER=fast_hot` on commit f28af33 (R_L at 120 ohm, the same circuits otherwise) gave a figure for 98
+of 100 samples, all 98 under -35 dBc (worst -36.01 dBc, 91 under -38 dBc). Two samples did not converge, one in the
+model's noise deck and one in the trim search, so the tool refused to write its record, and doc/trim_yield.rst still
+holds the earlier design's. `make trim-drift` (doc/trim_drift.rst, commit 98ce1f3) shows what the flat step costs in pin
+mode: ten tt samples trimmed at 27 C read -44.26 dBc worst there, but -31.31 dBc at -20 C and -30.74 dBc at 85 C with the
+code held, so a part that changes temperature must be trimmed again. `make crossings` (doc/crossings.rst, commit
+f28af33) gives every figure a verdict. Its misses are listed in `signoff/pending`: the quad at 0.391 V with the passives
+slow, the transistors fast and 85 C, mended by R_L at 112 ohm in f0b46ba (0.425 V there), the LO at code 0 without
+mismatch at -39.9 and -39.8 dBc at two hot crossings, and a block bench of the DAC whose operating point failed at one.
 
 The model (fenmix/model.py) takes its parameters from operating points, AC runs, DC sweeps and one short transient of the
 IF path at LO rest on the whole-mixer fixture, at the corner and sample judged (fenmix/parameters.py). It reproduces the
-transistors' conversion gain within 0.1 dB at every corner. For the trimmed LO feedthrough it adds the trim residual, the
-emitter-node ripple (through the node capacitance and through the IF-pair bases), the steering difference of the two
-quad pairs, the quad's Cbc and the common-mode path. Against the trimmed transistors on the same samples it reads within
-0.8 dB on the two samples nearest the -35 dBc row (fast_hot samples 2 and 3), 3.2 dB optimistic on the next two (fast_hot
-sample 8 and tt sample 8), and -6.5 to +3.7 dB over all 30, the optimistic ones where the quad's steering difference
-dominates (design notes, "Model LO feedthrough against the trimmed transistors"). Its output noise, with the IF-band noise that the switching converts, is -143.0 dBm/Hz worst,
-about 12 dB above the .noise estimate at rest that the stretch row names.
+transistors' conversion gain within 0.13 dB at every corner, and it reads the IF tone's shift of the IF-pair balance in
+the record window (which its LO term uses) and in a settled window, printing both. Against the trimmed transistors it is
+up to 15.7 dB optimistic on single samples (9 of 30 beyond 3 dB), so read its feedthrough of one part as a guide.
 
 The drawn cells pass the kit's DRC with zero errors and match LVS in their own configurations (`signoff run
 signoff/gilbert_core.toml`, SIGNOFF PASS, and `signoff run signoff/output_balun.toml`, SIGNOFF OPEN on a tool item
 described in `signoff/pending`). Every drawn track and via array carries its fast_hot current within the kit's current
-density limits, which tests/test_current_density.py checks on the GDS. doc/layout.rst describes the floorplan, the
-matching, the track sizes and the tail ground rail.
+density limits, which tests/test_current_density.py checks on the GDS. Substrate taps run beside every row of HBTs,
+and the tail ground rail is fed at its centre. doc/layout.rst describes the floorplan, the matching, the track sizes,
+the tail ground rail and one run with wire resistance extracted.
 
-| Cell | Size | Own row | Layout |
-|---|---|---|---|
-| gilbert_core | 124.4 x 93.7 um (11657 um2) | wiring asymmetry 0.248 fF against 0.3 fF, the largest of eight differences | doc/gilbert_core.png |
-| output_balun | 232.9 x 40.8 um (9502 um2) | common-mode rejection, 29.6 dB worst (fast_hot, its own configuration) | doc/output_balun.png |
+| Cell | Own row | Layout |
+|---|---|---|
+| gilbert_core | wiring asymmetry, 0.220 fF for the largest of eight differences, against 0.3 fF | doc/gilbert_core.png |
+| output_balun | common-mode rejection, 30.2 dB worst (fast_hot, whole-mixer configuration) | doc/output_balun.png |
 
 ![gilbert_core](doc/gilbert_core.png)
 
 ![output_balun](doc/output_balun.png)
-
-The long runs outside CI are recorded in doc/ with their commands and commits. `make crossings` met every row at every
-crossing except the lowest VCE, 0.397 V at a quad unit with the passives at wcs, the transistors at bcs and 85 C
-(doc/crossings.rst). `make trim-drift` holds ten tt samples, trimmed at 27 C, at -35.87 dBc worst at -20 C and
--33.02 dBc worst at 85 C (doc/trim_drift.rst). Both are open items in `signoff/pending`. Both records were made
-before the DAC step was made flat (commit 1142057) and have not been run again. With a flat step a code held from
-27 C moves by several codes at the temperature ends, so a part must be trimmed again at its temperature.
-
-The offset Monte Carlo (`make offset-mc`, recorded in doc/offset_mc.rst) was run on the first cut, commit 88787d6, before
-the PTAT tails and the drawn core. It gave 3 sigma of 5.6 mV or less at the IF input against the +-6.3 mV trim range. The
-if_offset_range row repeats a 30-sample form of it on the current design at every landing.
 
 ## Running it
 
@@ -150,7 +151,7 @@ write their curves and check points to doc/data/ for `make plots`, and `JOBS=N` 
 | lo_in | input | 5.510 GHz, 0 dBm, 50 ohm on chip (two 25 ohm halves) to vb_lo. Drive it AC-coupled |
 | rf_out | output | 5.800 GHz into 50 ohm, AC-coupled by rf_match |
 | iref | input | 100 uA into the pin. The pin sits at 1.5 to 1.8 V over the corners, so a source from vcc needs about 0.6 V of compliance |
-| trim_sign, trim_mag0 to trim_mag5 | input | Static CMOS levels, 0 or vcc. Code = (-1)^sign x magnitude. trim_sign low pulls the DAC current from if_p, high from if_n. About 0.105 mV a step referred to if_in, flat over temperature. In the whole mixer the full scale of the smaller sign lies between 6.40 and 6.87 mV over 30 trimmed samples at tt, slow_cold and fast_hot, so every step is 0.102 to 0.109 mV (dac_reach and dac_step rows, `signoff sim signoff/fenmix.toml trimmed --corner CORNER --samples 10` on the extracted core, commit 1142057) |
+| trim_sign, trim_mag0 to trim_mag5 | input | Static CMOS levels, 0 or vcc. Code = (-1)^sign x magnitude. trim_sign low pulls the DAC current from if_p, high from if_n. About 0.105 mV a step referred to if_in, flat over temperature. In the whole mixer the full scale of the smaller sign lies between 6.53 and 6.72 mV over 30 trimmed samples at tt, slow_cold and fast_hot, so every step is 0.104 to 0.107 mV (dac_reach and dac_step rows, sign-off run of `.ci/run` on commit f0b46ba, extracted core) |
 
 Every npn13G2 stays between 0.4 V and 1.5 V of VCE at both supply ends and every corner under full drive. The headroom bench reports both extremes over all 257 units, the extracted core's shorted dummies included.
 
@@ -180,24 +181,9 @@ Every npn13G2 stays between 0.4 V and 1.5 V of VCE at both supply ends and every
 
 ## Sign-off time
 
-The whole of `.ci/run` on commit bd0138c, in a fresh clone with an empty HOME and nothing else running, took 17.1 minutes
-on 8 cores and 107.1 CPU minutes of user time (from `time`), of which the tests took 1.9 minutes and the spec check of
-`signoff run signoff/fenmix.toml` 13.5 minutes. Its figures are those of the run of a821dba that the table above
-quotes. The time of each bench, summed over its run folders from their first and last file times, is below. Every run is
-one single-threaded ngspice job and at most eight ran at once, so these wall times stand for CPU time:
-
-| Bench | Runs | CPU minutes |
-|---|---|---|
-| trimmed (with the model's figure for each sample) | 30 | 62.4 |
-| model_trim | 30 | 18.6 |
-| two_tone | 3 | 7.1 |
-| conversion | 5 | 5.6 |
-| model | 3 | 3.8 |
-| headroom | 6 | 2.2 |
-| offset | 60 | 1.4 |
-| stability | 3 | 0.5 |
-| bias_startup, s22, noise, output_balun_cmrr | 15 | 0.6 |
-| Total | 155 | 102.2 |
-
-The two planted circuit faults took 76 s together.
-The drawn cells' own configurations take under a minute each.
+The whole of `.ci/run` on commit f0b46ba, in a fresh clone with an empty HOME, took 38.3 minutes on 8 cores and 165.5 CPU
+minutes of user time (from `time`), of which the tests took 7.3 minutes and the spec check of `signoff run
+signoff/fenmix.toml` 28.1 minutes. Other long runs shared the cores during it, so the wall times are longer than an
+unloaded run's. The trimmed bench, which also measures the model's figure for each of its 30 samples, is most of the
+sign-off's time, then model_trim (30 runs), two_tone and conversion. The two planted circuit faults took 137 s
+together, and the drawn cells' own configurations take under a minute each.

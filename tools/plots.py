@@ -47,8 +47,8 @@ def figure_with_caption(header):
     netlist = header["Netlist"][0].split(" (")[0]
     revisions = ", ".join(dict.fromkeys(header["Revision"]))
     text = "; ".join(header["Command"]) + f". {revisions}, {netlist}."
-    figure.text(0.01, 0.01, "\n".join(textwrap.wrap(text, 125)), fontsize=6, va="bottom", family="monospace")
-    figure.subplots_adjust(left=0.12, right=0.97, top=0.91, bottom=0.2)
+    figure.text(0.01, 0.01, "\n".join(textwrap.wrap(text, 110)), fontsize=6, va="bottom", family="monospace")
+    figure.subplots_adjust(left=0.12, right=0.97, top=0.91, bottom=0.24)
     return figure, axes
 
 

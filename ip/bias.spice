@@ -194,7 +194,7 @@ xrlo_load vcc vb_lo gnd rppd w=1u l=37.2u    $ drop falls as VBE rises, so LO VC
 xclo vb_lo gnd cap_cmim w=20u l=20u    $ decouples vb_lo
 
 * vb_dac generator
-* A VBE multiplier at about four times a DAC cell unit's density sets
+* A VBE multiplier at about three times a DAC cell unit's density sets
 * vb_dac, so each cell resistor sees 0.18 of the multiplier's VBE plus the
 * VT ln of the density ratio. The two cancel over temperature, so the cell
 * current is a flat voltage over rppd and tracks the IF balun's R_e.

@@ -3,7 +3,7 @@
 
 * Loads
 * 112 ohm a side, three strings of two units at the degeneration's width, so R_L / R_e holds over
-* the res corners. D_L is 0.23 V at 27 C and rises with the PTAT tail to 0.28 V at fast hot. The IF
+* the res corners. D_L is 0.23 V at 27 C and rises with the PTAT tail to 0.29 V at fast hot. The IF
 * balun's gain of 6 swings the side currents further than its gain of 4.5 did, and at 120 ohm the
 * quad fell to 0.391 V of VCE with the passives slow, the HBTs fast and 85 C.
 xr_load_p1a vcc load_p1 gnd rppd w=2u l=1.025u    $ 112 ohm a side, three strings of two units

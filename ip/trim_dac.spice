@@ -116,7 +116,7 @@ xrbit0_1 bit0_emitter_1 gnd gnd rppd w=1u l=283u
 * The on switch passes the bit to sum when its pin is high, the off switch
 * passes it to the dump from the pin's CMOS complement. Their drops sit in
 * the collector path, so they leave the weights alone.
-xmbit5_on sum trim_mag5 bit5 gnd sg13_hv_nmos w=2u l=0.45u ad=0.6p as=0.6p pd=4.6u ps=4.6u    $ 12 uA at most, a small drop in the collector path
+xmbit5_on sum trim_mag5 bit5 gnd sg13_hv_nmos w=2u l=0.45u ad=0.6p as=0.6p pd=4.6u ps=4.6u    $ 16 uA at most, a small drop in the collector path
 xmbit5_off dump mag5_bar bit5 gnd sg13_hv_nmos w=2u l=0.45u ad=0.6p as=0.6p pd=4.6u ps=4.6u
 xmbit4_on sum trim_mag4 bit4 gnd sg13_hv_nmos w=2u l=0.45u ad=0.6p as=0.6p pd=4.6u ps=4.6u
 xmbit4_off dump mag4_bar bit4 gnd sg13_hv_nmos w=2u l=0.45u ad=0.6p as=0.6p pd=4.6u ps=4.6u
@@ -148,7 +148,7 @@ xmmag0_down mag0_bar trim_mag0 gnd gnd sg13_hv_nmos w=1u l=0.45u ad=0.3p as=0.3p
 * switches sit under the cascodes, so each IF line carries one cascode
 * collector whatever the sign and the two lines stay loaded alike at the LO
 * harmonics.
-xmsign_p cascode_p sign_bar sum gnd sg13_hv_nmos w=8u l=0.45u ad=2.4p as=2.4p pd=16.6u ps=16.6u    $ wide, so the 27 uA full scale drops little across it
+xmsign_p cascode_p sign_bar sum gnd sg13_hv_nmos w=8u l=0.45u ad=2.4p as=2.4p pd=16.6u ps=16.6u    $ wide, so the 32 uA full scale drops little across it
 xmsign_n cascode_n trim_sign sum gnd sg13_hv_nmos w=8u l=0.45u ad=2.4p as=2.4p pd=16.6u ps=16.6u    $ as xmsign_p
 
 * sign inverter

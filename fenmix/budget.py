@@ -27,9 +27,9 @@ STACK_RES_LAW = True       # vb_ob and R3 are both rppd, so the stack current go
 # gain elements
 CORE_R_L = 112.0           # three strings of two 168 ohm rppd units
 CORE_R_E = 18.0            # eight 144 ohm rppd units
-IF_R_C = 1400.0
-IF_R_E = 229.0
-R5_OHM, R4_OHM = 33.0, 5.0
+IF_R_C = 1080.0
+IF_R_E = 140.0
+R5_OHM, R4_OHM = 36.0, 5.0
 MIX_NODE_F = 60e-15        # quad collectors 9 fF, follower 11 fF, wire 8 fF, and Q4's input on mix_n, averaged over both outputs
 IF_NODE_F = 75e-15         # wire 25 fF, R_c to substrate about 28 fF, the IF balun and IF-pair collectors 22 fF
 LO_SWING_V = {"tt": 0.294, "slow_cold": 0.320, "fast_hot": 0.266}
@@ -116,7 +116,7 @@ def switching(swing, thermal):
 
 def currents():
     return [("Bias tree with the 0.1 mA reference", BIAS_TREE_MA),
-            ("IF balun tail", sizing.IF_TAIL_UNITS * sizing.TAIL_UNIT_A * 1e3),
+            ("IF balun tail", sizing.IF_TAIL_UNITS * sizing.TAIL_UNIT_A * sizing.IF_TAIL_SCALE * 1e3),
             ("LO balun tail", sizing.LO_TAIL_UNITS * sizing.TAIL_UNIT_A * 1e3),
             ("Gilbert tail", sizing.CORE_TAIL_UNITS * sizing.TAIL_UNIT_A * 1e3),
             ("Output balun stack", sizing.STACK_A * 1e3),
@@ -129,7 +129,7 @@ def gains(tables, corner="tt"):
     thermal = devices.thermal_voltage(table.temp_c)
     res = RES_FACTOR[corner]
     law = tail_law(table, corner)
-    if_side = sizing.IF_TAIL_UNITS * sizing.TAIL_UNIT_A / 2 * law
+    if_side = sizing.IF_TAIL_UNITS * sizing.TAIL_UNIT_A * sizing.IF_TAIL_SCALE / 2 * law
     core_side = sizing.CORE_TAIL_UNITS * sizing.TAIL_UNIT_A / 2 * law
     r_e_if = table.r_e(if_side, sizing.IF_PAIR_UNITS)
     r_e_core = table.r_e(core_side, sizing.CORE_PAIR_UNITS)
@@ -165,7 +165,7 @@ def offsets(tables, corner):
     table = tables[corner]
     found = sizing.sizes(tables)
     law = tail_law(table, corner)
-    if_side = sizing.IF_TAIL_UNITS * sizing.TAIL_UNIT_A / 2 * law
+    if_side = sizing.IF_TAIL_UNITS * sizing.TAIL_UNIT_A * sizing.IF_TAIL_SCALE / 2 * law
     core_side = sizing.CORE_TAIL_UNITS * sizing.TAIL_UNIT_A / 2 * law
     gain = sizing.IF_GAIN
     r_c_area = sizing.IF_RESISTOR_WIDTH * found["if_balun R_c length"][0] * 1e-6 * 1e12
@@ -222,7 +222,7 @@ def linearity(tables):
     """IM3 of each stage at two tones of -31 dBm, first order."""
     table = tables["tt"]
     thermal = devices.thermal_voltage(table.temp_c)
-    if_side = sizing.IF_TAIL_UNITS * sizing.TAIL_UNIT_A / 2
+    if_side = sizing.IF_TAIL_UNITS * sizing.TAIL_UNIT_A * sizing.IF_TAIL_SCALE / 2
     core_side = sizing.CORE_TAIL_UNITS * sizing.TAIL_UNIT_A / 2
     tone = peak(TWO_TONE_DBM)
     found = sizing.sizes(tables)

@@ -13,11 +13,12 @@ PTAT_TAIL_DROP_V = 0.074
 PTAT_SHARE = 0.6
 IREF_A = 100e-6
 IF_TAIL_UNITS, LO_TAIL_UNITS, CORE_TAIL_UNITS = 4, 10, 16
+IF_TAIL_SCALE = 1.3
 IF_PAIR_UNITS, LO_PAIR_UNITS, CORE_PAIR_UNITS, QUAD_UNITS = 8, 5, 8, 2
 D_IF_V = 0.70
 IF_GAIN = 6.0
 RC_AREA_UM2 = 1000.0
-IF_RESISTOR_WIDTH = 14e-6
+IF_RESISTOR_WIDTH = 16e-6
 D_L_V = 0.26
 CORE_DEGENERATION_RATIO = 1.0
 LO_SWING_V = 0.25
@@ -48,8 +49,8 @@ def sizes(tables):
     found["PTAT tail unit R"] = (ptat_ohm, "ohm", f"{PTAT_TAIL_DROP_V} V at {TAIL_UNIT_A * 1e6:.0f} uA, {PTAT_SHARE:.0%} PTAT from vbp")
     found["PTAT tail unit R length"] = (devices.length_for("rppd", ptat_ohm, 1e-6) * 1e6, "um", "rppd w=1u")
 
-    # IF balun
-    if_side = IF_TAIL_UNITS * TAIL_UNIT_A / 2
+    # IF balun, its tail units at IF_TAIL_SCALE times the core's, so R_c loads less against the core's input
+    if_side = IF_TAIL_UNITS * TAIL_UNIT_A * IF_TAIL_SCALE / 2
     r_c = D_IF_V / if_side
     r_e_if = tt.r_e(if_side, IF_PAIR_UNITS)
     found["if_balun R_c"] = (r_c, "ohm", f"D_IF {D_IF_V} V at {if_side * 1e3:.2f} mA")

@@ -85,7 +85,7 @@ xcvbp vbp gnd cap_cmim w=40u l=40u    $ decouples vbp at the tail bases
 
 * vb_ob follower
 * Twelve units at about 1.7 uA each put vb_ob at VBE of a Q4 unit at
-* 562 uA plus its R3 drop (0.135 V) and the drop of its 2 kohm base
+* 590 uA plus its R3 drop (0.14 V) and the drop of its 1 kohm base
 * resistor. VT ln 4 against three units covers the R3 drop above the
 * reference's 0.1 V. R3 is rppd like the reference resistor, so the stack
 * current holds over temperature.

@@ -17,83 +17,83 @@ xqbit5_1a bit5 vb_dac bit5_emitter_1 gnd npn13G2    $ four units a cell, so thei
 xqbit5_1b bit5 vb_dac bit5_emitter_1 gnd npn13G2
 xqbit5_1c bit5 vb_dac bit5_emitter_1 gnd npn13G2
 xqbit5_1d bit5 vb_dac bit5_emitter_1 gnd npn13G2
-xrbit5_1 bit5_emitter_1 gnd gnd rppd w=1u l=283u    $ 2 uA, 4 LSB, at the cell drop, for 6.6 mV of reach through R_e of 165 ohm
+xrbit5_1 bit5_emitter_1 gnd gnd rppd w=1u l=225u    $ 2.5 uA, 4 LSB, at the cell drop, for 6.6 mV of reach through the IF balun's R_e + r_e of 178 ohm
 xqbit5_2a bit5 vb_dac bit5_emitter_2 gnd npn13G2
 xqbit5_2b bit5 vb_dac bit5_emitter_2 gnd npn13G2
 xqbit5_2c bit5 vb_dac bit5_emitter_2 gnd npn13G2
 xqbit5_2d bit5 vb_dac bit5_emitter_2 gnd npn13G2
-xrbit5_2 bit5_emitter_2 gnd gnd rppd w=1u l=283u
+xrbit5_2 bit5_emitter_2 gnd gnd rppd w=1u l=225u
 xqbit5_3a bit5 vb_dac bit5_emitter_3 gnd npn13G2
 xqbit5_3b bit5 vb_dac bit5_emitter_3 gnd npn13G2
 xqbit5_3c bit5 vb_dac bit5_emitter_3 gnd npn13G2
 xqbit5_3d bit5 vb_dac bit5_emitter_3 gnd npn13G2
-xrbit5_3 bit5_emitter_3 gnd gnd rppd w=1u l=283u
+xrbit5_3 bit5_emitter_3 gnd gnd rppd w=1u l=225u
 xqbit5_4a bit5 vb_dac bit5_emitter_4 gnd npn13G2
 xqbit5_4b bit5 vb_dac bit5_emitter_4 gnd npn13G2
 xqbit5_4c bit5 vb_dac bit5_emitter_4 gnd npn13G2
 xqbit5_4d bit5 vb_dac bit5_emitter_4 gnd npn13G2
-xrbit5_4 bit5_emitter_4 gnd gnd rppd w=1u l=283u
+xrbit5_4 bit5_emitter_4 gnd gnd rppd w=1u l=225u
 xqbit5_5a bit5 vb_dac bit5_emitter_5 gnd npn13G2
 xqbit5_5b bit5 vb_dac bit5_emitter_5 gnd npn13G2
 xqbit5_5c bit5 vb_dac bit5_emitter_5 gnd npn13G2
 xqbit5_5d bit5 vb_dac bit5_emitter_5 gnd npn13G2
-xrbit5_5 bit5_emitter_5 gnd gnd rppd w=1u l=283u
+xrbit5_5 bit5_emitter_5 gnd gnd rppd w=1u l=225u
 xqbit5_6a bit5 vb_dac bit5_emitter_6 gnd npn13G2
 xqbit5_6b bit5 vb_dac bit5_emitter_6 gnd npn13G2
 xqbit5_6c bit5 vb_dac bit5_emitter_6 gnd npn13G2
 xqbit5_6d bit5 vb_dac bit5_emitter_6 gnd npn13G2
-xrbit5_6 bit5_emitter_6 gnd gnd rppd w=1u l=283u
+xrbit5_6 bit5_emitter_6 gnd gnd rppd w=1u l=225u
 xqbit5_7a bit5 vb_dac bit5_emitter_7 gnd npn13G2
 xqbit5_7b bit5 vb_dac bit5_emitter_7 gnd npn13G2
 xqbit5_7c bit5 vb_dac bit5_emitter_7 gnd npn13G2
 xqbit5_7d bit5 vb_dac bit5_emitter_7 gnd npn13G2
-xrbit5_7 bit5_emitter_7 gnd gnd rppd w=1u l=283u
+xrbit5_7 bit5_emitter_7 gnd gnd rppd w=1u l=225u
 xqbit5_8a bit5 vb_dac bit5_emitter_8 gnd npn13G2
 xqbit5_8b bit5 vb_dac bit5_emitter_8 gnd npn13G2
 xqbit5_8c bit5 vb_dac bit5_emitter_8 gnd npn13G2
 xqbit5_8d bit5 vb_dac bit5_emitter_8 gnd npn13G2
-xrbit5_8 bit5_emitter_8 gnd gnd rppd w=1u l=283u
+xrbit5_8 bit5_emitter_8 gnd gnd rppd w=1u l=225u
 
 * bit 4, 4 cells
 xqbit4_1a bit4 vb_dac bit4_emitter_1 gnd npn13G2
 xqbit4_1b bit4 vb_dac bit4_emitter_1 gnd npn13G2
 xqbit4_1c bit4 vb_dac bit4_emitter_1 gnd npn13G2
 xqbit4_1d bit4 vb_dac bit4_emitter_1 gnd npn13G2
-xrbit4_1 bit4_emitter_1 gnd gnd rppd w=1u l=283u
+xrbit4_1 bit4_emitter_1 gnd gnd rppd w=1u l=225u
 xqbit4_2a bit4 vb_dac bit4_emitter_2 gnd npn13G2
 xqbit4_2b bit4 vb_dac bit4_emitter_2 gnd npn13G2
 xqbit4_2c bit4 vb_dac bit4_emitter_2 gnd npn13G2
 xqbit4_2d bit4 vb_dac bit4_emitter_2 gnd npn13G2
-xrbit4_2 bit4_emitter_2 gnd gnd rppd w=1u l=283u
+xrbit4_2 bit4_emitter_2 gnd gnd rppd w=1u l=225u
 xqbit4_3a bit4 vb_dac bit4_emitter_3 gnd npn13G2
 xqbit4_3b bit4 vb_dac bit4_emitter_3 gnd npn13G2
 xqbit4_3c bit4 vb_dac bit4_emitter_3 gnd npn13G2
 xqbit4_3d bit4 vb_dac bit4_emitter_3 gnd npn13G2
-xrbit4_3 bit4_emitter_3 gnd gnd rppd w=1u l=283u
+xrbit4_3 bit4_emitter_3 gnd gnd rppd w=1u l=225u
 xqbit4_4a bit4 vb_dac bit4_emitter_4 gnd npn13G2
 xqbit4_4b bit4 vb_dac bit4_emitter_4 gnd npn13G2
 xqbit4_4c bit4 vb_dac bit4_emitter_4 gnd npn13G2
 xqbit4_4d bit4 vb_dac bit4_emitter_4 gnd npn13G2
-xrbit4_4 bit4_emitter_4 gnd gnd rppd w=1u l=283u
+xrbit4_4 bit4_emitter_4 gnd gnd rppd w=1u l=225u
 
 * bit 3, 2 cells
 xqbit3_1a bit3 vb_dac bit3_emitter_1 gnd npn13G2
 xqbit3_1b bit3 vb_dac bit3_emitter_1 gnd npn13G2
 xqbit3_1c bit3 vb_dac bit3_emitter_1 gnd npn13G2
 xqbit3_1d bit3 vb_dac bit3_emitter_1 gnd npn13G2
-xrbit3_1 bit3_emitter_1 gnd gnd rppd w=1u l=283u
+xrbit3_1 bit3_emitter_1 gnd gnd rppd w=1u l=225u
 xqbit3_2a bit3 vb_dac bit3_emitter_2 gnd npn13G2
 xqbit3_2b bit3 vb_dac bit3_emitter_2 gnd npn13G2
 xqbit3_2c bit3 vb_dac bit3_emitter_2 gnd npn13G2
 xqbit3_2d bit3 vb_dac bit3_emitter_2 gnd npn13G2
-xrbit3_2 bit3_emitter_2 gnd gnd rppd w=1u l=283u
+xrbit3_2 bit3_emitter_2 gnd gnd rppd w=1u l=225u
 
 * bit 2, 1 cell
 xqbit2_1a bit2 vb_dac bit2_emitter_1 gnd npn13G2
 xqbit2_1b bit2 vb_dac bit2_emitter_1 gnd npn13G2
 xqbit2_1c bit2 vb_dac bit2_emitter_1 gnd npn13G2
 xqbit2_1d bit2 vb_dac bit2_emitter_1 gnd npn13G2
-xrbit2_1 bit2_emitter_1 gnd gnd rppd w=1u l=283u
+xrbit2_1 bit2_emitter_1 gnd gnd rppd w=1u l=225u
 
 * bits 0 and 1
 * Each is one unit cell whose four units split its current by their areas.
@@ -103,14 +103,14 @@ xqbit1_1a bit1 vb_dac bit1_emitter_1 gnd npn13G2    $ two of the four units make
 xqbit1_1b bit1 vb_dac bit1_emitter_1 gnd npn13G2
 xqbit1_1c dump vb_dac bit1_emitter_1 gnd npn13G2
 xqbit1_1d dump vb_dac bit1_emitter_1 gnd npn13G2
-xrbit1_1 bit1_emitter_1 gnd gnd rppd w=1u l=283u
+xrbit1_1 bit1_emitter_1 gnd gnd rppd w=1u l=225u
 
 * bit 0
 xqbit0_1a bit0 vb_dac bit0_emitter_1 gnd npn13G2    $ one of the four units makes the LSB, the others go to the dump
 xqbit0_1b dump vb_dac bit0_emitter_1 gnd npn13G2
 xqbit0_1c dump vb_dac bit0_emitter_1 gnd npn13G2
 xqbit0_1d dump vb_dac bit0_emitter_1 gnd npn13G2
-xrbit0_1 bit0_emitter_1 gnd gnd rppd w=1u l=283u
+xrbit0_1 bit0_emitter_1 gnd gnd rppd w=1u l=225u
 
 * bit steering
 * The on switch passes the bit to sum when its pin is high, the off switch
@@ -172,22 +172,22 @@ xqkeep_p1a cascode_p vb_dac keep_p1_emitter gnd npn13G2    $ two unit cells a si
 xqkeep_p1b cascode_p vb_dac keep_p1_emitter gnd npn13G2
 xqkeep_p1c cascode_p vb_dac keep_p1_emitter gnd npn13G2
 xqkeep_p1d cascode_p vb_dac keep_p1_emitter gnd npn13G2
-xrkeep_p1 keep_p1_emitter gnd gnd rppd w=1u l=283u    $ a cell's resistor, with no switch
+xrkeep_p1 keep_p1_emitter gnd gnd rppd w=1u l=225u    $ a cell's resistor, with no switch
 xqkeep_p2a cascode_p vb_dac keep_p2_emitter gnd npn13G2
 xqkeep_p2b cascode_p vb_dac keep_p2_emitter gnd npn13G2
 xqkeep_p2c cascode_p vb_dac keep_p2_emitter gnd npn13G2
 xqkeep_p2d cascode_p vb_dac keep_p2_emitter gnd npn13G2
-xrkeep_p2 keep_p2_emitter gnd gnd rppd w=1u l=283u
+xrkeep_p2 keep_p2_emitter gnd gnd rppd w=1u l=225u
 xqkeep_n1a cascode_n vb_dac keep_n1_emitter gnd npn13G2
 xqkeep_n1b cascode_n vb_dac keep_n1_emitter gnd npn13G2
 xqkeep_n1c cascode_n vb_dac keep_n1_emitter gnd npn13G2
 xqkeep_n1d cascode_n vb_dac keep_n1_emitter gnd npn13G2
-xrkeep_n1 keep_n1_emitter gnd gnd rppd w=1u l=283u
+xrkeep_n1 keep_n1_emitter gnd gnd rppd w=1u l=225u
 xqkeep_n2a cascode_n vb_dac keep_n2_emitter gnd npn13G2
 xqkeep_n2b cascode_n vb_dac keep_n2_emitter gnd npn13G2
 xqkeep_n2c cascode_n vb_dac keep_n2_emitter gnd npn13G2
 xqkeep_n2d cascode_n vb_dac keep_n2_emitter gnd npn13G2
-xrkeep_n2 keep_n2_emitter gnd gnd rppd w=1u l=283u
+xrkeep_n2 keep_n2_emitter gnd gnd rppd w=1u l=225u
 
 * dump
 xqdump_cascode dump_collector cascode_base dump gnd npn13G2    $ holds the dump at the level of sum

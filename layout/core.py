@@ -63,8 +63,8 @@ FAST_HOT_MA = {
     "if_unit": 0.35,
     "tail_unit": 0.35,
     "load_string": 0.91,    # one of the three load strings of a side
-    "stack": 5.35,          # output balun vcc, x and gnd
-    "stack_unit": 0.67,     # one Q5 or Q4 unit with its R5 or R3
+    "stack": 5.50,          # output balun vcc, x and gnd
+    "stack_unit": 0.69,     # one Q5 or Q4 unit with its R5 or R3
 }
 
 # Sheet resistance at 27 C in ohm (typical, highest) and its temperature coefficient, for the rail drop

@@ -216,9 +216,9 @@ def test_unbalanced_core_is_nulled_within_half_a_step(tmp_path, side):
 
 
 # Both sides at tt, and one side at each end of the corners, where the DAC's weights move most. On the core with a
-# weak if_p side the bit weights read at code 0 miss the swept imbalance near +63 by 0.65 to 0.70 LSB, where the IF
-# pair carries about 1.2 mA of imbalance and compresses, so the superposition check of those two cases is a listed miss.
-SUPERPOSITION_MISSES = {("p", "tt"), ("p", "slow_cold")}
+# weak if_p side at slow_cold the bit weights read at code 0 miss the swept imbalance near +63 by 0.61 LSB, where the
+# IF pair carries about 1.2 mA of imbalance and compresses, so the superposition check of that case is a listed miss.
+SUPERPOSITION_MISSES = {("p", "slow_cold")}
 
 
 @pytest.mark.parametrize("side, corner", [("p", "tt"), ("n", "tt"), ("p", "slow_cold"), ("n", "fast_hot")])

@@ -766,3 +766,44 @@ benches/crossings.toml headroom --corner passives_slow_hbt_fast --at temp=85`` a
 conversion gain fell 0.58 dB (12.70 dB at tt) and the LO feedthrough in dBc did not move, because the leakage and the
 wanted sideband both scale with R_L. The cost is at the other end: the mix outputs sit higher, and the output balun's
 Q4 reaches 1.4955 V of VCE at fast_hot and 2.625 V, 4.5 mV under the 1.5 V limit.
+
+Gain spread and Q4's VCE at the pairings that the locked corners leave out
+--------------------------------------------------------------------------
+
+The locked corners pair slow devices with -20 C and fast devices with 85 C. With rows on the conversion gain and the
+highest VCE at both supply ends and both temperature ends with typical, slow and fast devices (``signoff sim
+signoff/fenmix.toml conversion headroom --corner tt``, then ``slow_cold`` and ``fast_hot``, commit 1395ed3), the gain
+spread 3.106 dB, from 10.744 dB with slow devices at 85 C and 2.375 V to 13.850 dB with fast devices at -20 C and
+2.625 V, and Q4 of the output balun reached 1.5013 V with fast devices at -20 C and 2.625 V.
+
+The gain falls with the HBT's beta, which is low at 85 C and with slow HBTs. Moving only the HBT library from typical to
+wcs at 85 C took 1.38 dB off the conversion deck, and the stage amplitudes put 0.56 dB of it in the IF balun, 0.63 dB in
+the core and 0.19 dB in the output balun. Three paths carry beta into the gain. The core's IF pair loads R_c with beta
+times its emitter impedance (beta about 1070 at tt and -20 C, 490 at tt and 85 C, 310 with wcs HBTs at 85 C, read from
+Q4's base current). Q4's base current drops across its bias resistor, 8.5 mV at tt and -20 C and 29 mV with wcs HBTs at
+85 C against the 135 mV across R3, so the stack current fell 10% there. The vbp follower's VBE rises with the tails' base
+current, and the tails lost 4.9%. Q4's VCE was highest where the gain is highest, because node x swings about 0.25 V
+above its 1.253 V at rest.
+
+Three attempts came first. Each was run over the twelve pairings with a scratch copy of the conversion and headroom decks
+and then with the trimmed bench over its 30 samples.
+
+- More PTAT in the tails, 64 vbp follower units with the tap at 1.38 kohm, gave 3.011 dB and took the quad at fast_hot
+  from 0.451 to 0.424 V. Left out.
+- A 200 ohm rsil share in each R_c with six more vb_ob follower units gave 2.764 dB and 1.4851 V. The eight new devices
+  sit before the core in the netlist, so every later device draws other mismatch values, and fast_hot sample 7 read
+  -34.37 dBc after trim. The unchanged circuit with eight dummy devices in the same places reads -34.26 dBc there, so
+  the miss comes from the draws, and the LO row has no margin for another draw. Left out.
+- The IF balun at 1.3 times the current with R_c and R_e 1.3 times lower, which keeps D_IF and the gain and loads R_c a
+  quarter less, with Q4's bias resistor at 1 kohm. Its first cut drew R_c at 14 um (809 um2, under the offset budget's
+  1000 um2) and the DAC cells 5% short, and the trimmed bench read dac_reach at 6.19 mV and fast_hot sample 5 at
+  -34.72 dBc, its trim residual moved from +2.5 to -9.34 uA (0.48 LSB).
+
+The rescale is built with R_c and R_e at 16 um, so R_c keeps its area and its mismatch, and the DAC cells at 225 um, so
+the reach at the IF input holds. Every sample's offset and step at the IF input then stay as they were apart from the
+base-current terms. The 1 kohm bias resistor loads mix_n more and moved the common-mode null, so R5 went from 3.8 to
+4.2 um for the deepest null on the extracted balun (26.3 dB worst against 30.2 dB before). The spread over the twelve
+pairings is 2.881 dB and Q4 reaches 1.4703 V, and the supply current at tt rose from 14.78 to 15.23 mA (``signoff sim
+signoff/fenmix.toml`` with every bench of the configuration at tt, slow_cold and fast_hot, commit f8d97db). The
+superposition check of the trim tests on the core with a weak if_p side now passes at tt (0.49 LSB) and came off the
+list of misses.

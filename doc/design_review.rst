@@ -272,8 +272,7 @@ calibration, which is not built yet, so they wait.
      - The quad read 0.3966 V of VCE at passives wcs, hbt bcs and 85 C.
      - minor
      - R_L went to 120 ohm a side (0.4196 V there), then to 112 ohm when the IF balun's gain of 6 took the quad to
-       0.391 V at that crossing. It reads 0.425 V there now, and the highest VCE (the output balun's Q4) rose to
-       1.4955 V at fast_hot and 2.625 V.
+       0.391 V at that crossing. It read 0.425 V there at commit f0b46ba.
      - vce_min and vce_max rows, and ``signoff sim benches/crossings.toml headroom --corner passives_slow_hbt_fast --at
        temp=85`` at commit f0b46ba. The crossing record (doc/crossings.rst) is of commit f28af33, before the change.
    * - K1
@@ -304,3 +303,8 @@ calibration, which is not built yet, so they wait.
      - serious
      - The calibration starts only on cal_start, and cal_en reads low without vdd_dig.
      - Waits for the calibration blocks and the supply-order benches.
+   * - E1
+     - Pairings the locked corners omit (fast devices at -20 C, slow at 85 C): spread 3.11 dB, Q4 at 1.5013 V.
+     - serious
+     - IF balun at 1.3 times the current, Q4 bias 1 kohm.
+     - Every-corner gain and VCE rows.

@@ -169,8 +169,8 @@ load string        Metal1 of one load string                                    
 quad unit          quad collector strap                                             0.70 mA        0.9 um, 4 cuts
 IF or tail unit    collector, emitter and resistor straps                           0.35 mA        0.8 um, 4 to 27 cuts,
                                                                                                    emitter straps 2.4 um
-stack              output balun vcc, both x tracks, the x join, ground rail          5.35 mA        3.4 um, 24 cuts, rail 7 um
-stack unit         Q5 or Q4 collector, emitter and resistor straps                  0.67 mA        0.9 um, 4 to 33 cuts,
+stack              output balun vcc, both x tracks, the x join, ground rail          5.50 mA        3.5 um, 24 cuts, rail 7 um
+stack unit         Q5 or Q4 collector, emitter and resistor straps                  0.69 mA        0.9 um, 4 to 33 cuts,
                                                                                                    emitter straps 2.4 um
 =================  ==============================================================  =============  ========================
 
@@ -182,20 +182,20 @@ that the script's table is not below the simulated currents, and it narrows one 
 x join, a core side track, a load string, the tail rail's Metal1) to show that such a copy fails.
 
 The worst ratios of current to limit at fast_hot, from ``python3 -m pytest -s tests/test_current_density.py`` at commit
-bc1ebc4, where the simulated currents are 2.593 mA (core side) and 5.087 mA (stack):
+f8d97db, where the simulated currents are 2.592 mA (core side) and 5.227 mA (stack):
 
 ==============  =========  =========  =========  ===================  =============
 Cell            Metal1     Metal2     Metal3     Via1                 Via2
 ==============  =========  =========  =========  ===================  =============
 gilbert_core    0.74       0.74       0.72       0.41                 0.54
-output_balun    0.73       0.75       0.75       0.40                 0.53
+output_balun    0.75       0.75       0.75       0.41                 0.54
 ==============  =========  =========  =========  ===================  =============
 
 Results
 -------
 
-Each figure comes from ``signoff run signoff/gilbert_core.toml`` or ``signoff run signoff/output_balun.toml`` on commit
-bc1ebc4. Extraction is capacitance only.
+The gilbert_core figures come from ``signoff run signoff/gilbert_core.toml`` on commit bc1ebc4, and the output_balun
+figures from ``signoff run signoff/output_balun.toml`` on commit f8d97db. Extraction is capacitance only.
 
 ======================================================  =====================  ===============================
 Figure                                                  Value                  Limit
@@ -204,12 +204,12 @@ gilbert_core size                                       124.4 x 94.9 um
 gilbert_core area                                       11806 um2
 gilbert_core wiring capacitance                         350.6 fF
 output_balun size                                       233.0 x 40.8 um
-output_balun area                                       9506 um2
-output_balun wiring capacitance                         308.6 fF
-output_balun common-mode rejection at 5.51 GHz          28.6 dB (fast_hot)     20 dB or more
+output_balun area                                       9508 um2
+output_balun wiring capacitance                         310.6 fF
+output_balun common-mode rejection at 5.51 GHz          26.3 dB (fast_hot)     20 dB or more
 ======================================================  =====================  ===============================
 
-The rejection reads 31.4 dB at tt and 34.8 dB at slow_cold on the extracted balun, biased from the bias block and loaded
+The rejection reads 26.6 dB at tt and 26.4 dB at slow_cold on the extracted balun, biased from the bias block and loaded
 with rf_match and 50 ohm. signoff reports the row as met on the schematic and fails it, because the bench also
 instantiates bias and rf_match, which have no layout. The core's degeneration (l=0.842u) and tail (l=0.874u) resistors
 are drawn at 0.840u and 0.875u on the 5 nm grid. Both cells pass DRC with zero errors and match their schematics in LVS.

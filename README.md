@@ -193,9 +193,10 @@ Under full drive every npn13G2 stays at or below 1.5 V of VCE at both supply end
 
 ## Sign-off time
 
-The whole of `.ci/run` on commit f0b46ba, in a fresh clone with an empty HOME, took 38.3 minutes on 8 cores and 165.5 CPU
-minutes of user time (from `time`), of which the tests took 7.3 minutes and the spec check of `signoff run
-signoff/fenmix.toml` 28.1 minutes. Other long runs shared the cores during it, so the wall times are longer than an
-unloaded run's. The trimmed bench, which also measures the model's figure for each of its 30 samples, is most of the
-sign-off's time, then model_trim (30 runs), two_tone and conversion. The two planted circuit faults took 137 s
-together, and the drawn cells' own configurations take under a minute each.
+The whole of `.ci/run` on commit 6e64f81, in a fresh clone with an empty HOME, took 30.7 minutes on 8 cores and 169.5 CPU
+minutes of user time (from `time`), of which the tests took 5.1 minutes and the spec check of `signoff run
+signoff/fenmix.toml` 23.2 minutes. Two to four record simulations of the datasheet shared the cores during its first 25
+minutes, so the wall times are longer than an unloaded run's. The trimmed bench, which also measures the model's figure
+for each of its 30 samples, is most of the sign-off's time, then model_trim (30 runs), two_tone and conversion, which
+now also runs at the twelve pairings of supply and temperature ends. The two planted circuit faults took 119 s together,
+and the drawn cells' own configurations take under a minute each.

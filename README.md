@@ -1,6 +1,6 @@
 # Fenmix
 
-Fenmix is a trimmed 5.8 GHz up-conversion mixer IP for the ISM transmit path of a wearable patient monitor, built on IHP SG13G2 with the kit's npn13G2, rsil, rppd and cap_cmim. A 290 MHz IF from 50 ohm is converted with a 5.510 GHz LO at 0 dBm, and the upper sideband at 5.800 GHz is the wanted output. The IF and LO inputs are active baluns, the mixing core is a degenerated double-balanced Gilbert cell, and the output stage is a push-pull common-emitter/common-collector active balun whose follower and common-emitter paths carry equal emitter resistors, so common-mode LO cancels at the RF port. A 7-bit sign-magnitude current DAC at the IF balun loads nulls the DC offset that would otherwise leak LO to the output.
+Fenmix is a trimmed 5.8 GHz up-conversion mixer IP for the ISM transmit path of a wearable patient monitor, built on IHP SG13G2 with the kit's npn13G2, rsil, rppd and cap_cmim. A 290 MHz IF from 50 ohm is converted with a 5.510 GHz LO at 0 dBm, and the upper sideband at 5.800 GHz is the wanted output. The IF and LO inputs are active baluns, the mixing core is a degenerated double-balanced Gilbert cell, and the output stage is a push-pull common-emitter/common-collector active balun whose follower and common-emitter paths carry emitter resistors that balance the two paths, so common-mode LO cancels at the RF port. A 7-bit sign-magnitude current DAC at the IF balun loads nulls the DC offset that would otherwise leak LO to the output.
 
 ```
  if_in --> [if_balun] --if_p/if_n--> [gilbert_core] --mix_p/mix_n--> [output_balun] --ob_out--> [rf_match] --> rf_out

@@ -777,16 +777,17 @@ spread 3.106 dB, from 10.744 dB with slow devices at 85 C and 2.375 V to 13.850 
 2.625 V, and Q4 of the output balun reached 1.5013 V with fast devices at -20 C and 2.625 V.
 
 The gain falls with the HBT's beta, which is low at 85 C and with slow HBTs. Moving only the HBT library from typical to
-wcs at 85 C took 1.38 dB off the conversion deck, and the stage amplitudes put 0.56 dB of it in the IF balun, 0.63 dB in
+wcs at 85 C took 1.38 dB off a scratch copy of the conversion deck at tt and 2.375 V, and the stage amplitudes put 0.56 dB of it in the IF balun, 0.63 dB in
 the core and 0.19 dB in the output balun. Three paths carry beta into the gain. The core's IF pair loads R_c with beta
 times its emitter impedance (beta about 1070 at tt and -20 C, 490 at tt and 85 C, 310 with wcs HBTs at 85 C, read from
-Q4's base current). Q4's base current drops across its bias resistor, 8.5 mV at tt and -20 C and 29 mV with wcs HBTs at
+Q4's base current in operating points of the schematics). Q4's base current drops across its bias resistor, 8.5 mV at tt and -20 C and 29 mV with wcs HBTs at
 85 C against the 135 mV across R3, so the stack current fell 10% there. The vbp follower's VBE rises with the tails' base
 current, and the tails lost 4.9%. Q4's VCE was highest where the gain is highest, because node x swings about 0.25 V
 above its 1.253 V at rest.
 
-Three attempts came first. Each was run over the twelve pairings with a scratch copy of the conversion and headroom decks
-and then with the trimmed bench over its 30 samples.
+Three attempts came first. Each was run over the twelve pairings with scratch copies of the conversion and headroom
+decks, and the second and third with the trimmed bench over its 30 samples (``signoff sim signoff/fenmix.toml trimmed
+--samples 10`` on a copy of the tree). The run with dummy devices was the trimmed bench at fast_hot alone.
 
 - More PTAT in the tails, 64 vbp follower units with the tap at 1.38 kohm, gave 3.011 dB and took the quad at fast_hot
   from 0.451 to 0.424 V. Left out.
@@ -800,8 +801,10 @@ and then with the trimmed bench over its 30 samples.
   -34.72 dBc, its trim residual moved from +2.5 to -9.34 uA (0.48 LSB).
 
 The rescale is built with R_c and R_e at 16 um, so R_c keeps its area and its mismatch, and the DAC cells at 225 um, so
-the reach at the IF input holds. Every sample's offset and step at the IF input then stay as they were apart from the
-base-current terms. The 1 kohm bias resistor loads mix_n more and moved the common-mode null, so R5 went from 3.8 to
+the reach at the IF input holds. The trim search then picks the same code as before on all ten fast_hot samples, but
+the imbalance left at that code moves by up to 8.8 uA (0.45 LSB), so the trimmed residuals are not kept, and the worst
+sample is now fast_hot sample 5 at -35.75 dBc (sign-off run of ``.ci/run`` on commit 6e64f81, against ``signoff sim
+signoff/fenmix.toml trimmed --corner fast_hot --samples 10`` on commit 3365c77). The 1 kohm bias resistor loads mix_n more and moved the common-mode null, so R5 went from 3.8 to
 4.2 um for the deepest null on the extracted balun (26.3 dB worst against 30.2 dB before). The spread over the twelve
 pairings is 2.881 dB and Q4 reaches 1.4703 V, and the supply current at tt rose from 14.78 to 15.23 mA (``signoff sim
 signoff/fenmix.toml`` with every bench of the configuration at tt, slow_cold and fast_hot, commit f8d97db). The

@@ -70,7 +70,8 @@ against the wanted sideband. What is left on the worst samples is the emitter-no
 pairs' steering difference, which the start-up calibration is meant to trim with the LO on. The worst sample moves with
 every change that shifts the mismatch draws or the offsets against the DAC's steps. It read -35.23 to -36.08 dBc over
 earlier runs, and eight dummy devices added before the core of commit 3365c77, with its circuit unchanged, put one
-fast_hot sample at -34.26 dBc, so the row holds on these 30 draws with little room for others.
+fast_hot sample at -34.26 dBc (trimmed bench at fast_hot, 10 samples, on a scratch copy; design notes), so the row holds
+on these 30 draws with little room for others.
 
 The gain spread and the highest VCE are also held at every pairing of a supply end and a temperature end with typical,
 slow and fast devices, which the locked corners do not reach because they pair slow devices with -20 C and fast ones

@@ -80,12 +80,13 @@ loads the IF balun's R_c and Q4's base current drops across its bias resistor. T
 tail unit current with R_c and R_e 1.3 times lower, and Q4's bias resistor is 1 kohm, so the spread over the twelve
 pairings is 2.88 dB and Q4 reaches 1.4703 V at most, with fast devices at -20 C and 2.625 V.
 
-`make trim-yield CORNER=fast_hot` on commit f28af33 (R_L at 120 ohm, the same circuits otherwise) gave a figure for 98
-of 100 samples, all 98 under -35 dBc (worst -36.01 dBc, 91 under -38 dBc). Two samples did not converge, one in the
-model's noise deck and one in the trim search, so the tool refused to write its record, and doc/trim_yield.rst still
-holds the earlier design's. Neither was run again on the IF balun's rescale. `make trim-drift` (doc/trim_drift.rst, commit 98ce1f3) shows what the flat step costs in pin
-mode: ten tt samples trimmed at 27 C read -44.26 dBc worst there, but -31.31 dBc at -20 C and -30.74 dBc at 85 C with the
-code held, so a part that changes temperature must be trimmed again. `make crossings` (doc/crossings.rst, commit
+`make trim-yield CORNER=fast_hot` on commit f28af33 (an earlier circuit: R_L at 120 ohm, and the IF balun, trim DAC and
+output balun before their rescale) gave a figure for 98 of 100 samples, all 98 under -35 dBc (worst -36.01 dBc, 91 under
+-38 dBc). Two samples did not converge, one in the model's noise deck and one in the trim search, so the tool refused to
+write its record, and doc/trim_yield.rst still holds the earlier design's. Neither was run again on the IF balun's
+rescale. `make trim-drift` (doc/trim_drift.rst, commit 98ce1f3) shows what the flat step costs in pin mode: ten tt
+samples trimmed at 27 C read -44.26 dBc worst there, but -31.31 dBc at -20 C and -30.74 dBc at 85 C with the code held,
+so a part that changes temperature must be trimmed again. `make crossings` (doc/crossings.rst, commit
 f28af33) gives every figure a verdict. Its misses are listed in `signoff/pending`: the quad at 0.391 V with the passives
 slow, the transistors fast and 85 C, mended by R_L at 112 ohm in f0b46ba (0.425 V there), the LO at code 0 without
 mismatch at -39.9 and -39.8 dBc at two hot crossings, and a block bench of the DAC whose operating point failed at one.
